@@ -1,0 +1,49 @@
+# ============================================================================
+# vc_maj3_x1.py    Layout plan of the majority cell
+# ============================================================================
+
+import sys
+
+from vela_carry import spec
+from vela_carry.layout import mirror, row
+from vela_carry.layout.canvas import Canvas
+
+CELL  = "vc_maj3_x1"
+SITES = 8
+
+
+def build(path):
+    canvas = Canvas(CELL)
+    rules = canvas.rules
+    sizes = spec.load().base
+    frame = row.frame(canvas, SITES)
+
+    # Strip A B C B A X with the series gap just wide enough for the A contact
+    series_gap = mirror.snap(rules["Gat.b"] + rules["Cnt.a"] / 2 + rules["Cnt.d"] - rules["Gat.a"] / 2)
+    gaps = ["contact", "contact", "contact", series_gap, "contact"]
+    length = mirror.strip_length(rules, gaps)
+    left = mirror.snap((frame.width - length) / 2)
+    stack = mirror.stack(rules, frame.template, sizes.nmos_w_um, sizes.pmos_w_um)
+    strip = mirror.strip(rules, left, gaps)
+
+    drawer = mirror.Drawer(canvas, stack, strip)
+    drawer.devices()
+    carry = mirror.carry_stage(drawer)
+    output = mirror.output_inverter(drawer, carry, gate=5, region=6)
+    drawer.vdd_tap(1, frame.template.vdd_rail[1])
+    drawer.vdd_tap(5, frame.template.vdd_rail[1])
+
+    # Pins
+    template = frame.template
+    row.pin(canvas, "VSS", [(0, template.vss_rail[0], frame.width, template.vss_rail[1])])
+    row.pin(canvas, "VDD", [(0, template.vdd_rail[0], frame.width, template.vdd_rail[1])])
+    for name in ("A", "B", "C"):
+        row.pin(canvas, name, carry[name])
+    row.pin(canvas, "X", output["X"])
+    canvas.write(path)
+    return frame
+
+
+if __name__ == "__main__":
+    made = build(sys.argv[1])
+    print(f"{CELL}: {made.sites} sites, {made.width:.2f} x {made.height:.2f} um")

@@ -1,0 +1,397 @@
+# ============================================================================
+# kit.py    Facts of the IHP SG13G2 kit, read from its files
+# ============================================================================
+
+import json
+import os
+import re
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+KIT_NAME        = "ihp-sg13g2"
+REFERENCE_CELL  = "sg13g2_inv_1"
+SITE_NAME       = "CoreSite"
+DBU_PER_UM      = 1000
+
+
+class KitError(Exception):
+    pass
+
+
+class MissingRule(KitError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Paths
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class KitPaths:
+    root: Path
+
+    @property
+    def stdcell(self):
+        return self.root / "libs.ref" / "sg13g2_stdcell"
+
+    @property
+    def lef(self):
+        return self.stdcell / "lef" / "sg13g2_stdcell.lef"
+
+    @property
+    def tech_lef(self):
+        return self.stdcell / "lef" / "sg13g2_tech.lef"
+
+    @property
+    def gds(self):
+        return self.stdcell / "gds" / "sg13g2_stdcell.gds"
+
+    def liberty(self, corner):
+        return self.stdcell / "lib" / f"sg13g2_stdcell_{corner}.lib"
+
+    @property
+    def klayout_tech(self):
+        return self.root / "libs.tech" / "klayout" / "tech"
+
+    @property
+    def layer_properties(self):
+        return self.klayout_tech / "sg13g2.lyp"
+
+    @property
+    def drc(self):
+        return self.klayout_tech / "drc"
+
+    @property
+    def tech_rules(self):
+        return self.root / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech_mod.json"
+
+    @property
+    def default_rules(self):
+        return self.drc / "rule_decks" / "sg13g2_tech_default.json"
+
+    @property
+    def extra_rules(self):
+        return self.drc / "rule_decks" / "sg13g2_maximal.drc"
+
+    @property
+    def spiceinit(self):
+        return self.root / "libs.tech" / "ngspice" / ".spiceinit"
+
+    @property
+    def xschemrc(self):
+        return self.root / "libs.tech" / "xschem" / "xschemrc"
+
+
+def paths(root=None):
+    if root is None:
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise KitError("PDK_ROOT is not set")
+        root = Path(pdk_root) / KIT_NAME
+    root = Path(root)
+    if not root.is_dir():
+        raise KitError(f"kit folder {root} does not exist")
+    return KitPaths(root)
+
+
+def read_text(path):
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"kit file {path} is missing")
+    return path.read_text(errors="replace")
+
+
+# ----------------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------------
+
+@lru_cache(maxsize=4)
+def layer_table(lyp_path):
+    text = read_text(lyp_path)
+    table = {}
+    for name, source in re.findall(r"<name>([^<]+)</name>\s*<source>([^<]+)</source>", text):
+        found = re.fullmatch(r"\s*(\d+)/(\d+)(@\d+)?\s*", source)
+        if found:
+            table[name.strip()] = (int(found.group(1)), int(found.group(2)))
+    if not table:
+        raise KitError(f"no layers read from {lyp_path}")
+    return table
+
+
+def layer(name, purpose="drawing", kit=None):
+    key = f"{name}.{purpose}"
+    table = layer_table(str((kit or paths()).layer_properties))
+    if key not in table:
+        raise KitError(f"layer {key} is not in {(kit or paths()).layer_properties}")
+    return table[key]
+
+
+# ----------------------------------------------------------------------------
+# LEF
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Site:
+    name:   str
+    width:  float
+    height: float
+
+
+@dataclass(frozen=True)
+class Rect:
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+
+    @property
+    def width(self):
+        return self.x2 - self.x1
+
+    @property
+    def height(self):
+        return self.y2 - self.y1
+
+
+@dataclass(frozen=True)
+class MacroPin:
+    name:      str
+    direction: str
+    use:       str
+    rects:     tuple
+
+
+@dataclass(frozen=True)
+class Macro:
+    name:   str
+    width:  float
+    height: float
+    site:   str
+    pins:   dict
+
+
+def read_site(lef_path, name=SITE_NAME):
+    text = read_text(lef_path)
+    block = re.search(rf"^\s*SITE\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\s*$",
+                      text, re.M | re.S)
+    if not block:
+        raise KitError(f"SITE {name} is not in {lef_path}")
+    size = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", block.group(1))
+    if not size:
+        raise KitError(f"SITE {name} in {lef_path} has no SIZE")
+    return Site(name, float(size.group(1)), float(size.group(2)))
+
+
+def read_macro(lef_path, name):
+    text = read_text(lef_path)
+    block = re.search(rf"^MACRO\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}\s*$",
+                      text, re.M | re.S)
+    if not block:
+        raise KitError(f"MACRO {name} is not in {lef_path}")
+    body = block.group(1)
+    size = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", body)
+    site = re.search(r"SITE\s+(\S+)\s*;", body)
+    if not size or not site:
+        raise KitError(f"MACRO {name} in {lef_path} lacks SIZE or SITE")
+    pins = {}
+    for pin_name, pin_body in re.findall(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", body, re.M | re.S):
+        direction = re.search(r"DIRECTION\s+(\S+)\s*;", pin_body)
+        use = re.search(r"USE\s+(\S+)\s*;", pin_body)
+        rects = tuple(Rect(*map(float, found))
+                      for found in re.findall(r"RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", pin_body))
+        pins[pin_name] = MacroPin(pin_name, direction.group(1) if direction else "",
+                                  use.group(1) if use else "SIGNAL", rects)
+    return Macro(name, float(size.group(1)), float(size.group(2)), site.group(1), pins)
+
+
+# ----------------------------------------------------------------------------
+# Row template
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class RowTemplate:
+    site:            Site
+    vdd_rail:        tuple      # y1, y2 of the VDD rail, um
+    vss_rail:        tuple      # y1, y2 of the VSS rail, um
+    nwell:           tuple      # y1, y2, overhang past each side
+    psd_pmos:        tuple      # y1, y2, overhang
+    psd_tie:         tuple      # y1, y2, overhang
+    ntap:            tuple      # y1, y2 of the NWell tie strip
+    ptap:            tuple      # y1, y2 of the substrate tie strip
+    tie_contacts:    tuple      # first x, pitch, size
+    ntap_contact_y:  tuple      # y1, y2
+    ptap_contact_y:  tuple      # y1, y2
+
+    @property
+    def height(self):
+        return self.site.height
+
+    @property
+    def rail_width(self):
+        return round(self.vdd_rail[1] - self.vdd_rail[0], 4)
+
+
+def full_width_rect(rects, width, name):
+    for rect in rects:
+        if abs(rect.x1) < 1e-6 and abs(rect.x2 - width) < 1e-6:
+            return rect
+    raise KitError(f"pin {name} has no rail across the cell")
+
+
+def gds_boxes(cell, layer_index):
+    boxes = []
+    for shape in cell.shapes(layer_index).each():
+        boxes.append(shape.bbox())
+    return boxes
+
+
+@lru_cache(maxsize=4)
+def row_template(root=None, cell_name=REFERENCE_CELL):
+    import klayout.db as db
+
+    kit = paths(root)
+    site = read_site(kit.lef)
+    macro = read_macro(kit.lef, cell_name)
+    if macro.site != site.name or abs(macro.height - site.height) > 1e-6:
+        raise KitError(f"{cell_name} is not on {site.name} in {kit.lef}")
+    vdd = full_width_rect(macro.pins["VDD"].rects, macro.width, "VDD")
+    vss = full_width_rect(macro.pins["VSS"].rects, macro.width, "VSS")
+
+    layout = db.Layout()
+    if not kit.gds.is_file():
+        raise KitError(f"kit file {kit.gds} is missing")
+    layout.read(str(kit.gds))
+    if not layout.has_cell(cell_name):
+        raise KitError(f"{cell_name} is not in {kit.gds}")
+    cell = layout.cell(cell_name)
+    scale = layout.dbu
+
+    def index(name, purpose="drawing"):
+        return layout.layer(*layer(name, purpose, kit))
+
+    boundary = gds_boxes(cell, index("prBoundary", "boundary"))
+    if len(boundary) != 1:
+        raise KitError(f"{cell_name} has {len(boundary)} prBoundary shapes")
+    frame = boundary[0]
+    height_dbu = frame.height()
+
+    def span(box):
+        return (round(box.bottom * scale, 4), round(box.top * scale, 4),
+                round((frame.left - box.left) * scale, 4))
+
+    nwell = gds_boxes(cell, index("NWell"))
+    if len(nwell) != 1:
+        raise KitError(f"{cell_name} has {len(nwell)} NWell shapes")
+    psd = sorted(gds_boxes(cell, index("pSD")), key=lambda box: box.bottom)
+    if len(psd) != 2:
+        raise KitError(f"{cell_name} has {len(psd)} pSD shapes")
+
+    active = gds_boxes(cell, index("Activ"))
+    strips = [box for box in active if box.left == frame.left and box.right == frame.right]
+    ptap = [box for box in strips if box.bottom < 0 < box.top]
+    ntap = [box for box in strips if box.bottom < height_dbu < box.top]
+    if len(ptap) != 1 or len(ntap) != 1:
+        raise KitError(f"{cell_name} lacks one tie strip under each rail")
+
+    contacts = {(box.left, box.bottom, box.right, box.top) for box in gds_boxes(cell, index("Cont"))}
+    bottom_row = sorted(box for box in contacts if box[1] < 0 < box[3])
+    top_row = sorted(box for box in contacts if box[1] < height_dbu < box[3])
+    if len(bottom_row) < 2 or len(top_row) < 2:
+        raise KitError(f"{cell_name} has too few tie contacts to give their pitch")
+    pitch = bottom_row[1][0] - bottom_row[0][0]
+    size = bottom_row[0][2] - bottom_row[0][0]
+
+    return RowTemplate(
+        site           = site,
+        vdd_rail       = (vdd.y1, vdd.y2),
+        vss_rail       = (vss.y1, vss.y2),
+        nwell          = span(nwell[0]),
+        psd_pmos       = span(psd[1]),
+        psd_tie        = span(psd[0]),
+        ntap           = (round(ntap[0].bottom * scale, 4), round(ntap[0].top * scale, 4)),
+        ptap           = (round(ptap[0].bottom * scale, 4), round(ptap[0].top * scale, 4)),
+        tie_contacts   = (round((bottom_row[0][0] - frame.left) * scale, 4),
+                          round(pitch * scale, 4), round(size * scale, 4)),
+        ntap_contact_y = (round(top_row[0][1] * scale, 4), round(top_row[0][3] * scale, 4)),
+        ptap_contact_y = (round(bottom_row[0][1] * scale, 4), round(bottom_row[0][3] * scale, 4)),
+    )
+
+
+# ----------------------------------------------------------------------------
+# Design rules
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Rules:
+    deck:    dict       # values of the main deck, keyed as in its JSON
+    extra:   dict       # values stated by the extra rules deck
+    sources: tuple
+
+    def value(self, name):
+        key = name.replace(".", "_")
+        if key in self.deck:
+            if self.deck[key] is None:
+                raise MissingRule(f"rule {name} has no value in {', '.join(map(str, self.sources[:-1]))}")
+            return self.deck[key]
+        if key in self.extra:
+            return self.extra[key]
+        raise MissingRule(f"rule {name} is in none of {', '.join(map(str, self.sources))}")
+
+    def __getitem__(self, name):
+        return self.value(name)
+
+    def conflicts(self):
+        return sorted(key for key in self.deck.keys() & self.extra.keys()
+                      if self.deck[key] is None or abs(self.deck[key] - self.extra[key]) > 1e-9)
+
+
+def read_rule_json(path):
+    try:
+        data = json.loads(read_text(path))
+    except json.JSONDecodeError as error:
+        raise KitError(f"{path} is not JSON: {error}") from error
+    rules = data.get("drc_rules") if isinstance(data, dict) else None
+    if not isinstance(rules, dict) or not rules:
+        raise KitError(f"{path} has no drc_rules table")
+    values = {}
+    for key, value in rules.items():
+
+        # A few rules are text only (LBE_h says 'No value'), and stay unreadable as numbers
+        if isinstance(value, str):
+            values[key] = None
+        elif isinstance(value, (int, float)) and not isinstance(value, bool):
+            values[key] = float(value)
+        else:
+            raise KitError(f"rule {key} in {path} is neither a number nor text")
+    return values
+
+
+def read_extra_rules(path):
+    text = read_text(path)
+    values = {}
+    for name, message in re.findall(r'output\("([^"]+)",\s*"([^"]*)"\)', text):
+        found = re.search(r"=\s*(-?[0-9]+(?:\.[0-9]+)?)\s*$", message)
+        if found:
+            values[name.replace(".", "_")] = float(found.group(1))
+    if not values:
+        raise KitError(f"no rule values stated in {path}")
+    return values
+
+
+def rules(root=None):
+    kit = paths(root)
+
+    # The deck merges its JSON tables as tech.merge(default), so the default table
+    # wins on a key that both hold, and the tech table only adds keys.
+    default = read_rule_json(kit.default_rules)
+    sources = [kit.default_rules]
+    merged = {}
+    if kit.tech_rules.is_file():
+        merged.update(read_rule_json(kit.tech_rules))
+        sources.insert(0, kit.tech_rules)
+    merged.update(default)
+
+    extra = read_extra_rules(kit.extra_rules)
+    sources.append(kit.extra_rules)
+    return Rules(merged, extra, tuple(sources))

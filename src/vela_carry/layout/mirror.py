@@ -1,0 +1,250 @@
+# ============================================================================
+# mirror.py    Mirror carry stage and output inverter on one strip
+# ============================================================================
+
+from dataclasses import dataclass, field
+
+
+def snap(value):
+    return round(round(value / 0.005) * 0.005, 4)
+
+
+# ----------------------------------------------------------------------------
+# Vertical stack
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Stack:
+    n_bottom:    float
+    n_top:       float
+    p_bottom:    float
+    p_top:       float
+    n_low:       tuple      # contact row at the bottom of the NMOS, y1 y2
+    n_high:      tuple      # contact row at the top of the NMOS
+    p_low:       tuple
+    p_high:      tuple
+    vss_strap:   float      # top of a strap from the VSS rail
+    vdd_strap:   float      # bottom of a strap from the VDD rail
+    level_1:     tuple      # gate contacts next to the NMOS
+    level_2:     tuple      # pin landings between the two
+    level_3:     tuple      # gate contacts next to the PMOS
+
+
+def stack(rules, template, nmos_w, pmos_w):
+    contact = rules["Cnt.a"]
+    enclosure = rules["Cnt.c"]
+    endcap = rules["M1.c1"]
+    space = rules["M1.b"]
+
+    n_bottom = snap(max(template.psd_tie[1] + rules["pSD.j"],
+                        template.ptap[1] + rules["Act.b"],
+                        template.ptap[1] + rules["Gat.d"] + rules["Gat.c"]))
+    p_top = snap(min(template.psd_pmos[1] - rules["pSD.i"],
+                     template.ntap[0] - rules["Act.b"],
+                     template.ntap[0] - rules["Gat.d"] - rules["Gat.c"]))
+    n_top = snap(n_bottom + nmos_w)
+    p_bottom = snap(p_top - pmos_w)
+
+    # Wells and implants of the row
+    nwell_bottom = template.nwell[0]
+    psd_bottom = template.psd_pmos[0]
+    problems = []
+    if n_top + rules["NW.d"] > nwell_bottom + 1e-9:
+        problems.append("NMOS too close to the NWell (NW.d)")
+    if n_top + rules["pSD.j"] > psd_bottom + 1e-9:
+        problems.append("NMOS gate too close to pSD (pSD.j)")
+    if p_bottom - rules["NW.c"] < nwell_bottom - 1e-9:
+        problems.append("PMOS not enclosed by the NWell (NW.c)")
+    if p_bottom - rules["pSD.i"] < psd_bottom - 1e-9:
+        problems.append("PMOS gate not enclosed by pSD (pSD.i)")
+
+    n_low = (snap(n_bottom + enclosure), snap(n_bottom + enclosure + contact))
+    n_high = (snap(n_top - enclosure - contact), snap(n_top - enclosure))
+    p_low = (snap(p_bottom + enclosure), snap(p_bottom + enclosure + contact))
+    p_high = (snap(p_top - enclosure - contact), snap(p_top - enclosure))
+    vss_strap = snap(n_low[1] + endcap)
+    vdd_strap = snap(p_high[0] - endcap)
+    if n_high[0] - vss_strap < space - 1e-9 or p_low[1] > vdd_strap - space + 1e-9:
+        problems.append("a device is too narrow for a strap and a run beside it")
+
+    level_1 = (snap(n_top + rules["Cnt.e"]), snap(n_top + rules["Cnt.e"] + contact))
+    level_3 = (snap(p_bottom - rules["Cnt.e"] - contact), snap(p_bottom - rules["Cnt.e"]))
+    level_2 = (snap(level_1[1] + space), snap(level_3[0] - space))
+    if level_1[0] - n_high[1] < space - 1e-9 or p_low[0] - level_3[1] < space - 1e-9:
+        problems.append("gate contacts too close to the diffusion runs")
+    via_landing = 0.21
+    if level_2[1] - level_2[0] < via_landing - 1e-9:
+        problems.append(f"middle landing {level_2[1] - level_2[0]:.3f} um is below a via landing")
+    if problems:
+        raise ValueError("stack: " + "; ".join(problems))
+
+    return Stack(n_bottom, n_top, p_bottom, p_top, n_low, n_high, p_low, p_high,
+                 vss_strap, vdd_strap, level_1, level_2, level_3)
+
+
+# ----------------------------------------------------------------------------
+# Strip of gates along the row
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Strip:
+    left:     float
+    gates:    list = field(default_factory=list)     # gate centres
+    regions:  list = field(default_factory=list)     # diffusion region centres
+    right:    float = 0.0
+
+
+def strip(rules, left, gaps):
+    # gaps names each diffusion region in turn: "contact", or a width in um
+    gate = rules["Gat.a"]
+    contact = rules["Cnt.a"]
+    to_gate = rules["Cnt.f"]
+    end = rules["Cnt.c"] + contact + to_gate
+    result = Strip(left)
+    result.regions.append(snap(left + rules["Cnt.c"] + contact / 2))
+    x = snap(left + end)
+    for gap in gaps:
+        result.gates.append(snap(x + gate / 2))
+        x = snap(x + gate)
+        if gap == "contact":
+            result.regions.append(snap(x + to_gate + contact / 2))
+            x = snap(x + 2 * to_gate + contact)
+        else:
+            if gap < rules["Gat.b"] - 1e-9:
+                raise ValueError(f"strip: open gap {gap} is below Gat.b")
+            result.regions.append(snap(x + gap / 2))
+            x = snap(x + gap)
+    result.gates.append(snap(x + gate / 2))
+    x = snap(x + gate)
+    result.regions.append(snap(x + to_gate + contact / 2))
+    result.right = snap(x + end)
+    return result
+
+
+def strip_length(rules, gaps):
+    return strip(rules, 0.0, gaps).right
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+class Drawer:
+
+    def __init__(self, canvas, stack_, strip_):
+        self.canvas = canvas
+        self.rules = canvas.rules
+        self.stack = stack_
+        self.strip = strip_
+        self.half_contact = self.rules["Cnt.a"] / 2
+        self.half_wire = self.rules["M1.a"] / 2
+        self.endcap = self.rules["M1.c1"]
+
+    def devices(self):
+        canvas, stack_, strip_ = self.canvas, self.stack, self.strip
+        canvas.box("Activ", strip_.left, stack_.n_bottom, strip_.right, stack_.n_top)
+        canvas.box("Activ", strip_.left, stack_.p_bottom, strip_.right, stack_.p_top)
+        half_gate = self.rules["Gat.a"] / 2
+        end = self.rules["Gat.c"]
+        for gate in strip_.gates:
+            canvas.box("GatPoly", gate - half_gate, stack_.n_bottom - end,
+                       gate + half_gate, stack_.p_top + end)
+
+    def diffusion_contact(self, region, row):
+        x = self.strip.regions[region]
+        y = (row[0] + row[1]) / 2
+        self.canvas.contact(x, y)
+        return x
+
+    def vss_tap(self, region):
+        x = self.diffusion_contact(region, self.stack.n_low)
+        rail_top = self.canvas.kit and 0.0
+        self.canvas.box("Metal1", x - self.half_wire, rail_top, x + self.half_wire, self.stack.vss_strap)
+
+    def vdd_tap(self, region, height):
+        x = self.diffusion_contact(region, self.stack.p_high)
+        self.canvas.box("Metal1", x - self.half_wire, self.stack.vdd_strap, x + self.half_wire, height)
+
+    def run(self, row, first, last, right=None):
+        # Contacts at both ends of a horizontal run, with end caps along it
+        x1 = self.diffusion_contact(first, row)
+        x2 = self.diffusion_contact(last, row) if last is not None else None
+        left = x1 - self.half_contact - self.endcap
+        end = right if right is not None else x2 + self.half_contact + self.endcap
+        return self.canvas.box("Metal1", left, row[0], end, row[1])
+
+    def gate_contact(self, gate, level, offset=0.0):
+        x = self.strip.gates[gate] + offset
+        y = (level[0] + level[1]) / 2
+        pad = self.half_contact + self.rules["Cnt.d"]
+        self.canvas.box("GatPoly", x - pad, y - pad, x + pad, y + pad)
+        self.canvas.contact(x, y)
+        return x
+
+    def wire(self, x1, y1, x2, y2):
+        return self.canvas.box("Metal1", x1, y1, x2, y2)
+
+
+def carry_stage(drawer):
+    # Gates A B C B A on the first five columns, regions y VSS y COn x VSS
+    stack_, strip_ = drawer.stack, drawer.strip
+    half = drawer.half_contact
+    endcap = drawer.endcap
+    landing = 0.145
+    space = drawer.rules["M1.b"]
+
+    # Rails to the parallel pair and the series pair
+    drawer.vss_tap(1)
+    drawer.vss_tap(5)
+
+    # Inner node y and y' around the rail contact
+    drawer.run(stack_.n_high, 0, 2)
+    drawer.run(stack_.p_low, 0, 2)
+
+    # Inputs
+    a_left = drawer.gate_contact(0, stack_.level_1)
+    a_right = drawer.gate_contact(4, stack_.level_1)
+    a_bar = drawer.wire(a_left - half - endcap, stack_.level_1[0], a_right + half + endcap, stack_.level_1[1])
+    a_pin = drawer.wire(a_left - landing, stack_.level_1[0], a_left + landing, stack_.level_2[1])
+
+    b_left = drawer.gate_contact(1, stack_.level_3)
+    b_right = drawer.gate_contact(3, stack_.level_3)
+    b_bar = drawer.wire(b_left - half - endcap, stack_.level_3[0], b_right + half + endcap, stack_.level_3[1])
+    b_pin = drawer.wire(b_left - landing, stack_.level_2[0], b_left + landing, stack_.level_3[1])
+
+    # The C landing is stretched towards column 4 to meet the Metal1 area rule
+    c_x = drawer.gate_contact(2, stack_.level_2)
+    c_width = drawer.rules["M1.d"] / (stack_.level_2[1] - stack_.level_2[0])
+    c_pin = drawer.wire(c_x - landing, stack_.level_2[0], c_x - landing + snap(c_width + 0.0049),
+                        stack_.level_2[1])
+
+    # Carry node runs to a riser past the A contact
+    riser_left = a_bar[2] + space
+    return {
+        "A":          [a_bar, a_pin],
+        "B":          [b_bar, b_pin],
+        "C":          [c_pin],
+        "riser_left": riser_left,
+    }
+
+
+def output_inverter(drawer, carry, gate, region, output_width=0.21):
+    # Inverter on the last column, driven from the carry node riser
+    stack_, strip_ = drawer.stack, drawer.strip
+    half = drawer.half_contact
+    space = drawer.rules["M1.b"]
+
+    output_left = strip_.regions[region] - drawer.half_wire
+    output = (output_left, stack_.n_low[0] - drawer.endcap,
+              output_left + output_width, stack_.p_high[1] + drawer.endcap)
+    for row in (stack_.n_low, stack_.n_high, stack_.p_low, stack_.p_high):
+        drawer.diffusion_contact(region, row)
+    drawer.wire(*output)
+
+    input_x = output_left - space - half
+    drawer.gate_contact(gate, stack_.level_3, offset=input_x - strip_.gates[gate])
+    riser_right = input_x + half
+    drawer.run(stack_.n_high, 3, None, right=riser_right)
+    drawer.run(stack_.p_low, 3, None, right=riser_right)
+    drawer.wire(carry["riser_left"], stack_.n_high[0], riser_right, stack_.p_low[1])
+    return {"X": [output]}

@@ -1,0 +1,201 @@
+# ============================================================================
+# lef.py    LEF abstract of a row cell, read from its GDS
+# ============================================================================
+
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from vela_carry import kit
+
+POWER_PINS   = {"VDD": "POWER", "VSS": "GROUND"}
+DIRECTIONS   = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+
+
+class LefError(Exception):
+    pass
+
+
+@dataclass
+class PinAbstract:
+    name:       str
+    direction:  str
+    use:        str
+    rects:      list
+    gate_area:  float = 0.0
+    diff_area:  float = 0.0
+
+
+@dataclass
+class CellAbstract:
+    name:   str
+    width:  float
+    height: float
+    site:   str
+    pins:   list
+    obstructions: list
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def pin_directions(cdl_path, cell):
+    text = Path(cdl_path).read_text()
+    header = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    info = re.search(r"^\*\.PININFO\s+(.*)$", text, re.M | re.I)
+    if not header or not info:
+        raise LefError(f"{cdl_path} has no .subckt {cell} with a .PININFO line")
+    order = header.group(1).split()
+    directions = {}
+    for item in info.group(1).split():
+        name, _, kind = item.partition(":")
+        if kind not in DIRECTIONS:
+            raise LefError(f"{cdl_path}: pin {name} has direction '{kind}'")
+        directions[name] = DIRECTIONS[kind]
+    if set(order) != set(directions):
+        raise LefError(f"{cdl_path}: .PININFO does not name the pins of .subckt {cell}")
+    return order, directions
+
+
+def boxes_of(region):
+    result = []
+    for polygon in region.each():
+        for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = part.bbox()
+            if db.Polygon(box).area() != part.area():
+                raise LefError(f"a Metal1 shape at {box} is not made of rectangles")
+            result.append(box)
+    return result
+
+
+def abstract(gds_path, cdl_path, cell_name, kit_paths=None):
+    kit_paths = kit_paths or kit.paths()
+    layout = db.Layout()
+    layout.read(str(gds_path))
+    if not layout.has_cell(cell_name):
+        raise LefError(f"{gds_path} has no cell {cell_name}")
+    cell = layout.cell(cell_name)
+    scale = layout.dbu
+
+    def region(name, purpose="drawing"):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(name, purpose, kit_paths)))).merged()
+
+    metal = region("Metal1")
+    contacts = region("Cont")
+    poly = region("GatPoly")
+    active = region("Activ")
+    gates = active & poly
+    diffusion = active - poly
+    boundary = region("prBoundary", "boundary")
+    if boundary.count() != 1:
+        raise LefError(f"{cell_name} needs one prBoundary, has {boundary.count()}")
+    frame = boundary.bbox()
+
+    # Labels on the Metal1 text layer name the nets
+    labels = {}
+    text_layer = layout.layer(*kit.layer("Metal1", "text", kit_paths))
+    for shape in cell.shapes(text_layer).each():
+        if shape.is_text():
+            labels.setdefault(shape.text.string, []).append(shape.text.trans.disp)
+
+    order, directions = pin_directions(cdl_path, cell_name)
+    site = kit.read_site(kit_paths.lef)
+    pins = []
+    claimed = db.Region()
+    for name in order:
+        if name not in labels:
+            raise LefError(f"{cell_name}: pin {name} has no label on Metal1")
+        net = db.Region()
+        for point in labels[name]:
+            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            touched = metal.interacting(probe)
+            if touched.is_empty():
+                raise LefError(f"{cell_name}: label {name} is not on Metal1")
+            net += touched
+        net.merge()
+        if not (claimed & net).is_empty():
+            raise LefError(f"{cell_name}: pin {name} shares metal with another pin")
+        claimed += net
+
+        pin_contacts = contacts.interacting(net)
+        gate_area = gates.interacting(poly.interacting(pin_contacts)).area() * scale * scale
+        diff_area = diffusion.interacting(pin_contacts).area() * scale * scale
+        use = POWER_PINS.get(name, "SIGNAL")
+        pins.append(PinAbstract(name, directions[name], use, boxes_of(net),
+                                gate_area if directions[name] == "INPUT" else 0.0,
+                                diff_area if directions[name] == "OUTPUT" else 0.0))
+
+    obstructions = boxes_of(metal - claimed)
+    width = frame.width() * scale
+    height = frame.height() * scale
+    if abs(height - site.height) > 1e-6:
+        raise LefError(f"{cell_name} is {height} um high, {site.name} is {site.height}")
+    return CellAbstract(cell_name, width, height, site.name, pins, obstructions), scale
+
+
+# ----------------------------------------------------------------------------
+# Writing
+# ----------------------------------------------------------------------------
+
+def number(value):
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
+
+
+def rect_line(box, scale):
+    return (f"        RECT {number(box.left * scale)} {number(box.bottom * scale)} "
+            f"{number(box.right * scale)} {number(box.top * scale)} ;")
+
+
+def render(cell, scale, command):
+    lines = [
+        f"# {cell.name}.lef    LEF abstract of {cell.name}",
+        f"# Generated by `{command}` from the cell's GDS; do not edit.",
+        "",
+        "VERSION 5.7 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {cell.name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {cell.name} 0 0 ;",
+        f"  SIZE {number(cell.width)} BY {number(cell.height)} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {cell.site} ;",
+    ]
+    for pin in cell.pins:
+        lines += [f"  PIN {pin.name}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]
+        if pin.use in ("POWER", "GROUND"):
+            lines.append("    SHAPE ABUTMENT ;")
+        elif pin.direction == "INPUT":
+            lines += ["    ANTENNAMODEL OXIDE1 ;",
+                      f"      ANTENNAGATEAREA {number(pin.gate_area)} LAYER Metal1 ;"]
+        elif pin.direction == "OUTPUT":
+            lines.append(f"    ANTENNADIFFAREA {number(pin.diff_area)} LAYER Metal1 ;")
+        lines += ["    PORT", "      LAYER Metal1 ;"]
+        lines += [rect_line(box, scale) for box in pin.rects]
+        lines += ["    END", f"  END {pin.name}"]
+    if cell.obstructions:
+        lines += ["  OBS", "    LAYER Metal1 ;"]
+        lines += [rect_line(box, scale).replace("        ", "      ", 1) for box in cell.obstructions]
+        lines.append("  END")
+    lines += [f"END {cell.name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def main(arguments):
+    if len(arguments) != 4:
+        raise SystemExit("usage: python -m vela_carry.lef CELL GDS CDL OUT")
+    cell_name, gds_path, cdl_path, out_path = arguments
+    cell, scale = abstract(gds_path, cdl_path, cell_name)
+    command = f"python -m vela_carry.lef {cell_name} build/gds/{cell_name}.gds cdl/{cell_name}.cdl"
+    Path(out_path).write_text(render(cell, scale, command))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
