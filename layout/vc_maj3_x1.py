@@ -12,8 +12,8 @@ CELL  = "vc_maj3_x1"
 SITES = 8
 
 
-def build(path):
-    canvas = Canvas(CELL)
+def build(path, kit_paths=None):
+    canvas = Canvas(CELL, kit_paths)
     rules = canvas.rules
     sizes = spec.load().base
     frame = row.frame(canvas, SITES)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from vela_carry import spec
+from vela_carry import kit, spec
 from vela_carry.spec import SpecError
 
 REAL_TEXT = (spec.ROOT / spec.SPEC_PATH).read_text()
@@ -98,10 +98,8 @@ def test_monte_carlo_covers_every_corner():
 
 
 def test_grids_equal_kit_template():
-    liberty = (Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
-               / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib")
-    if not os.environ.get("PDK_ROOT") or not liberty.is_file():
-        pytest.skip("kit Liberty not found under PDK_ROOT")
+    liberty = kit.paths().liberty("typ_1p20V_25C")
+    assert liberty.is_file(), f"{liberty} is missing"
     found = re.search(r"lu_table_template \(TIMING_DELAY_7x7ds1\)\s*\{(.*?)\}", liberty.read_text(), re.S)
     assert found
     indices = re.findall(r'index_\d\s*\("([^"]*)"\)', found.group(1))

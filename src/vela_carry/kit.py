@@ -248,22 +248,29 @@ def gds_boxes(cell, layer_index):
 
 @lru_cache(maxsize=4)
 def row_template(root=None, cell_name=REFERENCE_CELL):
+    kit = paths(root)
+    return read_row(kit.lef, kit.lef, kit.gds, cell_name, kit)
+
+
+def read_row(site_lef, cell_lef, gds_path, cell_name, kit):
     import klayout.db as db
 
-    kit = paths(root)
-    site = read_site(kit.lef)
-    macro = read_macro(kit.lef, cell_name)
+    site = read_site(site_lef)
+    macro = read_macro(cell_lef, cell_name)
     if macro.site != site.name or abs(macro.height - site.height) > 1e-6:
-        raise KitError(f"{cell_name} is not on {site.name} in {kit.lef}")
+        raise KitError(f"{cell_name} is not on {site.name} in {cell_lef}")
+    for rail in ("VDD", "VSS"):
+        if rail not in macro.pins:
+            raise KitError(f"{cell_name} in {cell_lef} has no {rail} pin")
     vdd = full_width_rect(macro.pins["VDD"].rects, macro.width, "VDD")
     vss = full_width_rect(macro.pins["VSS"].rects, macro.width, "VSS")
 
     layout = db.Layout()
-    if not kit.gds.is_file():
-        raise KitError(f"kit file {kit.gds} is missing")
-    layout.read(str(kit.gds))
+    if not Path(gds_path).is_file():
+        raise KitError(f"layout file {gds_path} is missing")
+    layout.read(str(gds_path))
     if not layout.has_cell(cell_name):
-        raise KitError(f"{cell_name} is not in {kit.gds}")
+        raise KitError(f"{cell_name} is not in {gds_path}")
     cell = layout.cell(cell_name)
     scale = layout.dbu
 
@@ -276,21 +283,34 @@ def row_template(root=None, cell_name=REFERENCE_CELL):
     frame = boundary[0]
     height_dbu = frame.height()
 
-    def span(box):
-        return (round(box.bottom * scale, 4), round(box.top * scale, 4),
-                round((frame.left - box.left) * scale, 4))
+    # Edges are read where the shapes cross the cell's sides, since the kit draws
+    # wells and implants as boxes or polygons that may overlap inside the cell
+    def crossings(name):
+        region = db.Region(cell.shapes(index(name))).merged()
+        found = None
+        for x in (frame.left + 1, frame.right - 2):
+            probe = db.Region(db.Box(x, frame.bottom - 10 * height_dbu, x + 1, frame.top + 10 * height_dbu))
+            spans = sorted((box.bottom, box.top) for box in (region & probe).each_merged()
+                           for box in [box.bbox()])
+            if found is not None and spans != found:
+                raise KitError(f"{cell_name}: {name} differs between the two sides")
+            found = spans
+        pieces = []
+        for bottom, top in found:
+            touching = region.interacting(db.Region(db.Box(frame.left, bottom, frame.left + 1, top)))
+            overhang = frame.left - touching.bbox().left
+            pieces.append((round(bottom * scale, 4), round(top * scale, 4), round(overhang * scale, 4)))
+        return pieces
 
-    nwell = gds_boxes(cell, index("NWell"))
+    nwell = crossings("NWell")
     if len(nwell) != 1:
-        raise KitError(f"{cell_name} has {len(nwell)} NWell shapes")
-    psd = sorted(gds_boxes(cell, index("pSD")), key=lambda box: box.bottom)
+        raise KitError(f"{cell_name} has {len(nwell)} NWell spans at its sides")
+    psd = crossings("pSD")
     if len(psd) != 2:
-        raise KitError(f"{cell_name} has {len(psd)} pSD shapes")
-
-    active = gds_boxes(cell, index("Activ"))
-    strips = [box for box in active if box.left == frame.left and box.right == frame.right]
-    ptap = [box for box in strips if box.bottom < 0 < box.top]
-    ntap = [box for box in strips if box.bottom < height_dbu < box.top]
+        raise KitError(f"{cell_name} has {len(psd)} pSD spans at its sides")
+    active = crossings("Activ")
+    ptap = [span for span in active if span[0] < 0 < span[1]]
+    ntap = [span for span in active if span[0] < frame.height() * scale < span[1]]
     if len(ptap) != 1 or len(ntap) != 1:
         raise KitError(f"{cell_name} lacks one tie strip under each rail")
 
@@ -306,11 +326,11 @@ def row_template(root=None, cell_name=REFERENCE_CELL):
         site           = site,
         vdd_rail       = (vdd.y1, vdd.y2),
         vss_rail       = (vss.y1, vss.y2),
-        nwell          = span(nwell[0]),
-        psd_pmos       = span(psd[1]),
-        psd_tie        = span(psd[0]),
-        ntap           = (round(ntap[0].bottom * scale, 4), round(ntap[0].top * scale, 4)),
-        ptap           = (round(ptap[0].bottom * scale, 4), round(ptap[0].top * scale, 4)),
+        nwell          = nwell[0],
+        psd_pmos       = psd[1],
+        psd_tie        = psd[0],
+        ntap           = ntap[0][:2],
+        ptap           = ptap[0][:2],
         tie_contacts   = (round((bottom_row[0][0] - frame.left) * scale, 4),
                           round(pitch * scale, 4), round(size * scale, 4)),
         ntap_contact_y = (round(top_row[0][1] * scale, 4), round(top_row[0][3] * scale, 4)),

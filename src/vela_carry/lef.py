@@ -4,7 +4,7 @@
 
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
@@ -13,6 +13,10 @@ from vela_carry import kit
 
 POWER_PINS   = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS   = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+PIN_LAYER    = "Metal1"
+NUMBER       = r"-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+RECT_LINE    = re.compile(rf"RECT\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s*;")
+ANTENNA_LINE = re.compile(rf"(ANTENNAGATEAREA|ANTENNADIFFAREA)\s+({NUMBER})(?:\s+LAYER\s+(\S+))?\s*;")
 
 
 class LefError(Exception):
@@ -72,19 +76,42 @@ def boxes_of(region):
     return result
 
 
-def abstract(gds_path, cdl_path, cell_name, kit_paths=None):
-    kit_paths = kit_paths or kit.paths()
+def open_cell(gds_path, cell_name):
+    if not Path(gds_path).is_file():
+        raise LefError(f"{gds_path} is missing")
     layout = db.Layout()
-    layout.read(str(gds_path))
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        raise LefError(f"{gds_path} cannot be read, {error}") from None
     if not layout.has_cell(cell_name):
         raise LefError(f"{gds_path} has no cell {cell_name}")
-    cell = layout.cell(cell_name)
+    return layout, layout.cell(cell_name)
+
+
+def read_labels(layout, cell, kit_paths):
+    labels = {}
+    text_layer = layout.layer(*kit.layer(PIN_LAYER, "text", kit_paths))
+    for shape in cell.shapes(text_layer).each():
+        if shape.is_text():
+            labels.setdefault(shape.text.string, []).append(shape.text.trans.disp)
+    return labels
+
+
+def touched_metal(metal, point):
+    probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+    return metal.interacting(probe)
+
+
+def abstract(gds_path, cdl_path, cell_name, kit_paths=None):
+    kit_paths = kit_paths or kit.paths()
+    layout, cell = open_cell(gds_path, cell_name)
     scale = layout.dbu
 
     def region(name, purpose="drawing"):
         return db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(name, purpose, kit_paths)))).merged()
 
-    metal = region("Metal1")
+    metal = region(PIN_LAYER)
     contacts = region("Cont")
     poly = region("GatPoly")
     active = region("Activ")
@@ -96,11 +123,7 @@ def abstract(gds_path, cdl_path, cell_name, kit_paths=None):
     frame = boundary.bbox()
 
     # Labels on the Metal1 text layer name the nets
-    labels = {}
-    text_layer = layout.layer(*kit.layer("Metal1", "text", kit_paths))
-    for shape in cell.shapes(text_layer).each():
-        if shape.is_text():
-            labels.setdefault(shape.text.string, []).append(shape.text.trans.disp)
+    labels = read_labels(layout, cell, kit_paths)
 
     order, directions = pin_directions(cdl_path, cell_name)
     site = kit.read_site(kit_paths.lef)
@@ -111,8 +134,7 @@ def abstract(gds_path, cdl_path, cell_name, kit_paths=None):
             raise LefError(f"{cell_name}: pin {name} has no label on Metal1")
         net = db.Region()
         for point in labels[name]:
-            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-            touched = metal.interacting(probe)
+            touched = touched_metal(metal, point)
             if touched.is_empty():
                 raise LefError(f"{cell_name}: label {name} is not on Metal1")
             net += touched
@@ -151,6 +173,10 @@ def rect_line(box, scale):
             f"{number(box.right * scale)} {number(box.top * scale)} ;")
 
 
+def box_order(box):
+    return (box.bottom, box.left, box.top, box.right)
+
+
 def render(cell, scale, command):
     lines = [
         f"# {cell.name}.lef    LEF abstract of {cell.name}",
@@ -178,19 +204,23 @@ def render(cell, scale, command):
         elif pin.direction == "OUTPUT":
             lines.append(f"    ANTENNADIFFAREA {number(pin.diff_area)} LAYER Metal1 ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
-        lines += [rect_line(box, scale) for box in pin.rects]
+        lines += [rect_line(box, scale) for box in sorted(pin.rects, key=box_order)]
         lines += ["    END", f"  END {pin.name}"]
     if cell.obstructions:
         lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [rect_line(box, scale).replace("        ", "      ", 1) for box in cell.obstructions]
+        lines += [rect_line(box, scale).replace("        ", "      ", 1)
+                  for box in sorted(cell.obstructions, key=box_order)]
         lines.append("  END")
     lines += [f"END {cell.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
 
 
 def main(arguments):
+    if len(arguments) == 4 and arguments[0] == "check":
+        check(*arguments[1:])
     if len(arguments) != 4:
-        raise SystemExit("usage: python -m vela_carry.lef CELL GDS CDL OUT")
+        raise SystemExit("usage: python -m vela_carry.lef CELL GDS CDL OUT\n"
+                         "       python -m vela_carry.lef check CELL GDS LEF")
     cell_name, gds_path, cdl_path, out_path = arguments
     cell, scale = abstract(gds_path, cdl_path, cell_name)
     command = f"python -m vela_carry.lef {cell_name} build/gds/{cell_name}.gds cdl/{cell_name}.cdl"

@@ -100,6 +100,8 @@ def strip(rules, left, gaps):
     contact = rules["Cnt.a"]
     to_gate = rules["Cnt.f"]
     end = rules["Cnt.c"] + contact + to_gate
+    if end < rules["Act.c"] - 1e-9:
+        raise ValueError("strip: a contacted end is shorter than Act.c")
     result = Strip(left)
     result.regions.append(snap(left + rules["Cnt.c"] + contact / 2))
     x = snap(left + end)

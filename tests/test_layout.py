@@ -1,0 +1,144 @@
+# ============================================================================
+# test_layout.py    Row template, stack and gates of the drawn cells
+# ============================================================================
+
+import subprocess
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from vela_carry import kit, spec
+from vela_carry.layout import mirror
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = tomllib.loads((ROOT / "signoff" / "vela_carry.toml").read_text())["library"]["cells"]
+
+
+def built(*targets):
+    done = subprocess.run(["make", *targets], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return [ROOT / target for target in targets]
+
+
+class Edited:
+    # Kit rules with some values replaced
+    def __init__(self, **values):
+        self.rules = kit.rules()
+        self.values = {key.replace("_", "."): value for key, value in values.items()}
+
+    def __getitem__(self, name):
+        return self.values.get(name, None) or self.rules[name]
+
+
+# ----------------------------------------------------------------------------
+# Drawn cells against the kit's row
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_row_equals_kit_row(cell):
+    gds, lef = built(f"build/gds/{cell}.gds", f"build/lef/{cell}.lef")
+    paths = kit.paths()
+    assert kit.read_row(paths.lef, lef, gds, cell, paths) == kit.row_template()
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_gates_are_straight_rectangles(cell):
+    gds, = built(f"build/gds/{cell}.gds")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    region = lambda name: db.Region(top.begin_shapes_rec(layout.layer(*kit.layer(name)))).merged()
+    gates = region("GatPoly") & region("Activ")
+    base = spec.load().base
+    rules = kit.rules()
+    heights = {round(base.nmos_w_um, 3), round(base.pmos_w_um, 3)}
+    assert gates.count() > 0
+    for gate in gates.each():
+        assert gate.is_box(), f"gate at {gate.bbox()} is not a rectangle"
+        box = gate.bbox()
+        assert box.width() * layout.dbu == pytest.approx(rules["Gat.a"])
+        assert round(box.height() * layout.dbu, 3) in heights
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_is_whole_sites(cell):
+    lef, = built(f"build/lef/{cell}.lef")
+    macro = kit.read_macro(lef, cell)
+    site = kit.read_site(kit.paths().lef)
+    assert macro.height == pytest.approx(site.height)
+    assert macro.width / site.width == pytest.approx(round(macro.width / site.width))
+
+
+# ----------------------------------------------------------------------------
+# Vertical stack
+# ----------------------------------------------------------------------------
+
+def make_stack(nmos, pmos, rules=None):
+    return mirror.stack(rules or kit.rules(), kit.row_template(), nmos, pmos)
+
+
+def test_stack_of_the_base_widths():
+    base = spec.load().base
+    stack = make_stack(base.nmos_w_um, base.pmos_w_um)
+    assert stack.n_top - stack.n_bottom == pytest.approx(base.nmos_w_um)
+    assert stack.p_top - stack.p_bottom == pytest.approx(base.pmos_w_um)
+
+
+@pytest.mark.parametrize("pmos, fits", [(0.95, True), (0.955, False)])
+def test_middle_landing_limit(pmos, fits):
+    # Three landing levels between the devices need 1.17 um, leaving 1.65 um for both widths
+    if fits:
+        stack = make_stack(0.70, pmos)
+        assert stack.level_2[1] - stack.level_2[0] == pytest.approx(0.21)
+    else:
+        with pytest.raises(ValueError, match="via landing"):
+            make_stack(0.70, pmos)
+
+
+@pytest.mark.parametrize("nmos, fits", [(0.69, True), (0.685, False)])
+def test_strap_and_run_limit(nmos, fits):
+    if fits:
+        make_stack(nmos, 0.94)
+    else:
+        with pytest.raises(ValueError, match="strap and a run"):
+            make_stack(nmos, 0.94)
+
+
+def test_nmos_bottom_takes_the_largest_bound():
+    assert make_stack(0.70, 0.94).n_bottom == pytest.approx(0.18 + 0.30)
+    assert make_stack(0.69, 0.69, Edited(Act_b=0.40)).n_bottom == pytest.approx(0.15 + 0.40)
+    assert make_stack(0.69, 0.69, Edited(pSD_j=0.20)).n_bottom == pytest.approx(0.15 + 0.07 + 0.18)
+
+
+def test_pmos_top_takes_the_smallest_bound():
+    assert make_stack(0.70, 0.94).p_top == pytest.approx(3.60 - 0.30)
+    assert make_stack(0.69, 0.69, Edited(Act_b=0.40)).p_top == pytest.approx(3.63 - 0.40)
+    assert make_stack(0.69, 0.69, Edited(pSD_i=0.20)).p_top == pytest.approx(3.63 - 0.07 - 0.18)
+
+
+# ----------------------------------------------------------------------------
+# Strip along the row
+# ----------------------------------------------------------------------------
+
+def test_strip_length_by_hand():
+    # Two contacted ends, six gates, four contacted regions and one open gap
+    gaps = ["contact", "contact", "contact", 0.265, "contact"]
+    end = 0.07 + 0.16 + 0.11
+    inner = 0.11 + 0.16 + 0.11
+    assert mirror.strip_length(kit.rules(), gaps) == pytest.approx(2 * end + 6 * 0.13 + 4 * inner + 0.265)
+
+
+@pytest.mark.parametrize("gap, fits", [(0.18, True), (0.175, False)])
+def test_open_gap_limit(gap, fits):
+    if fits:
+        mirror.strip(kit.rules(), 0.0, [gap])
+    else:
+        with pytest.raises(ValueError, match="Gat.b"):
+            mirror.strip(kit.rules(), 0.0, [gap])
+
+
+def test_strip_end_below_drain_extension_fails():
+    with pytest.raises(ValueError, match="Act.c"):
+        mirror.strip(Edited(Act_c=0.345), 0.0, ["contact"])
