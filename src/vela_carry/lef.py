@@ -1,5 +1,5 @@
 # ============================================================================
-# lef.py    LEF abstract of a row cell, read from its GDS
+# lef.py    LEF abstract of a row cell and its coverage check
 # ============================================================================
 
 import re
@@ -16,6 +16,7 @@ DIRECTIONS   = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 PIN_LAYER    = "Metal1"
 NUMBER       = r"-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RECT_LINE    = re.compile(rf"RECT\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s*;")
+LAYER_LINE   = re.compile(r"LAYER\s+(\S+?)\s*;")
 ANTENNA_LINE = re.compile(rf"(ANTENNAGATEAREA|ANTENNADIFFAREA)\s+({NUMBER})(?:\s+LAYER\s+(\S+))?\s*;")
 
 
@@ -213,6 +214,174 @@ def render(cell, scale, command):
         lines.append("  END")
     lines += [f"END {cell.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Reading a LEF
+# ----------------------------------------------------------------------------
+
+@dataclass
+class LefPin:
+    name:      str
+    rects:     dict = field(default_factory=dict)     # layer to boxes, um
+    gate_area: dict = field(default_factory=dict)     # layer to um2
+    diff_area: dict = field(default_factory=dict)     # layer to um2
+
+
+@dataclass
+class LefMacro:
+    name:         str
+    path:         Path
+    pins:         dict
+    obstructions: dict                                # layer to boxes, um
+
+
+def read_lef(lef_path, cell_name):
+    path = Path(lef_path)
+    if not path.is_file():
+        raise LefError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    header = re.compile(rf"\s*MACRO\s+{re.escape(cell_name)}\s*")
+    start = next((index for index, line in enumerate(lines) if header.fullmatch(line)), None)
+    if start is None:
+        raise LefError(f"{path} has no MACRO {cell_name}")
+
+    macro = LefMacro(cell_name, path, {}, {})
+    pin = None
+    target = None
+    layer = None
+    for index in range(start + 1, len(lines)):
+        statement = lines[index].split("#", 1)[0].strip()
+        words = statement.split()
+        if not words:
+            continue
+        place = f"{path}:{index + 1}"
+        keyword = words[0]
+
+        # Block ends
+        if keyword == "END":
+            name = words[1] if len(words) > 1 else None
+            if target is not None and name is None:
+                target = None
+                layer = None
+            elif target is None and pin is not None and name == pin.name:
+                pin = None
+            elif target is None and pin is None and name == cell_name:
+                return macro
+            else:
+                raise LefError(f"{place}: '{statement}' closes no open block")
+
+        # Block starts
+        elif keyword == "PIN" and pin is None and target is None and len(words) == 2:
+            pin = macro.pins.setdefault(words[1], LefPin(words[1]))
+        elif keyword == "PORT" and pin is not None and target is None:
+            target = pin.rects
+        elif keyword == "OBS" and pin is None and target is None:
+            target = macro.obstructions
+        elif keyword in ("PIN", "PORT", "OBS"):
+            raise LefError(f"{place}: '{statement}' is out of place")
+
+        # Shapes
+        elif keyword == "LAYER" and target is not None:
+            found = LAYER_LINE.fullmatch(statement)
+            if not found:
+                raise LefError(f"{place}: cannot read '{statement}'")
+            layer = found.group(1)
+        elif keyword == "RECT":
+            found = RECT_LINE.fullmatch(statement)
+            if not found or layer is None:
+                raise LefError(f"{place}: cannot read '{statement}'")
+            target.setdefault(layer, []).append(db.DBox(*map(float, found.groups())))
+        elif keyword in ("POLYGON", "VIA"):
+            raise LefError(f"{place}: '{keyword}' is not read, only RECT")
+
+        # Antenna figures
+        elif keyword in ("ANTENNAGATEAREA", "ANTENNADIFFAREA") and pin is not None:
+            found = ANTENNA_LINE.fullmatch(statement)
+            if not found:
+                raise LefError(f"{place}: cannot read '{statement}'")
+            kind, value, on_layer = found.groups()
+            figures = pin.gate_area if kind == "ANTENNAGATEAREA" else pin.diff_area
+            figures[on_layer] = float(value)
+    raise LefError(f"{path}: MACRO {cell_name} has no END {cell_name}")
+
+
+# ----------------------------------------------------------------------------
+# Coverage
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Coverage:
+    cell:      str
+    uncovered: list     # Metal1 under no PIN or OBS rect, um
+    stray:     dict     # pin to the metal of its net outside its own rects, um
+    foreign:   dict     # pin to the other metal under its rects, um
+    unplaced:  list     # pins with no label on Metal1
+
+    @property
+    def clean(self):
+        return not (self.uncovered or self.stray or self.foreign or self.unplaced)
+
+    def faults(self):
+        lines = [f"{self.cell}: Metal1 {shape} is under no PIN or OBS rect" for shape in self.uncovered]
+        for name, shapes in self.stray.items():
+            lines += [f"{self.cell}: pin {name} metal {shape} is outside its rects" for shape in shapes]
+        for name, shapes in self.foreign.items():
+            lines += [f"{self.cell}: pin {name} rects cover metal {shape} of another net" for shape in shapes]
+        lines += [f"{self.cell}: pin {name} has no label on Metal1" for name in self.unplaced]
+        return lines
+
+
+def uncovered(gds_path, lef_path, cell_name, kit_paths=None):
+    kit_paths = kit_paths or kit.paths()
+    layout, cell = open_cell(gds_path, cell_name)
+    macro = read_lef(lef_path, cell_name)
+    scale = layout.dbu
+    metal = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(PIN_LAYER, "drawing", kit_paths)))).merged()
+
+    def region_of(boxes):
+        return db.Region([box.to_itype(scale) for box in boxes]).merged()
+
+    def shapes_of(region):
+        return [polygon.to_dtype(scale) for polygon in region.merged().each()]
+
+    # Union of every PIN and OBS rect
+    pin_cover = {name: region_of(pin.rects.get(PIN_LAYER, [])) for name, pin in macro.pins.items()}
+    cover = region_of(macro.obstructions.get(PIN_LAYER, []))
+    for region in pin_cover.values():
+        cover += region
+
+    # Each pin against the net its label names
+    labels = read_labels(layout, cell, kit_paths)
+    stray = {}
+    foreign = {}
+    unplaced = []
+    for name, own in pin_cover.items():
+        net = db.Region()
+        for point in labels.get(name, []):
+            net += touched_metal(metal, point)
+        if net.is_empty():
+            unplaced.append(name)
+            continue
+        outside = shapes_of(net - own)
+        if outside:
+            stray[name] = outside
+        other = shapes_of((metal & own) - net)
+        if other:
+            foreign[name] = other
+
+    return Coverage(cell_name, shapes_of(metal - cover), stray, foreign, unplaced)
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def check(cell_name, gds_path, lef_path):
+    coverage = uncovered(gds_path, lef_path, cell_name)
+    for line in coverage.faults():
+        print(f"{lef_path}: {line}")
+    raise SystemExit(0 if coverage.clean else 1)
 
 
 def main(arguments):

@@ -1,0 +1,115 @@
+.. ============================================================================
+.. design_review.rst    Findings on the plan and where each is covered
+.. ============================================================================
+
+Design review
+=============
+
+1 Findings
+----------
+
+The first nine findings come from the review of the plan before any design work. S1 to S3 are the
+cases of the second review of the plan, which read the plan and the specification and simulated
+nothing; each held for the plan as written. K1 and K2 were found while this release read the kit
+and ran `signoff`. A row whose part is not built names the pending row that stands until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - A strike transient costs 0.55 to 0.73 s in a live ngspice process, so node maps and Monte
+       Carlo alone overrun the 60-minute CI budget.
+     - high
+     - Full maps and the kit equivalents' studies are make targets; CI checks committed maps by
+       netlist digest and recomputes each worst entry.
+     - .ci/run prints each stage's time; pending row study:nodemaps
+   * - R2
+     - Six sum stages and seven carry stages at the slow corner need about 6.0 ns with derates, so
+       a 6 ns period cannot close.
+     - high
+     - The locked period is 8 ns; the slow-corner path is simulated in schematic first.
+     - pending rows block:schematic_path and block:mult8
+   * - R3
+     - tau_rise 100 ps with tau_fall 82 ps gives a current of the wrong sign, so every 101 strike
+       reads robust.
+     - medium
+     - The loader rejects a nominal tau_rise at or above tau_fall, and pairs() drops such sweep
+       pairs.
+     - tests/test_spec.py, test_tau_rise_must_be_below_tau_fall (163 ps loads, 164 and 165 ps
+       fail) and the sweep-pair tests
+   * - R4
+     - A 20-sample row held to 0.99 passes only at 20 of 20 and cannot resolve a 99 % yield.
+     - medium
+     - The 20-sample rows are a screen; 500 samples judge the yield.
+     - pending row study:yield_500
+   * - R5
+     - The part 2 map by whole rows leaves no vc_fa_mirror_x1 in mult8.
+     - medium
+     - Part 2 cells are placed by position, and the map generator fails when a row cell is not
+       placed.
+     - pending row block:mult8
+   * - R6
+     - Monte Carlo looked up fast-corner nodes in maps that had none, and a wrong-output sample
+       set the worst charge.
+     - medium
+     - Maps cover three corners; a wrong sample is listed and left out of the reduction.
+     - pending rows study:nodemaps and study:monte_carlo
+   * - R7
+     - Without lvs_netlist xschem comments out the subcircuit header, so the CDL holds no
+       subcircuit.
+     - medium
+     - The netlist stage sets lvs_netlist.
+     - tests/test_cdl.py, test_r7_every_signoff_cell_has_a_clean_cdl and
+       test_r7_commented_header_fails
+   * - R8
+     - ngspice keeps every plot, so eight workers would need about 32 GB.
+     - medium
+     - Each step destroys its plot once measured.
+     - pending row study:memory
+   * - R9
+     - repair_timing in floorplan.tcl can swap one full adder for another of equal function.
+     - low
+     - dont_touch after global_connect, and a footprint per cell.
+     - pending row block:mult8
+   * - S1
+     - A transmission-gate adder passing CI to CO makes a chain of six slower by about 21 RC
+       against the 6 RC that Liberty adds, and shows the CO load on CI.
+     - medium
+     - Inputs of the pass-transistor adders drive only gates and outputs come from static
+       stages (README section 2.2).
+     - pending row case:pass_transistor_pins
+   * - S2
+     - A yield bench that counts 000 to 111 reaches 110 from 101 and misses a carry stage too weak
+       to switch from 010.
+     - medium
+     - Correct means right after all 56 ordered changes (README section 2.3).
+     - pending row case:yield_ordered_changes
+   * - S3
+     - A 500-sample result stays on record after the cell changes, so a release could carry a 99 %
+       yield of another circuit.
+     - medium
+     - Each result records digests of the extracted netlist and bench, and CI reopens the row
+       when either differs (README section 2.3).
+     - pending row case:yield_500_digest
+   * - K1
+     - The plan reads the rule values from sg13g2_tech_mod.json when it exists, but the deck
+       merges both tables and the default table wins on a shared key.
+     - low
+     - kit.rules() merges as the deck does; today the tables agree on every shared key.
+     - tests/test_kit.py, test_default_table_wins_over_tech_table
+   * - K2
+     - `signoff`'s lef check accepts a metal shape that its PIN covers only in part.
+     - low
+     - A 'tool:' row; the project's own test stands in.
+     - tests/test_lef.py; pending row vela_carry:lef
+
+2 Not covered yet
+-----------------
+
+Every row above whose part is not built stands in signoff/pending, and CI prints that list.

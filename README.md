@@ -1,0 +1,161 @@
+# vela-carry
+
+## 1 Design
+
+vela-carry is a library of full-adder cells for the IHP SG13G2 process. The cells are drawn for
+the carry and sum paths of mult8, an 8x8 unsigned array multiplier with registered outputs, and
+each cell is hardened or measured against single-event transients and mismatch. Every cell starts
+from one xschem schematic, which is the only source of its circuit. A klayout.db script draws its
+layout on the sg13g2_stdcell row, and the LEF abstract and the CDL are generated from those two.
+
+The library holds ten cells in two parts. Table 1 gives their state in this release.
+
+| Part | Cell | Function | State |
+|---|---|---|---|
+| 1 | vc_maj3_x1 | X = MAJ(A,B,C) | drawn, passes the drawn checks of `signoff` |
+| 1 | vc_fa_mirror_x1 | S = A^B^CI, CO = MAJ(A,B,CI) | not drawn |
+| 1 | vc_ha_x1 | S = A^B, CO = A&B | not drawn |
+| 1 | vc_fa_mirror_ts | as vc_fa_mirror_x1, every device at three times the width | not drawn |
+| 2 | vc_fa_mirror_x2, vc_fa_mirror_dc, vc_fa_hybrid_x1, vc_fa_tga_x1, vc_fa_tfa_x1, vc_xor3_x1 | full adders and a three-input XOR | waits for part 1 to route in mult8 |
+
+## 2 Cells
+
+### 2.1 vc_maj3_x1
+
+The majority cell is the carry stage of the 28-transistor mirror adder followed by an output
+inverter, twelve sg13_lv devices of length 0.13 um. The NMOS stage pulls the inverted carry
+`carry_n` low through A and B in series, or through C and either of A and B in parallel, and the
+PMOS stage mirrors it. All devices have the base widths of spec/vela_carry.toml, 0.70 um for
+NMOS and 0.94 um for PMOS.
+
+The pins follow the kit's naming.
+
+| Pin | Direction | Gate area, um2 | Drain area, um2 |
+|---|---|---|---|
+| A | input | 0.4264 | |
+| B | input | 0.4264 | |
+| C | input | 0.2132 | |
+| X | output | | 0.5576 |
+| VDD, VSS | supply rails on Metal1 | | |
+
+The layout is one diffusion strip with the gates in the order A, B, C, B, A and the inverter
+gate, so both halves share every gate column. The two inner nodes that touch three devices are
+joined by Metal1 runs inside their diffusion, and the carry node rises beside the inverter, so
+the space between the devices holds only the three input landings. All signal wiring is on
+Metal1. Every pin has a Metal1 landing of at least 0.29 um by 0.21 um for a Via1.
+
+Table 2 compares the cell with its kit equivalent, the same function mapped onto sg13g2_stdcell by
+Yosys through synth/kit_equivalent.tcl, with the area summed from the kit's typical Liberty. The
+figures were printed by `make area` in the build of this release.
+
+| Cell | Sites | Width, um | Area, um2 | Kit equivalent | Kit area, um2 | Ratio |
+|---|---|---|---|---|---|---|
+| vc_maj3_x1 | 8 | 3.84 | 14.52 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 | 23.59 | 0.62 |
+
+Eight sites is the least this strip fits in. Six gates with four contacted regions and one open
+series gap need 3.245 um between the diffusion ends, and the ends must stay 0.105 um inside the
+cell so that two abutted cells keep the 0.21 um diffusion space, which makes 3.455 um, more than
+the 3.36 um of seven sites.
+
+### 2.2 Rule for the pass-transistor adders
+
+vc_fa_hybrid_x1, vc_fa_tga_x1 and vc_fa_tfa_x1 must not join an input pin to an output pin through
+a channel. A transmission-gate adder that passes CI to CO would, in a chain of six, charge every
+stage's load from one driver through the series gates, so the delay grows as 21 RC where the
+Liberty tables add 6 RC, and the load on CO would appear on CI. Every input pin of these cells
+therefore drives only transistor gates, and every output pin is driven by a static inverter or
+gate. The added transistors count in the comparison with the kit.
+
+### 2.3 Rules for the yield figures
+
+A cell counts as correct in the yield benches and in the Monte Carlo bench only when both outputs
+are right after each of the 56 ordered changes between the eight input vectors (the twelve
+changes of four vectors for the half adder). A bench that only counts from 000 to 111 reaches
+vector 110 from 101, where the carry node is already low, and cannot see a carry stage too weak
+to pull it down from 010.
+
+Each 500-sample result of `make mc-full` records digests of the extracted netlist and of the yield
+bench it ran on. CI compares both with the current ones, and a cell whose digests differ gets its
+pending yield row back, so a 99 % figure never stands for a circuit that has changed since.
+
+## 3 Row and rules
+
+Every value of the row is read from the kit's files by src/vela_carry/kit.py and never typed in.
+The site, the rail rectangles and the pins come from sg13g2_stdcell.lef, and the NWell and pSD
+edges, the tie strips and their contact pitch come from the kit's GDS, read where the shapes cross
+the sides of sg13g2_inv_1. Tests compare that template with six other kit cells and with the drawn
+cells, since `signoff` does not judge the rail width.
+
+Design rule values are read as the kit's DRC deck reads them. The deck merges
+sg13g2_tech_mod.json with sg13g2_tech_default.json so that the default table wins on a shared key
+and the other table only adds keys, and the extra rules state their values in the text of
+sg13g2_maximal.drc. A rule that the layout asks for and none of these files holds stops the build
+with its name.
+
+Table 3 gives the vertical stack that src/vela_carry/layout/mirror.py derives from those rules for
+the base widths.
+
+| Item | From, um | To, um | Limited by |
+|---|---|---|---|
+| NMOS diffusion | 0.48 | 1.18 | pSD.j from the substrate tie implant |
+| gate landing 1 (A) | 1.32 | 1.48 | Cnt.e from the NMOS |
+| pin landing 2 (C, and the A and B pins) | 1.66 | 1.88 | M1.b from landings 1 and 3 |
+| gate landing 3 (B, inverter) | 2.06 | 2.22 | Cnt.e from the PMOS |
+| PMOS diffusion | 2.36 | 3.30 | pSD.i inside the PMOS implant |
+
+## 4 Use
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, xschem, KLayout, Yosys and the
+sign-off command `signoff` on the PATH. Two commands do all the rest on a fresh clone.
+
+| Command | Does |
+|---|---|
+| `make` | makes a Python environment in build/venv, then the CDL, GDS and LEF of every listed cell, and prints Table 2 |
+| `make check` | runs the tests and `signoff run signoff/vela_carry.toml` whole |
+
+Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything
+that failed stands in signoff/pending with its reason. `make views` copies the built CDL and LEF
+into cdl/ and lef/, which are never edited by hand.
+
+## 5 Views
+
+Each view is made from the one before it. Table 4 lists them.
+
+| View | Path | Made by | Committed |
+|---|---|---|---|
+| Schematic and symbol | xschem/CELL.sch, xschem/CELL.sym | drawn in xschem | yes |
+| CDL | cdl/CELL.cdl | `python -m vela_carry.netlist`, xschem in batch with `set lvs_netlist 1` | yes |
+| Layout script | layout/CELL.py | written on the layout library src/vela_carry/layout | yes |
+| GDS | build/gds/CELL.gds | the layout script | no |
+| LEF | lef/CELL.lef | `python -m vela_carry.lef` from the GDS and CDL | yes |
+| Extracted netlist | build/extracted/CELL.spice | `signoff extract signoff/vela_carry.toml CELL` | no |
+
+Without lvs_netlist xschem writes the subcircuit header as a comment, so the CDL would hold no
+subcircuit. tests/test_cdl.py holds each CDL to a real `.subckt` line in the symbol's pin order.
+
+The LEF gives ANTENNAGATEAREA on each input and ANTENNADIFFAREA on each output, computed from the
+gates and drain regions that the pin's Metal1 reaches, as the kit's LEF does. `signoff`'s lef check
+accepted a metal shape that its PIN covered only in part on a probe cell, so tests/test_lef.py holds
+every Metal1 shape of the GDS wholly under a PIN or OBS rectangle.
+
+## 6 Sign-off and open items
+
+signoff/vela_carry.toml includes the locked limits signoff/vela_carry.limits.toml, lists the
+cells and their views, and names the committed views that `signoff` rebuilds. signoff/pending
+holds a row, with its reason, for every figure not met and every cell, row, fault and study of
+the specification not built yet. Rows under vela_carry are judged by `signoff`, and the others are
+the project's own. A row whose reason starts with 'tool:' marks a fault of `signoff` itself and
+names the project's check that stands in. No release is cut while the list holds a row.
+
+Each fault that the specification names is planted by a patch in tests/faults, applied by
+`signoff` to a copy of the project. The carry-stage cut is planted in the shared carry stage and
+caught by lvs on vc_maj3_x1 now. The other faults wait for the parts they test.
+
+.ci/run installs what it uses, runs `make` and `make check` with an empty HOME, prints the time of
+each stage and then signoff/pending, and fails when a test fails or the sign-off run ends in FAIL
+or ERROR.
+
+## 7 Packages
+
+Every Python package that the plan names is served by PyPI and installed by `make` into
+build/venv: klayout, numpy, pytest, matplotlib and jinja2.
