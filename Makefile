@@ -64,10 +64,10 @@ views: $(CDL) $(LEF)
 
 check: test signoff
 
-test: all
+test: $(GDS) $(CDL) $(LEF)
 	time $(VPY) -m pytest
 
-signoff: all
+signoff: $(GDS) $(CDL) $(LEF)
 	time signoff run signoff/vela_carry.toml
 
 clean:

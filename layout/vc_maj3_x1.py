@@ -4,7 +4,7 @@
 
 import sys
 
-from vela_carry import spec
+from vela_carry import kit, spec
 from vela_carry.layout import mirror, row
 from vela_carry.layout.canvas import Canvas
 
@@ -23,15 +23,14 @@ def build(path, kit_paths=None):
     gaps = ["contact", "contact", "contact", series_gap, "contact"]
     length = mirror.strip_length(rules, gaps)
     left = mirror.snap((frame.width - length) / 2)
-    stack = mirror.stack(rules, frame.template, sizes.nmos_w_um, sizes.pmos_w_um)
+    landing = kit.read_via_landing(canvas.kit.tech_lef)
+    stack = mirror.stack(rules, frame.template, sizes.nmos_w_um, sizes.pmos_w_um, landing)
     strip = mirror.strip(rules, left, gaps)
 
     drawer = mirror.Drawer(canvas, stack, strip)
     drawer.devices()
     carry = mirror.carry_stage(drawer)
     output = mirror.output_inverter(drawer, carry, gate=5, region=6)
-    drawer.vdd_tap(1, frame.template.vdd_rail[1])
-    drawer.vdd_tap(5, frame.template.vdd_rail[1])
 
     # Pins
     template = frame.template

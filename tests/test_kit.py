@@ -208,3 +208,27 @@ def test_layout_fails_without_a_rule(tmp_path, rule):
                                                    if f'output("{rule}"' not in line))
     with pytest.raises(kit.MissingRule, match=rule.replace(".", r"\.")):
         layout_plan("vc_maj3_x1").build(tmp_path / "cell.gds", paths)
+
+
+# ----------------------------------------------------------------------------
+# Router via
+# ----------------------------------------------------------------------------
+
+def test_via_landing_from_the_tech_lef():
+    assert kit.read_via_landing(kit.paths().tech_lef) == (0.29, 0.21)
+
+
+def test_missing_via_fails(tmp_path):
+    lef = tmp_path / "tech.lef"
+    lef.write_text(kit.paths().tech_lef.read_text().replace("Via1_XX", "Via1_NO"))
+    with pytest.raises(kit.KitError, match="Via1_XX"):
+        kit.read_via_landing(lef)
+
+
+def test_via_without_metal1_fails(tmp_path):
+    lef = tmp_path / "tech.lef"
+    text = kit.paths().tech_lef.read_text()
+    start = text.index("Via  Via1_XX DEFAULT")
+    lef.write_text(text[:start] + text[start:].replace("LAYER Metal1 ;", "LAYER MetalX ;", 1))
+    with pytest.raises(kit.KitError, match="no Metal1"):
+        kit.read_via_landing(lef)

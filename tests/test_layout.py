@@ -76,7 +76,8 @@ def test_cell_is_whole_sites(cell):
 # ----------------------------------------------------------------------------
 
 def make_stack(nmos, pmos, rules=None):
-    return mirror.stack(rules or kit.rules(), kit.row_template(), nmos, pmos)
+    landing = kit.read_via_landing(kit.paths().tech_lef)
+    return mirror.stack(rules or kit.rules(), kit.row_template(), nmos, pmos, landing)
 
 
 def test_stack_of_the_base_widths():

@@ -205,6 +205,20 @@ def read_macro(lef_path, name):
     return Macro(name, float(size.group(1)), float(size.group(2)), site.group(1), pins)
 
 
+def read_via_landing(tech_lef, via="Via1_XX"):
+    # Metal1 footprint of the router's default Via1, long side first
+    text = read_text(tech_lef)
+    block = re.search(rf"^\s*VIA\s+{re.escape(via)}\b(.*?)^\s*END\s+{re.escape(via)}\s*$", text,
+                      re.M | re.S | re.I)
+    if not block:
+        raise KitError(f"via {via} is not in {tech_lef}")
+    metal = re.search(r"LAYER\s+Metal1\s*;\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", block.group(1))
+    if not metal:
+        raise KitError(f"via {via} in {tech_lef} has no Metal1 rectangle")
+    x1, y1, x2, y2 = map(float, metal.groups())
+    return tuple(sorted((round(x2 - x1, 4), round(y2 - y1, 4)), reverse=True))
+
+
 # ----------------------------------------------------------------------------
 # Row template
 # ----------------------------------------------------------------------------

@@ -2,11 +2,19 @@
 # mirror.py    Mirror carry stage and output inverter on one strip
 # ============================================================================
 
+import math
 from dataclasses import dataclass, field
 
 
+GRID = 0.005
+
+
 def snap(value):
-    return round(round(value / 0.005) * 0.005, 4)
+    return round(round(value / GRID) * GRID, 4)
+
+
+def snap_up(value):
+    return round(math.ceil(value / GRID - 1e-6) * GRID, 4)
 
 
 # ----------------------------------------------------------------------------
@@ -23,14 +31,17 @@ class Stack:
     n_high:      tuple      # contact row at the top of the NMOS
     p_low:       tuple
     p_high:      tuple
+    vss_rail:    float      # top of the VSS rail
+    vdd_rail:    float      # bottom of the VDD rail
     vss_strap:   float      # top of a strap from the VSS rail
     vdd_strap:   float      # bottom of a strap from the VDD rail
+    landing:     tuple      # Metal1 of a Via1, long side and short side
     level_1:     tuple      # gate contacts next to the NMOS
     level_2:     tuple      # pin landings between the two
     level_3:     tuple      # gate contacts next to the PMOS
 
 
-def stack(rules, template, nmos_w, pmos_w):
+def stack(rules, template, nmos_w, pmos_w, landing):
     contact = rules["Cnt.a"]
     enclosure = rules["Cnt.c"]
     endcap = rules["M1.c1"]
@@ -72,14 +83,14 @@ def stack(rules, template, nmos_w, pmos_w):
     level_2 = (snap(level_1[1] + space), snap(level_3[0] - space))
     if level_1[0] - n_high[1] < space - 1e-9 or p_low[0] - level_3[1] < space - 1e-9:
         problems.append("gate contacts too close to the diffusion runs")
-    via_landing = 0.21
-    if level_2[1] - level_2[0] < via_landing - 1e-9:
+    if level_2[1] - level_2[0] < landing[1] - 1e-9:
         problems.append(f"middle landing {level_2[1] - level_2[0]:.3f} um is below a via landing")
     if problems:
         raise ValueError("stack: " + "; ".join(problems))
 
     return Stack(n_bottom, n_top, p_bottom, p_top, n_low, n_high, p_low, p_high,
-                 vss_strap, vdd_strap, level_1, level_2, level_3)
+                 template.vss_rail[1], template.vdd_rail[0], vss_strap, vdd_strap, tuple(landing),
+                 level_1, level_2, level_3)
 
 
 # ----------------------------------------------------------------------------
@@ -160,12 +171,11 @@ class Drawer:
 
     def vss_tap(self, region):
         x = self.diffusion_contact(region, self.stack.n_low)
-        rail_top = self.canvas.kit and 0.0
-        self.canvas.box("Metal1", x - self.half_wire, rail_top, x + self.half_wire, self.stack.vss_strap)
+        self.canvas.box("Metal1", x - self.half_wire, self.stack.vss_rail, x + self.half_wire, self.stack.vss_strap)
 
-    def vdd_tap(self, region, height):
+    def vdd_tap(self, region):
         x = self.diffusion_contact(region, self.stack.p_high)
-        self.canvas.box("Metal1", x - self.half_wire, self.stack.vdd_strap, x + self.half_wire, height)
+        self.canvas.box("Metal1", x - self.half_wire, self.stack.vdd_strap, x + self.half_wire, self.stack.vdd_rail)
 
     def run(self, row, first, last, right=None):
         # Contacts at both ends of a horizontal run, with end caps along it
@@ -189,15 +199,16 @@ class Drawer:
 
 def carry_stage(drawer):
     # Gates A B C B A on the first five columns, regions y VSS y COn x VSS
-    stack_, strip_ = drawer.stack, drawer.strip
+    stack_ = drawer.stack
     half = drawer.half_contact
     endcap = drawer.endcap
-    landing = 0.145
+    landing = stack_.landing[0] / 2
     space = drawer.rules["M1.b"]
 
     # Rails to the parallel pair and the series pair
-    drawer.vss_tap(1)
-    drawer.vss_tap(5)
+    for region in (1, 5):
+        drawer.vss_tap(region)
+        drawer.vdd_tap(region)
 
     # Inner node y and y' around the rail contact
     drawer.run(stack_.n_high, 0, 2)
@@ -217,7 +228,7 @@ def carry_stage(drawer):
     # The C landing is stretched towards column 4 to meet the Metal1 area rule
     c_x = drawer.gate_contact(2, stack_.level_2)
     c_width = drawer.rules["M1.d"] / (stack_.level_2[1] - stack_.level_2[0])
-    c_pin = drawer.wire(c_x - landing, stack_.level_2[0], c_x - landing + snap(c_width + 0.0049),
+    c_pin = drawer.wire(c_x - landing, stack_.level_2[0], c_x - landing + snap_up(max(c_width, 2 * landing)),
                         stack_.level_2[1])
 
     # Carry node runs to a riser past the A contact
@@ -230,9 +241,10 @@ def carry_stage(drawer):
     }
 
 
-def output_inverter(drawer, carry, gate, region, output_width=0.21):
+def output_inverter(drawer, carry, gate, region):
     # Inverter on the last column, driven from the carry node riser
     stack_, strip_ = drawer.stack, drawer.strip
+    output_width = stack_.landing[1]
     half = drawer.half_contact
     space = drawer.rules["M1.b"]
 
