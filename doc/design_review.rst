@@ -10,8 +10,8 @@ Design review
 
 The first nine findings come from the review of the plan before any design work. S1 to S3 are the
 cases of the second review of the plan, which read the plan and the specification and simulated
-nothing; each held for the plan as written. K1 and K2 were found while this release read the kit
-and ran `signoff`. A row whose part is not built names the pending row that stands until it is.
+nothing; read again here, each holds for the plan as written. K1 to K3 were found while this release read the kit,
+ran `signoff` and mapped the kit equivalents. A row whose part is not built names the pending row that stands until it is.
 
 .. list-table::
    :header-rows: 1
@@ -108,6 +108,15 @@ and ran `signoff`. A row whose part is not built names the pending row that stan
      - low
      - A 'tool:' row; the project's own test stands in.
      - tests/test_lef.py; pending row vela_carry:lef
+   * - K3
+     - The kit equivalent of a full adder depends on how its function is written. The sum
+       A + B + CI maps to the plan's four cells of 50.80 um2, the same function as XORs and a
+       sum of products to six cells of 48.95 um2, in Yosys 0.69 with the typical Liberty.
+     - low
+     - The comparison keeps the sum form and says so in synth/kit_equivalent.v. The smaller
+       mapping is the stricter bar once vc_fa_mirror_x1 is drawn, and its datasheet should
+       quote both.
+     - tests/test_kit_equivalent.py holds the sum form at 50.8 um2
 
 2 Not covered yet
 -----------------
