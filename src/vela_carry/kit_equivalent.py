@@ -23,7 +23,6 @@ CORNER    = "typ_1p20V_25C"
 NETLIST   = "netlist.json"
 STAT      = "stat.txt"
 LOG       = "yosys.log"
-TIMEOUT   = 600       # seconds for one Yosys run
 
 
 class KitEquivalentError(Exception):
@@ -149,12 +148,7 @@ def run_yosys(name, liberty, folder):
     # ABC can hang when TMPDIR is a long path, so Yosys is given a short one
     environment = dict(os.environ, TMPDIR="/tmp")
     command = [yosys, "-q", "-l", LOG, "-c", str(RECIPE), "--", str(VERILOG), name, str(liberty)]
-    try:
-        result = subprocess.run(command, cwd=folder, env=environment, capture_output=True,
-                                text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired as error:
-        raise KitEquivalentError(f"yosys did not finish mapping {name} in {TIMEOUT} s, "
-                                 f"log in {folder / LOG}") from error
+    result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
     if result.returncode != 0:
         errors = [line.strip() for line in (result.stderr + result.stdout).splitlines() if "ERROR" in line]
         detail = errors[0] if errors else f"exit status {result.returncode}"
