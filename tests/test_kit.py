@@ -37,7 +37,7 @@ def test_template_matches_kit_cell(cell):
 def test_rail_width_is_the_kit_lef_rail():
     template = kit.row_template()
     macro = kit.read_macro(kit.paths().lef, "sg13g2_nand2_1")
-    rails = [rect for rect in macro.pins["VDD"].rects if rect.x1 == 0 and rect.x2 == macro.width]
+    rails = [rect for rect in macro.pins["VDD"].rects["Metal1"] if rect.x1 == 0 and rect.x2 == macro.width]
     assert len(rails) == 1
     assert template.rail_width == pytest.approx(rails[0].height)
     assert template.vss_rail[1] - template.vss_rail[0] == pytest.approx(template.rail_width)
@@ -51,6 +51,24 @@ def test_template_edges_lie_inside_the_row():
     first, pitch, size = template.tie_contacts
     assert pitch == pytest.approx(template.site.width)
     assert 0 < first and first + size < pitch
+
+
+def test_every_kit_macro_reads():
+    text = kit.paths().lef.read_text()
+    names = [line.split()[1] for line in text.splitlines() if line.startswith("MACRO ")]
+    assert len(names) > 80
+    for name in names:
+        macro = kit.read_macro(kit.paths().lef, name)
+        assert macro.site == "CoreSite" and macro.width > 0 and {"VDD", "VSS"} <= set(macro.pins)
+
+
+def test_macro_without_size_fails(tmp_path):
+    lef = tmp_path / "cell.lef"
+    text = kit.paths().lef.read_text()
+    start = text.index("MACRO sg13g2_inv_1")
+    lef.write_text(text[start:].replace("SIZE 1.44 BY 3.78 ;", "", 1))
+    with pytest.raises(kit.KitError, match="SIZE or SITE"):
+        kit.read_macro(lef, "sg13g2_inv_1")
 
 
 def test_missing_cell_fails():

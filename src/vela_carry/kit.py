@@ -5,7 +5,7 @@
 import json
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
@@ -13,6 +13,12 @@ KIT_NAME        = "ihp-sg13g2"
 REFERENCE_CELL  = "sg13g2_inv_1"
 SITE_NAME       = "CoreSite"
 DBU_PER_UM      = 1000
+
+NUMBER          = r"-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+RECT_LINE       = re.compile(rf"RECT\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s*;")
+SIZE_LINE       = re.compile(rf"SIZE\s+({NUMBER})\s+BY\s+({NUMBER})\s*;")
+LAYER_LINE      = re.compile(r"LAYER\s+(\S+?)\s*;")
+ANTENNA_LINE    = re.compile(rf"(ANTENNAGATEAREA|ANTENNADIFFAREA)\s+({NUMBER})(?:\s+LAYER\s+(\S+))?\s*;")
 
 
 class KitError(Exception):
@@ -154,21 +160,25 @@ class Rect:
         return self.y2 - self.y1
 
 
-@dataclass(frozen=True)
+@dataclass
 class MacroPin:
     name:      str
-    direction: str
-    use:       str
-    rects:     tuple
+    direction: str = ""
+    use:       str = "SIGNAL"
+    rects:     dict = field(default_factory=dict)     # layer to Rect list, um
+    gate_area: dict = field(default_factory=dict)     # layer to um2
+    diff_area: dict = field(default_factory=dict)     # layer to um2
 
 
-@dataclass(frozen=True)
+@dataclass
 class Macro:
-    name:   str
-    width:  float
-    height: float
-    site:   str
-    pins:   dict
+    name:         str
+    path:         Path
+    width:        float = 0.0
+    height:       float = 0.0
+    site:         str = ""
+    pins:         dict = field(default_factory=dict)
+    obstructions: dict = field(default_factory=dict)  # layer to Rect list, um
 
 
 def read_site(lef_path, name=SITE_NAME):
@@ -183,26 +193,87 @@ def read_site(lef_path, name=SITE_NAME):
     return Site(name, float(size.group(1)), float(size.group(2)))
 
 
-def read_macro(lef_path, name):
-    text = read_text(lef_path)
-    block = re.search(rf"^MACRO\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}\s*$",
-                      text, re.M | re.S)
-    if not block:
-        raise KitError(f"MACRO {name} is not in {lef_path}")
-    body = block.group(1)
-    size = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", body)
-    site = re.search(r"SITE\s+(\S+)\s*;", body)
-    if not size or not site:
-        raise KitError(f"MACRO {name} in {lef_path} lacks SIZE or SITE")
-    pins = {}
-    for pin_name, pin_body in re.findall(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", body, re.M | re.S):
-        direction = re.search(r"DIRECTION\s+(\S+)\s*;", pin_body)
-        use = re.search(r"USE\s+(\S+)\s*;", pin_body)
-        rects = tuple(Rect(*map(float, found))
-                      for found in re.findall(r"RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", pin_body))
-        pins[pin_name] = MacroPin(pin_name, direction.group(1) if direction else "",
-                                  use.group(1) if use else "SIGNAL", rects)
-    return Macro(name, float(size.group(1)), float(size.group(2)), site.group(1), pins)
+def read_macro(lef_path, cell_name):
+    path = Path(lef_path)
+    if not path.is_file():
+        raise KitError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    header = re.compile(rf"\s*MACRO\s+{re.escape(cell_name)}\s*")
+    start = next((index for index, line in enumerate(lines) if header.fullmatch(line)), None)
+    if start is None:
+        raise KitError(f"{path} has no MACRO {cell_name}")
+
+    macro = Macro(cell_name, path)
+    pin = None
+    target = None
+    layer = None
+    for index in range(start + 1, len(lines)):
+        statement = lines[index].split("#", 1)[0].strip()
+        words = statement.split()
+        if not words:
+            continue
+        place = f"{path}:{index + 1}"
+        keyword = words[0]
+
+        # Block ends
+        if keyword == "END":
+            name = words[1] if len(words) > 1 else None
+            if target is not None and name is None:
+                target = None
+                layer = None
+            elif target is None and pin is not None and name == pin.name:
+                pin = None
+            elif target is None and pin is None and name == cell_name:
+                if not macro.width or not macro.site:
+                    raise KitError(f"{path}: MACRO {cell_name} lacks SIZE or SITE")
+                return macro
+            else:
+                raise KitError(f"{place}: '{statement}' closes no open block")
+
+        # Block starts
+        elif keyword == "PIN" and pin is None and target is None and len(words) == 2:
+            pin = macro.pins.setdefault(words[1], MacroPin(words[1]))
+        elif keyword == "PORT" and pin is not None and target is None:
+            target = pin.rects
+        elif keyword == "OBS" and pin is None and target is None:
+            target = macro.obstructions
+        elif keyword in ("PIN", "PORT", "OBS"):
+            raise KitError(f"{place}: '{statement}' is out of place")
+
+        # Shapes
+        elif keyword == "LAYER" and target is not None:
+            found = LAYER_LINE.fullmatch(statement)
+            if not found:
+                raise KitError(f"{place}: cannot read '{statement}'")
+            layer = found.group(1)
+        elif keyword == "RECT":
+            found = RECT_LINE.fullmatch(statement)
+            if not found or layer is None:
+                raise KitError(f"{place}: cannot read '{statement}'")
+            target.setdefault(layer, []).append(Rect(*map(float, found.groups())))
+        elif keyword in ("POLYGON", "VIA"):
+            raise KitError(f"{place}: '{keyword}' is not read, only RECT")
+
+        # Cell and pin facts
+        elif keyword == "SIZE" and pin is None:
+            found = SIZE_LINE.fullmatch(statement)
+            if not found:
+                raise KitError(f"{place}: cannot read '{statement}'")
+            macro.width, macro.height = map(float, found.groups())
+        elif keyword == "SITE" and pin is None and len(words) == 3:
+            macro.site = words[1]
+        elif keyword in ("DIRECTION", "USE") and pin is not None and target is None and len(words) == 3:
+            setattr(pin, keyword.lower(), words[1])
+
+        # Antenna figures
+        elif keyword in ("ANTENNAGATEAREA", "ANTENNADIFFAREA") and pin is not None:
+            found = ANTENNA_LINE.fullmatch(statement)
+            if not found:
+                raise KitError(f"{place}: cannot read '{statement}'")
+            kind, value, on_layer = found.groups()
+            figures = pin.gate_area if kind == "ANTENNAGATEAREA" else pin.diff_area
+            figures[on_layer] = float(value)
+    raise KitError(f"{path}: MACRO {cell_name} has no END {cell_name}")
 
 
 def read_via_landing(tech_lef, via="Via1_XX"):
@@ -276,8 +347,8 @@ def read_row(site_lef, cell_lef, gds_path, cell_name, kit):
     for rail in ("VDD", "VSS"):
         if rail not in macro.pins:
             raise KitError(f"{cell_name} in {cell_lef} has no {rail} pin")
-    vdd = full_width_rect(macro.pins["VDD"].rects, macro.width, "VDD")
-    vss = full_width_rect(macro.pins["VSS"].rects, macro.width, "VSS")
+    vdd = full_width_rect(macro.pins["VDD"].rects.get("Metal1", ()), macro.width, "VDD")
+    vss = full_width_rect(macro.pins["VSS"].rects.get("Metal1", ()), macro.width, "VSS")
 
     layout = db.Layout()
     if not Path(gds_path).is_file():

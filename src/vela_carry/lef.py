@@ -4,7 +4,7 @@
 
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -14,13 +14,9 @@ from vela_carry import kit
 POWER_PINS   = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS   = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 PIN_LAYER    = "Metal1"
-NUMBER       = r"-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-RECT_LINE    = re.compile(rf"RECT\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s*;")
-LAYER_LINE   = re.compile(r"LAYER\s+(\S+?)\s*;")
-ANTENNA_LINE = re.compile(rf"(ANTENNAGATEAREA|ANTENNADIFFAREA)\s+({NUMBER})(?:\s+LAYER\s+(\S+))?\s*;")
 
 
-class LefError(Exception):
+class LefError(kit.KitError):
     pass
 
 
@@ -220,90 +216,11 @@ def render(cell, scale, command):
 # Reading a LEF
 # ----------------------------------------------------------------------------
 
-@dataclass
-class LefPin:
-    name:      str
-    rects:     dict = field(default_factory=dict)     # layer to boxes, um
-    gate_area: dict = field(default_factory=dict)     # layer to um2
-    diff_area: dict = field(default_factory=dict)     # layer to um2
-
-
-@dataclass
-class LefMacro:
-    name:         str
-    path:         Path
-    pins:         dict
-    obstructions: dict                                # layer to boxes, um
-
-
 def read_lef(lef_path, cell_name):
-    path = Path(lef_path)
-    if not path.is_file():
-        raise LefError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    header = re.compile(rf"\s*MACRO\s+{re.escape(cell_name)}\s*")
-    start = next((index for index, line in enumerate(lines) if header.fullmatch(line)), None)
-    if start is None:
-        raise LefError(f"{path} has no MACRO {cell_name}")
-
-    macro = LefMacro(cell_name, path, {}, {})
-    pin = None
-    target = None
-    layer = None
-    for index in range(start + 1, len(lines)):
-        statement = lines[index].split("#", 1)[0].strip()
-        words = statement.split()
-        if not words:
-            continue
-        place = f"{path}:{index + 1}"
-        keyword = words[0]
-
-        # Block ends
-        if keyword == "END":
-            name = words[1] if len(words) > 1 else None
-            if target is not None and name is None:
-                target = None
-                layer = None
-            elif target is None and pin is not None and name == pin.name:
-                pin = None
-            elif target is None and pin is None and name == cell_name:
-                return macro
-            else:
-                raise LefError(f"{place}: '{statement}' closes no open block")
-
-        # Block starts
-        elif keyword == "PIN" and pin is None and target is None and len(words) == 2:
-            pin = macro.pins.setdefault(words[1], LefPin(words[1]))
-        elif keyword == "PORT" and pin is not None and target is None:
-            target = pin.rects
-        elif keyword == "OBS" and pin is None and target is None:
-            target = macro.obstructions
-        elif keyword in ("PIN", "PORT", "OBS"):
-            raise LefError(f"{place}: '{statement}' is out of place")
-
-        # Shapes
-        elif keyword == "LAYER" and target is not None:
-            found = LAYER_LINE.fullmatch(statement)
-            if not found:
-                raise LefError(f"{place}: cannot read '{statement}'")
-            layer = found.group(1)
-        elif keyword == "RECT":
-            found = RECT_LINE.fullmatch(statement)
-            if not found or layer is None:
-                raise LefError(f"{place}: cannot read '{statement}'")
-            target.setdefault(layer, []).append(db.DBox(*map(float, found.groups())))
-        elif keyword in ("POLYGON", "VIA"):
-            raise LefError(f"{place}: '{keyword}' is not read, only RECT")
-
-        # Antenna figures
-        elif keyword in ("ANTENNAGATEAREA", "ANTENNADIFFAREA") and pin is not None:
-            found = ANTENNA_LINE.fullmatch(statement)
-            if not found:
-                raise LefError(f"{place}: cannot read '{statement}'")
-            kind, value, on_layer = found.groups()
-            figures = pin.gate_area if kind == "ANTENNAGATEAREA" else pin.diff_area
-            figures[on_layer] = float(value)
-    raise LefError(f"{path}: MACRO {cell_name} has no END {cell_name}")
+    try:
+        return kit.read_macro(lef_path, cell_name)
+    except kit.KitError as error:
+        raise LefError(str(error)) from error
 
 
 # ----------------------------------------------------------------------------
@@ -339,8 +256,9 @@ def uncovered(gds_path, lef_path, cell_name, kit_paths=None):
     scale = layout.dbu
     metal = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(PIN_LAYER, "drawing", kit_paths)))).merged()
 
-    def region_of(boxes):
-        return db.Region([box.to_itype(scale) for box in boxes]).merged()
+    def region_of(rects):
+        return db.Region([db.DBox(rect.x1, rect.y1, rect.x2, rect.y2).to_itype(scale)
+                          for rect in rects]).merged()
 
     def shapes_of(region):
         return [polygon.to_dtype(scale) for polygon in region.merged().each()]
