@@ -1,5 +1,5 @@
 # ============================================================================
-# Makefile    Build, characterise and sign off the vela_carry library
+# Makefile    Build and sign off the vela_carry library
 # ============================================================================
 
 SHELL     := /bin/bash
@@ -47,7 +47,7 @@ build/gds/%.gds: layout/%.py $(wildcard src/vela_carry/layout/*.py) src/vela_car
 	@mkdir -p $(@D)
 	$(VPY) layout/$*.py $@
 
-build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl src/vela_carry/lef.py
+build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl src/vela_carry/lef.py src/vela_carry/kit.py
 	@mkdir -p $(@D)
 	$(VPY) -m vela_carry.lef $* build/gds/$*.gds build/cdl/$*.cdl $@
 

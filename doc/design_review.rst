@@ -111,7 +111,9 @@ ran `signoff` and mapped the kit equivalents. A row whose part is not built name
    * - K3
      - The kit equivalent of a full adder depends on how its function is written. The sum
        A + B + CI maps to the plan's four cells of 50.80 um2, the same function as XORs and a
-       sum of products to six cells of 48.95 um2, in Yosys 0.69 with the typical Liberty.
+       sum of products to six cells of 48.95 um2, in Yosys 0.69 with the typical Liberty. The second
+       figure comes from a one-off mapping made while writing the recipe, which the project does not
+       keep.
      - low
      - The comparison keeps the sum form and says so in synth/kit_equivalent.v. The smaller
        mapping is the stricter bar once vc_fa_mirror_x1 is drawn, and its datasheet should

@@ -28,7 +28,8 @@ inverter, twelve sg13_lv devices of length 0.13 um. The NMOS stage pulls the inv
 PMOS stage mirrors it. All devices have the base widths of spec/vela_carry.toml, 0.70 um for
 NMOS and 0.94 um for PMOS.
 
-The pins follow the kit's naming.
+The pins follow the kit's naming. The antenna areas below are those that `make` wrote into
+lef/vc_maj3_x1.lef for this release, and tests/test_lef.py holds them to a hand calculation.
 
 | Pin | Direction | Gate area, um2 | Drain area, um2 |
 |---|---|---|---|
@@ -53,7 +54,7 @@ figures were printed by `make area` in the build of this release.
 | vc_maj3_x1 | 8 | 3.84 | 14.52 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 | 23.59 | 0.62 |
 
 Eight sites is the least this strip fits in. Six gates with four contacted regions and one open
-series gap need 3.245 um between the diffusion ends, and the ends must stay 0.105 um inside the
+series gap need 3.245 um between the diffusion ends (tests/test_layout.py sums it by hand), and the ends must stay 0.105 um inside the
 cell so that two abutted cells keep the 0.21 um diffusion space, which makes 3.455 um, more than
 the 3.36 um of seven sites.
 
@@ -93,7 +94,7 @@ sg13g2_maximal.drc. A rule that the layout asks for and none of these files hold
 with its name.
 
 Table 3 gives the vertical stack that src/vela_carry/layout/mirror.py derives from those rules for
-the base widths.
+the base widths, as drawn by the build of this release.
 
 | Item | From, um | To, um | Limited by |
 |---|---|---|---|
