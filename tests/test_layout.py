@@ -143,3 +143,53 @@ def test_open_gap_limit(gap, fits):
 def test_strip_end_below_drain_extension_fails():
     with pytest.raises(ValueError, match="Act.c"):
         mirror.strip(Edited(Act_c=0.345), 0.0, ["contact"])
+
+
+# ----------------------------------------------------------------------------
+# Gaps of the full adder strips
+# ----------------------------------------------------------------------------
+
+def pad_distance(gap, rules, stack):
+    # Corner to corner between contact pads on neighbouring levels of two gates
+    pad = rules["Cnt.a"] + 2 * rules["Cnt.d"]
+    across = gap + rules["Gat.a"] - pad
+    rise = (stack.level_2[0] + stack.level_2[1]) / 2 - (stack.level_1[0] + stack.level_1[1]) / 2 - pad
+    return (across ** 2 + rise ** 2) ** 0.5
+
+
+def test_staggered_gap_by_hand():
+    # Pads 0.30 um apart in height by 0.07 um need 0.166 um across, so 0.336 um of open gap
+    rules = kit.rules()
+    stack = make_stack(0.70, 0.94)
+    assert mirror.staggered_gap(rules, stack) == pytest.approx(0.34)
+
+
+@pytest.mark.parametrize("gap, clear", [(0.34, True), (0.335, False)])
+def test_staggered_gap_limit(gap, clear):
+    rules = kit.rules()
+    stack = make_stack(0.70, 0.94)
+    assert (pad_distance(gap, rules, stack) >= rules["Gat.b"] - 1e-9) == clear
+
+
+def test_break_width_by_hand():
+    # A contact of 0.16 um with Cnt.e of 0.14 um to both strips
+    assert mirror.break_width(kit.rules()) == pytest.approx(0.16 + 2 * 0.14)
+
+
+def test_break_width_takes_the_largest_bound():
+    assert mirror.break_width(Edited(Cnt_e=0.20)) == pytest.approx(0.16 + 2 * 0.20)
+    assert mirror.break_width(Edited(Gat_d=0.20)) == pytest.approx(0.30 + 2 * 0.20)
+    assert mirror.break_width(Edited(Act_b=0.90)) == pytest.approx(0.90)
+
+
+def test_full_adder_width_by_hand():
+    # Sum strip of 8 gates, carry strip of 6, the break, and half of Act.b at each side
+    end = 0.07 + 0.16 + 0.11
+    contacted = 0.11 + 0.16 + 0.11
+    sum_strip = 2 * end + 8 * 0.13 + 5 * contacted + 0.265 + 0.34
+    carry_strip = 2 * end + 6 * 0.13 + 4 * contacted + 0.265
+    total = sum_strip + 0.44 + carry_strip + 0.21
+    assert 16 * 0.48 < total <= 17 * 0.48
+
+    lef, = built("build/lef/vc_fa_mirror_x1.lef")
+    assert kit.read_macro(lef, "vc_fa_mirror_x1").width == pytest.approx(17 * 0.48)

@@ -316,3 +316,48 @@ def test_writer_rejects_label_off_metal(tmp_path):
     coverage = lef.uncovered(path, committed_lef(), CELL)
     assert coverage.unplaced == ["A"]
     assert not coverage.clean
+
+
+# ----------------------------------------------------------------------------
+# Metal2 obstructions
+# ----------------------------------------------------------------------------
+
+METAL2_CELL = "vc_fa_mirror_x1"
+
+
+def metal2_lines(text):
+    block = re.search(r"^    LAYER Metal2 ;\n((?:      RECT .*\n)+)", text, re.M)
+    assert block, "the LEF has no Metal2 obstruction"
+    return block.group(0), block.group(1).splitlines()
+
+
+def test_metal2_is_an_obstruction():
+    text = committed_lef(METAL2_CELL).read_text()
+    _, lines = metal2_lines(text)
+    assert len(lines) == 1
+    assert lef.uncovered(built_gds(METAL2_CELL), committed_lef(METAL2_CELL), METAL2_CELL).clean
+
+
+def test_removed_metal2_obstruction_fails(tmp_path):
+    text = committed_lef(METAL2_CELL).read_text()
+    block, _ = metal2_lines(text)
+    path = write(tmp_path, f"{METAL2_CELL}.lef", text.replace(block, ""))
+    coverage = lef.uncovered(built_gds(METAL2_CELL), path, METAL2_CELL)
+    assert list(coverage.upper) == ["Metal2"]
+    assert not coverage.clean
+    assert any("Metal2" in line for line in coverage.faults())
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_metal2_obstruction_one_step_short_fails(tmp_path, side):
+    text = committed_lef(METAL2_CELL).read_text()
+    _, lines = metal2_lines(text)
+    left, bottom, right, top = map(float, lines[0].split()[1:5])
+    left   += SHRINK_UM if side == "left" else 0
+    bottom += SHRINK_UM if side == "bottom" else 0
+    right  -= SHRINK_UM if side == "right" else 0
+    top    -= SHRINK_UM if side == "top" else 0
+    edited = f"      RECT {' '.join(lef.number(value) for value in (left, bottom, right, top))} ;"
+    path = write(tmp_path, f"{METAL2_CELL}.lef", text.replace(lines[0], edited))
+    coverage = lef.uncovered(built_gds(METAL2_CELL), path, METAL2_CELL)
+    assert not coverage.clean

@@ -14,6 +14,7 @@ from vela_carry import kit
 POWER_PINS   = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS   = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 PIN_LAYER    = "Metal1"
+UPPER_LAYERS = ("Metal2",)
 
 
 class LefError(kit.KitError):
@@ -38,6 +39,7 @@ class CellAbstract:
     site:   str
     pins:   list
     obstructions: list
+    upper:  dict = None     # layer to obstruction boxes above the pin layer
 
 
 # ----------------------------------------------------------------------------
@@ -149,11 +151,16 @@ def abstract(gds_path, cdl_path, cell_name, kit_paths=None):
                                 diff_area if directions[name] == "OUTPUT" else 0.0))
 
     obstructions = boxes_of(metal - claimed)
+    upper = {}
+    for name in UPPER_LAYERS:
+        shapes = region(name)
+        if not shapes.is_empty():
+            upper[name] = boxes_of(shapes)
     width = frame.width() * scale
     height = frame.height() * scale
     if abs(height - site.height) > 1e-6:
         raise LefError(f"{cell_name} is {height} um high, {site.name} is {site.height}")
-    return CellAbstract(cell_name, width, height, site.name, pins, obstructions), scale
+    return CellAbstract(cell_name, width, height, site.name, pins, obstructions, upper), scale
 
 
 # ----------------------------------------------------------------------------
@@ -203,10 +210,14 @@ def render(cell, scale, command):
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [rect_line(box, scale) for box in sorted(pin.rects, key=box_order)]
         lines += ["    END", f"  END {pin.name}"]
-    if cell.obstructions:
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [rect_line(box, scale).replace("        ", "      ", 1)
-                  for box in sorted(cell.obstructions, key=box_order)]
+    layers = [(PIN_LAYER, cell.obstructions)] + sorted((cell.upper or {}).items())
+    if any(boxes for _, boxes in layers):
+        lines.append("  OBS")
+        for name, boxes in layers:
+            if boxes:
+                lines.append(f"    LAYER {name} ;")
+                lines += [rect_line(box, scale).replace("        ", "      ", 1)
+                          for box in sorted(boxes, key=box_order)]
         lines.append("  END")
     lines += [f"END {cell.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
@@ -234,10 +245,11 @@ class Coverage:
     stray:     dict     # pin to the metal of its net outside its own rects, um
     foreign:   dict     # pin to the other metal under its rects, um
     unplaced:  list     # pins with no label on Metal1
+    upper:     dict = None  # layer above Metal1 to its shapes under no PIN or OBS rect, um
 
     @property
     def clean(self):
-        return not (self.uncovered or self.stray or self.foreign or self.unplaced)
+        return not (self.uncovered or self.stray or self.foreign or self.unplaced or self.upper)
 
     def faults(self):
         lines = [f"{self.cell}: Metal1 {shape} is under no PIN or OBS rect" for shape in self.uncovered]
@@ -246,6 +258,8 @@ class Coverage:
         for name, shapes in self.foreign.items():
             lines += [f"{self.cell}: pin {name} rects cover metal {shape} of another net" for shape in shapes]
         lines += [f"{self.cell}: pin {name} has no label on Metal1" for name in self.unplaced]
+        for name, shapes in (self.upper or {}).items():
+            lines += [f"{self.cell}: {name} {shape} is under no PIN or OBS rect" for shape in shapes]
         return lines
 
 
@@ -288,7 +302,18 @@ def uncovered(gds_path, lef_path, cell_name, kit_paths=None):
         if other:
             foreign[name] = other
 
-    return Coverage(cell_name, shapes_of(metal - cover), stray, foreign, unplaced)
+    # Layers above the pins, which carry obstructions only
+    upper = {}
+    for name in UPPER_LAYERS:
+        drawn = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(name, "drawing", kit_paths)))).merged()
+        covered = region_of(macro.obstructions.get(name, []))
+        for pin in macro.pins.values():
+            covered += region_of(pin.rects.get(name, []))
+        exposed = shapes_of(drawn - covered)
+        if exposed:
+            upper[name] = exposed
+
+    return Coverage(cell_name, shapes_of(metal - cover), stray, foreign, unplaced, upper)
 
 
 # ----------------------------------------------------------------------------

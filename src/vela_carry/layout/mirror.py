@@ -187,23 +187,38 @@ class Drawer:
 
     def gate_contact(self, gate, level, offset=0.0):
         x = self.strip.gates[gate] + offset
-        y = (level[0] + level[1]) / 2
+        self.poly_contact(x, (level[0] + level[1]) / 2)
+        return x
+
+    def poly_contact(self, x, y):
         pad = self.half_contact + self.rules["Cnt.d"]
         self.canvas.box("GatPoly", x - pad, y - pad, x + pad, y + pad)
         self.canvas.contact(x, y)
-        return x
+
+    def metal2_join(self, row, first, last):
+        # Contacts of two regions joined on Metal2, for a node whose Metal1 row is taken
+        rules = self.rules
+        via = rules["V1.a"] / 2
+        pad_y = via + rules["V1.c"]
+        pad_x = max(via + rules["V1.c1"], snap_up(rules["M1.d"] / (4 * pad_y)))
+        y = (row[0] + row[1]) / 2
+        ends = []
+        for region in (first, last):
+            x = self.diffusion_contact(region, row)
+            self.canvas.box("Metal1", x - pad_x, y - pad_y, x + pad_x, y + pad_y)
+            self.canvas.box("Via1", x - via, y - via, x + via, y + via)
+            ends.append(x)
+        half = max(rules["Mn.a"] / 2, via + rules["M2.c"])
+        return self.canvas.box("Metal2", ends[0] - via - rules["M2.c1"], y - half,
+                               ends[1] + via + rules["M2.c1"], y + half)
 
     def wire(self, x1, y1, x2, y2):
         return self.canvas.box("Metal1", x1, y1, x2, y2)
 
 
-def carry_stage(drawer):
+def carry_nodes(drawer, y_on_metal2=False):
     # Gates A B C B A on the first five columns, regions y VSS y COn x VSS
     stack_ = drawer.stack
-    half = drawer.half_contact
-    endcap = drawer.endcap
-    landing = stack_.landing[0] / 2
-    space = drawer.rules["M1.b"]
 
     # Rails to the parallel pair and the series pair
     for region in (1, 5):
@@ -211,8 +226,20 @@ def carry_stage(drawer):
         drawer.vdd_tap(region)
 
     # Inner node y and y' around the rail contact
-    drawer.run(stack_.n_high, 0, 2)
+    if y_on_metal2:
+        drawer.metal2_join(stack_.n_low, 0, 2)
+    else:
+        drawer.run(stack_.n_high, 0, 2)
     drawer.run(stack_.p_low, 0, 2)
+
+
+def carry_stage(drawer):
+    stack_ = drawer.stack
+    half = drawer.half_contact
+    endcap = drawer.endcap
+    landing = stack_.landing[0] / 2
+    space = drawer.rules["M1.b"]
+    carry_nodes(drawer)
 
     # Inputs
     a_left = drawer.gate_contact(0, stack_.level_1)
@@ -262,3 +289,66 @@ def output_inverter(drawer, carry, gate, region):
     drawer.run(stack_.p_low, 3, None, right=riser_right)
     drawer.wire(carry["riser_left"], stack_.n_high[0], riser_right, stack_.p_low[1])
     return {"X": [output]}
+
+
+def output_inverter_left(drawer, gate, region):
+    # Inverter on the first column, its input contact beside the output for a riser on its right
+    stack_, strip_ = drawer.stack, drawer.strip
+    output_width = stack_.landing[1]
+    half = drawer.half_contact
+    space = drawer.rules["M1.b"]
+
+    output_right = strip_.regions[region] + drawer.half_wire
+    output = (output_right - output_width, stack_.n_low[0] - drawer.endcap,
+              output_right, stack_.p_high[1] + drawer.endcap)
+    for row in (stack_.n_low, stack_.n_high, stack_.p_low, stack_.p_high):
+        drawer.diffusion_contact(region, row)
+    drawer.wire(*output)
+
+    input_x = output_right + space + half
+    drawer.gate_contact(gate, stack_.level_3, offset=input_x - strip_.gates[gate])
+    return output, input_x - half
+
+
+def break_width(rules):
+    # A gate contact between two strips keeps Cnt.e and Gat.d from both
+    pad = rules["Cnt.a"] + 2 * rules["Cnt.d"]
+    return snap_up(max(rules["Act.b"], rules["Cnt.a"] + 2 * rules["Cnt.e"], pad + 2 * rules["Gat.d"]))
+
+
+def gate_to_break(drawer, gate, x, level, row):
+    # Poly from a gate beside a strip break to a contact in the break at a diffusion row
+    half_gate = drawer.rules["Gat.a"] / 2
+    x_gate = drawer.strip.gates[gate]
+    y_level = (level[0] + level[1]) / 2
+    y_row = (row[0] + row[1]) / 2
+    drawer.canvas.box("GatPoly", x_gate - half_gate, y_level - half_gate, x + half_gate, y_level + half_gate)
+    drawer.canvas.box("GatPoly", x - half_gate, y_row, x + half_gate, y_level + half_gate)
+    drawer.poly_contact(x, y_row)
+    return x
+
+
+def staggered_gap(rules, stack_):
+    # Open gap between two gates whose contacts sit on neighbouring levels
+    pad = rules["Cnt.a"] / 2 + rules["Cnt.d"]
+    centres = [(level[0] + level[1]) / 2 for level in (stack_.level_1, stack_.level_2, stack_.level_3)]
+    rise = min(upper - lower for lower, upper in zip(centres, centres[1:])) - 2 * pad
+    across = math.sqrt(max(rules["Gat.b"] ** 2 - max(rise, 0.0) ** 2, 0.0))
+    return snap_up(2 * pad + across - rules["Gat.a"])
+
+
+def input_net(stack_, pads, level):
+    # Gate contacts of one input on one level, joined by a bar
+    xs = [drawer.gate_contact(gate, level) for drawer, gate in pads]
+    drawer = pads[0][0]
+    reach = drawer.half_contact + drawer.endcap
+    return xs, drawer.wire(min(xs) - reach, level[0], max(xs) + reach, level[1])
+
+
+def landing(drawer, x, level):
+    # Via landing from a bar on level 1 or 3 across the middle level
+    stack_ = drawer.stack
+    half = stack_.landing[0] / 2
+    bottom = min(level[0], stack_.level_2[0])
+    top = max(level[1], stack_.level_2[1])
+    return drawer.wire(x - half, bottom, x + half, top)
