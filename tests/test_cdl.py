@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from vela_carry import cdl, spec
+from vela_carry import cdl, netlist, spec
 from vela_carry.cdl import CdlError
 
 ROOT       = spec.ROOT
@@ -210,3 +210,71 @@ def test_continuation_lines_are_joined(tmp_path):
     assert device.l_um == pytest.approx(0.13)
     assert (device.m, device.ng) == (1, 1)
     assert cdl.check(CELL, fake_root(tmp_path / "root", text)) == []
+
+
+# ----------------------------------------------------------------------------
+# Three-times variant
+# ----------------------------------------------------------------------------
+
+SIZED = "vc_fa_mirror_ts"
+REFERENCE = "vc_fa_mirror_x1"
+
+
+@pytest.fixture(scope="module")
+def sized_text(tmp_path_factory):
+    # The variant has no layout yet, so its CDL is exported here rather than committed
+    path = tmp_path_factory.mktemp("sized") / f"{SIZED}.cdl"
+    netlist.export(SIZED, path)
+    return path.read_text()
+
+
+def sized_problems(tmp_path, text):
+    path = tmp_path / f"{SIZED}.cdl"
+    path.write_text(text)
+    sized = cdl.read_subckt(path, SIZED)
+    reference = cdl.read_subckt(ROOT / "cdl" / f"{REFERENCE}.cdl", REFERENCE)
+    return cdl.scaled_problems(sized, reference, 3, path.name)
+
+
+def test_sized_devices_are_three_times_the_x1(tmp_path, sized_text):
+    assert sized_problems(tmp_path, sized_text) == []
+    sized = cdl.read_subckt(tmp_path / f"{SIZED}.cdl", SIZED)
+    assert len(sized.devices) == 28
+    assert {device.ng for device in sized.devices} == {3}
+
+
+def test_sized_widths_meet_the_variant_rule(tmp_path, sized_text):
+    root = tmp_path / "root"
+    for folder in ("cdl", "xschem", "spec"):
+        (root / folder).mkdir(parents=True)
+    (root / "cdl" / f"{SIZED}.cdl").write_text(sized_text)
+    shutil.copy(ROOT / "xschem" / f"{SIZED}.sym", root / "xschem")
+    shutil.copy(ROOT / spec.SPEC_PATH, root / spec.SPEC_PATH)
+    assert cdl.check(SIZED, root) == []
+
+    (root / "cdl" / f"{SIZED}.cdl").write_text(device_edited(sized_text, "MMN5", "w=2.10u", "w=0.70u"))
+    problems = cdl.check(SIZED, root)
+    assert len(problems) == 1 and "MMN5" in problems[0] and "3 times" in problems[0]
+
+
+@pytest.mark.parametrize("name, old, new, word", [
+    ("MMP1",  "w=2.82u", "w=2.815u", "width"),
+    ("MMP1",  "w=2.82u", "w=2.825u", "width"),
+    ("MMN14", "ng=3",    "ng=2",     "fingers"),
+    ("MMN3",  "l=0.13u", "l=0.14u",  "length"),
+    ("MMN7",  "sum_n A", "sum_n B",  "MMN7 is"),
+])
+def test_sized_device_off_three_times(tmp_path, sized_text, name, old, new, word):
+    problems = sized_problems(tmp_path, device_edited(sized_text, name, old, new))
+    assert len(problems) == 1 and name in problems[0] and word in problems[0], problems
+
+
+def test_sized_device_missing_fails(tmp_path, sized_text):
+    text = re.sub(r"^MMP12 .*\n", "", sized_text, flags=re.M)
+    problems = sized_problems(tmp_path, text)
+    assert problems == [f"{SIZED}.cdl: MMP12 of {REFERENCE} is missing"]
+
+
+def test_sized_cdl_missing_fails(tmp_path):
+    with pytest.raises(CdlError, match="not found"):
+        cdl.read_subckt(tmp_path / f"{SIZED}.cdl", SIZED)

@@ -8,8 +8,11 @@ from pathlib import Path
 
 from vela_carry import spec
 
-TOLERANCE_UM  = 1e-6
-MOS_NODES     = 4
+TOLERANCE_UM   = 1e-6
+MOS_NODES      = 4
+
+# Width of every device against the base width, by the suffix of the cell
+VARIANT_SCALES = {"_x1": 1, "_ts": 3}
 
 # Micrometres per unit of each SPICE suffix, where a bare number is in metres
 SCALES_UM = {
@@ -200,18 +203,45 @@ def base_width(device, base):
 
 def width_problems(cell, subckt, base, where):
     """Problems of the device widths under the sizing rule of the cell's variant"""
-    if not cell.endswith("_x1"):
-        return [f"{where}: {cell} has no width rule, only x1 cells have one"]
+    scale = next((factor for suffix, factor in VARIANT_SCALES.items() if cell.endswith(suffix)), None)
+    if scale is None:
+        return [f"{where}: {cell} has no width rule, only {' and '.join(VARIANT_SCALES)} cells have one"]
 
-    # m copies the device, so the width of an x1 device is w times m
+    # m copies the device, so the width of a device is w times m
     problems = []
     for device in subckt.devices:
         wanted = base_width(device, base)
         width = device.w_um * device.m
-        if wanted is not None and abs(width - wanted) > TOLERANCE_UM:
+        if wanted is not None and abs(width - scale * wanted) > TOLERANCE_UM:
             problems.append(f"{where}: {device.name} width is {width:g} um "
-                            f"(w={device.w_um:g}u m={device.m}), "
-                            f"the base width of {device.model} in an x1 cell is {wanted:g} um")
+                            f"(w={device.w_um:g}u m={device.m}), {scale} times the base width "
+                            f"of {device.model} is {scale * wanted:g} um")
+    return problems
+
+
+def scaled_problems(sized, reference, factor, where):
+    """Problems of a cell whose every device is factor times the reference's, in factor fingers"""
+    problems = []
+    references = {device.name: device for device in reference.devices}
+    names = {device.name for device in sized.devices}
+    problems += [f"{where}: {name} of {reference.name} is missing" for name in sorted(references.keys() - names)]
+    problems += [f"{where}: {name} is not in {reference.name}" for name in sorted(names - references.keys())]
+    for device in sized.devices:
+        other = references.get(device.name)
+        if other is None:
+            continue
+        if (device.nodes, device.model) != (other.nodes, other.model):
+            problems.append(f"{where}: {device.name} is {' '.join(device.nodes)} {device.model}, "
+                            f"in {reference.name} {' '.join(other.nodes)} {other.model}")
+        width, wanted = device.w_um * device.m, factor * other.w_um * other.m
+        if abs(width - wanted) > TOLERANCE_UM:
+            problems.append(f"{where}: {device.name} width is {width:g} um, "
+                            f"{factor} times its width in {reference.name} is {wanted:g} um")
+        if device.ng != factor * other.ng:
+            problems.append(f"{where}: {device.name} has {device.ng} fingers, not {factor * other.ng}")
+        if abs(device.l_um - other.l_um) > TOLERANCE_UM:
+            problems.append(f"{where}: {device.name} length is {device.l_um:g} um, "
+                            f"in {reference.name} {other.l_um:g} um")
     return problems
 
 
