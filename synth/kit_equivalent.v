@@ -17,6 +17,10 @@ module vc_fa_mirror_x1 (input A, input B, input CI, output S, output CO);
     assign {CO, S} = A + B + CI;
 endmodule
 
+module vc_fa_mirror_ts (input A, input B, input CI, output S, output CO);
+    assign {CO, S} = A + B + CI;
+endmodule
+
 module vc_xor3_x1 (input A, input B, input C, output X);
     assign X = A ^ B ^ C;
 endmodule

@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from vela_carry import cdl, netlist, spec
+from vela_carry import cdl, spec
 from vela_carry.cdl import CdlError
 
 ROOT       = spec.ROOT
@@ -221,11 +221,8 @@ REFERENCE = "vc_fa_mirror_x1"
 
 
 @pytest.fixture(scope="module")
-def sized_text(tmp_path_factory):
-    # The variant has no layout yet, so its CDL is exported here rather than committed
-    path = tmp_path_factory.mktemp("sized") / f"{SIZED}.cdl"
-    netlist.export(SIZED, path)
-    return path.read_text()
+def sized_text():
+    return (ROOT / "cdl" / f"{SIZED}.cdl").read_text()
 
 
 def sized_problems(tmp_path, text):

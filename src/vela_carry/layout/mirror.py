@@ -197,20 +197,56 @@ class Drawer:
 
     def metal2_join(self, row, first, last):
         # Contacts of two regions joined on Metal2, for a node whose Metal1 row is taken
+        return self.metal2_bar(row, [first, last])
+
+    def via_down(self, region, row):
+        # Contact, Metal1 landing and Via1 of a region on one row
+        # On a rail-side row the landing grows by the end caps in height, on a gap-side row it
+        # stays within Via1's enclosure so that it keeps M1.b from the landing levels
         rules = self.rules
         via = rules["V1.a"] / 2
         pad_y = via + rules["V1.c"]
+        if row in (self.stack.n_low, self.stack.p_high):
+            pad_y = max(pad_y, (row[1] - row[0]) / 2 + self.endcap)
         pad_x = max(via + rules["V1.c1"], snap_up(rules["M1.d"] / (4 * pad_y)))
         y = (row[0] + row[1]) / 2
-        ends = []
-        for region in (first, last):
-            x = self.diffusion_contact(region, row)
-            self.canvas.box("Metal1", x - pad_x, y - pad_y, x + pad_x, y + pad_y)
-            self.canvas.box("Via1", x - via, y - via, x + via, y + via)
-            ends.append(x)
+        x = self.diffusion_contact(region, row)
+        self.canvas.box("Metal1", x - pad_x, y - pad_y, x + pad_x, y + pad_y)
+        self.canvas.box("Via1", x - via, y - via, x + via, y + via)
+        return x, y
+
+    def metal2_bar(self, row, regions, reach=()):
+        # Regions of one row joined by a Metal2 bar, which may reach on to further x
+        rules = self.rules
+        via = rules["V1.a"] / 2
+        y = (row[0] + row[1]) / 2
+        xs = [self.via_down(region, row)[0] for region in regions]
         half = max(rules["Mn.a"] / 2, via + rules["M2.c"])
-        return self.canvas.box("Metal2", ends[0] - via - rules["M2.c1"], y - half,
-                               ends[1] + via + rules["M2.c1"], y + half)
+        ends = xs + list(reach)
+        return self.canvas.box("Metal2", min(ends) - via - rules["M2.c1"], y - half,
+                               max(ends) + via + rules["M2.c1"], y + half)
+
+    def join(self, row, regions):
+        # Contacts of several regions of one node and the run between them
+        xs = [self.diffusion_contact(region, row) for region in regions]
+        reach = self.half_contact + self.endcap
+        return self.canvas.box("Metal1", min(xs) - reach, row[0], max(xs) + reach, row[1])
+
+    def bridge(self, first, last, level):
+        # Gates of neighbouring fingers tied by poly across the gap
+        half_gate = self.rules["Gat.a"] / 2
+        y = (level[0] + level[1]) / 2
+        return self.canvas.box("GatPoly", self.strip.gates[first] - half_gate, y - half_gate,
+                               self.strip.gates[last] + half_gate, y + half_gate)
+
+    def wall(self, region):
+        # Output region contacted on all four rows and joined across the gap
+        stack_ = self.stack
+        for row in (stack_.n_low, stack_.n_high, stack_.p_low, stack_.p_high):
+            self.diffusion_contact(region, row)
+        half = stack_.landing[1] / 2
+        x = self.strip.regions[region]
+        return self.wire(x - half, stack_.n_low[0] - self.endcap, x + half, stack_.p_high[1] + self.endcap)
 
     def wire(self, x1, y1, x2, y2):
         return self.canvas.box("Metal1", x1, y1, x2, y2)

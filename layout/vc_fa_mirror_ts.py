@@ -1,0 +1,169 @@
+# ============================================================================
+# vc_fa_mirror_ts.py    Layout plan of the three-times mirror full adder
+# ============================================================================
+
+import math
+import sys
+
+from vela_carry import kit, spec
+from vela_carry.layout import mirror, row
+from vela_carry.layout.canvas import Canvas
+
+CELL = "vc_fa_mirror_ts"
+
+# Gates of the sum strip, in three fingers each
+SUM_GATES = (["sum_n"] * 3 + ["A"] * 3 + ["B"] * 3 + ["CI"] * 3
+             + ["A", "B", "CI"] * 3 + ["carry_n"] * 3)
+
+# Gates of the carry strip
+CARRY_GATES = ["A", "B"] * 3 + ["CI"] * 3 + ["B"] * 3 + ["A"] * 3 + ["carry_n"] * 3
+
+
+def build(path, kit_paths=None):
+    canvas = Canvas(CELL, kit_paths)
+    rules = canvas.rules
+    sizes = spec.load().base
+    template = kit.row_template(canvas.kit.root)
+    landing = kit.read_via_landing(canvas.kit.tech_lef)
+    stack = mirror.stack(rules, template, sizes.nmos_w_um, sizes.pmos_w_um, landing)
+
+    # Both strips contacted in every region, with the break between them
+    sum_gaps = ["contact"] * (len(SUM_GATES) - 1)
+    carry_gaps = ["contact"] * (len(CARRY_GATES) - 1)
+    gap = mirror.break_width(rules)
+    length = mirror.strip_length(rules, sum_gaps) + gap + mirror.strip_length(rules, carry_gaps)
+    sites = math.ceil((length + rules["Act.b"]) / template.site.width - 1e-9)
+    frame = row.frame(canvas, sites)
+    left = mirror.snap((frame.width - length) / 2)
+    sum_strip = mirror.strip(rules, left, sum_gaps)
+    carry_strip = mirror.strip(rules, mirror.snap(sum_strip.right + gap), carry_gaps)
+    summing = mirror.Drawer(canvas, stack, sum_strip)
+    carrying = mirror.Drawer(canvas, stack, carry_strip)
+    summing.devices()
+    carrying.devices()
+
+    # Rails
+    for drawer, regions in ((summing, (1, 3, 5, 22, 24)), (carrying, (1, 3, 5, 13, 15, 17))):
+        for region in regions:
+            drawer.vss_tap(region)
+            drawer.vdd_tap(region)
+
+    # Sum stage inner nodes, each node on the row its neighbours leave free
+    for inner, outer in ((stack.n_high, stack.n_low), (stack.p_low, stack.p_high)):
+        summing.join(inner, [4, 6, 8])
+        summing.join(outer, [7, 9, 11])
+        summing.join(inner, [10, 12, 14, 16, 18, 20])
+        summing.join(outer, [13, 15, 17, 19, 21])
+        summing.join(inner, [21, 23])
+
+    # Carry stage inner nodes; y crosses the carry node's run on Metal2
+    carrying.metal2_bar(stack.n_low, [0, 2, 4, 6, 8])
+    carrying.join(stack.p_low, [0, 2, 4, 6, 8])
+    carrying.join(stack.n_high, [7, 9])
+    carrying.join(stack.n_low, [9, 11])
+    carrying.join(stack.p_high, [7, 9, 11])
+    carrying.join(stack.n_high, [10, 12, 14])
+    carrying.join(stack.p_low, [10, 12, 14])
+
+    # Outputs, two walls each, tied on level 1
+    level_1 = stack.level_1
+    s_walls = [summing.wall(0), summing.wall(2)]
+    co_walls = [carrying.wall(16), carrying.wall(18)]
+    s_tie = summing.wire(s_walls[0][0], level_1[0], s_walls[1][2], level_1[1])
+    co_tie = carrying.wire(co_walls[0][0], level_1[0], co_walls[1][2], level_1[1])
+
+    # Inverter gates tied by a poly plate on level 3, contacted over the rail region between fingers
+    level_3 = stack.level_3
+    s_input = plate(summing, 0, 2, 1, level_3)
+    co_input = plate(carrying, 15, 17, 17, level_3)
+
+    # Sum node to its inverter on Metal2, and the PMOS half of it to the NMOS half
+    sum_bar = summing.metal2_bar(stack.n_high, [10], reach=[s_input[0]])
+    rise(canvas, rules, s_input[0], sum_bar, s_input[1])
+    _, p_sum = summing.via_down(10, stack.p_low)
+    rise(canvas, rules, sum_strip.regions[10], sum_bar, p_sum)
+
+    # Carry node to its inverter on Metal2, and the PMOS half of it to the NMOS half
+    carry_bar = carrying.metal2_bar(stack.n_low, [11], reach=[co_input[0]])
+    rise(canvas, rules, co_input[0], carry_bar, co_input[1])
+    _, p_carry = carrying.via_down(11, stack.p_high)
+    rise(canvas, rules, carry_strip.regions[11], carry_bar, p_carry)
+
+    # Carry node to the sum stage's gates through a contact in the break
+    summing.bridge(21, 23, stack.level_2)
+    pad_x = mirror.snap((sum_strip.right + carry_strip.left) / 2)
+    mirror.gate_to_break(summing, 23, pad_x, stack.level_2, stack.n_high)
+    carrying.wire(pad_x - carrying.half_contact - carrying.endcap, stack.n_high[0],
+                  carry_strip.regions[7], stack.n_high[1])
+
+    # Inputs, one level each, fingers side by side tied by poly
+    pads = {"A": [], "B": [], "CI": []}
+    levels = {"A": stack.level_1, "B": stack.level_3, "CI": stack.level_2}
+    for drawer, gates in ((summing, SUM_GATES), (carrying, CARRY_GATES)):
+        for name, run in runs(gates):
+            if name not in pads:
+                continue
+            if len(run) > 1:
+                drawer.bridge(run[0], run[-1], levels[name])
+            pads[name].append((drawer, run[len(run) // 2]))
+    bars = {name: mirror.input_net(stack, pads[name], levels[name]) for name in pads}
+    a_pin = mirror.landing(summing, min(bars["A"][0]), stack.level_1)
+    b_pin = mirror.landing(carrying, max(bars["B"][0]), stack.level_3)
+
+    # Pins
+    row.pin(canvas, "VSS", [(0, template.vss_rail[0], frame.width, template.vss_rail[1])])
+    row.pin(canvas, "VDD", [(0, template.vdd_rail[0], frame.width, template.vdd_rail[1])])
+    row.pin(canvas, "A", [bars["A"][1], a_pin], label_at=centre(a_pin))
+    row.pin(canvas, "B", [bars["B"][1], b_pin], label_at=centre(b_pin))
+    row.pin(canvas, "CI", [bars["CI"][1]])
+    row.pin(canvas, "S", s_walls + [s_tie], label_at=centre(s_walls[0]))
+    row.pin(canvas, "CO", co_walls + [co_tie], label_at=centre(co_walls[1]))
+    canvas.write(path)
+    return frame
+
+
+def runs(gates):
+    # Neighbouring gates of one signal, as lists of gate indexes
+    found = []
+    for index, name in enumerate(gates):
+        if found and found[-1][0] == name:
+            found[-1][1].append(index)
+        else:
+            found.append((name, [index]))
+    return found
+
+
+def plate(drawer, first, last, region, level):
+    # A solid poly plate over the gates, so that no notch opens between fingers and contact
+    rules = drawer.rules
+    pad = rules["Cnt.a"] / 2 + rules["Cnt.d"]
+    half_gate = rules["Gat.a"] / 2
+    y = (level[0] + level[1]) / 2
+    gates = drawer.strip.gates
+    drawer.canvas.box("GatPoly", gates[first] - half_gate, y - pad, gates[last] + half_gate, y + pad)
+    x = drawer.strip.regions[region]
+    drawer.canvas.contact(x, y)
+    via = rules["V1.a"] / 2
+    tall = via + rules["V1.c1"]
+    wide = max(via + rules["V1.c"], mirror.snap_up(rules["M1.d"] / (4 * tall)))
+    drawer.canvas.box("Metal1", x - wide, y - tall, x + wide, y + tall)
+    drawer.canvas.box("Via1", x - via, y - via, x + via, y + via)
+    return x, y
+
+
+def rise(canvas, rules, x, bar, y):
+    # Metal2 from a bar to a via at another height, at the via's x
+    via = rules["V1.a"] / 2
+    half = max(rules["Mn.a"] / 2, via + rules["M2.c"])
+    middle = (bar[1] + bar[3]) / 2
+    canvas.box("Metal2", x - half, min(middle, y) - via - rules["M2.c1"],
+               x + half, max(middle, y) + via + rules["M2.c1"])
+
+
+def centre(rect):
+    return ((rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2)
+
+
+if __name__ == "__main__":
+    made = build(sys.argv[1])
+    print(f"{CELL}: {made.sites} sites, {made.width:.2f} x {made.height:.2f} um")
