@@ -193,3 +193,16 @@ def test_full_adder_width_by_hand():
 
     lef, = built("build/lef/vc_fa_mirror_x1.lef")
     assert kit.read_macro(lef, "vc_fa_mirror_x1").width == pytest.approx(17 * 0.48)
+
+
+def test_three_times_width_by_hand():
+    # Every region contacted: 24 gates on the sum strip and 18 on the carry strip
+    end = 0.07 + 0.16 + 0.11
+    contacted = 0.11 + 0.16 + 0.11
+    sum_strip = 2 * end + 24 * 0.13 + 23 * contacted
+    carry_strip = 2 * end + 18 * 0.13 + 17 * contacted
+    total = sum_strip + 0.44 + carry_strip + 0.21
+    assert 47 * 0.48 < total <= 48 * 0.48
+
+    lef, = built("build/lef/vc_fa_mirror_ts.lef")
+    assert kit.read_macro(lef, "vc_fa_mirror_ts").width == pytest.approx(48 * 0.48)

@@ -195,31 +195,41 @@ def test_check_command(tmp_path):
 # Antenna figures
 # ----------------------------------------------------------------------------
 
-def expected_antenna():
+# Gate columns on each input, and end and inner drain regions on each output
+ANTENNA_COUNTS = {
+    "vc_maj3_x1":      ({"A": 2, "B": 2, "C": 1},    {"X": (1, 0)}),
+    "vc_fa_mirror_x1": ({"A": 4, "B": 4, "CI": 3},   {"S": (1, 0), "CO": (1, 0)}),
+    "vc_fa_mirror_ts": ({"A": 12, "B": 12, "CI": 9}, {"S": (1, 1), "CO": (1, 1)}),
+}
+
+
+def expected_antenna(cell=CELL):
     base = spec.load().base
     rules = kit.rules()
     pair = base.nmos_w_um + base.pmos_w_um
     end_region = rules["Cnt.c"] + rules["Cnt.a"] + rules["Cnt.f"]
-    gate = {"A": 2 * base.length_um * pair,
-            "B": 2 * base.length_um * pair,
-            "C": base.length_um * pair}
-    diff = {"X": end_region * pair}
+    inner_region = rules["Cnt.a"] + 2 * rules["Cnt.f"]
+    columns, drains = ANTENNA_COUNTS[cell]
+    gate = {name: count * base.length_um * pair for name, count in columns.items()}
+    diff = {name: (ends * end_region + inners * inner_region) * pair for name, (ends, inners) in drains.items()}
     return gate, diff
 
 
-def test_written_antenna_matches_hand_calculation():
-    made, _ = lef.abstract(built_gds(CELL), committed_cdl(), CELL)
+@pytest.mark.parametrize("cell", ANTENNA_COUNTS)
+def test_written_antenna_matches_hand_calculation(cell):
+    made, _ = lef.abstract(built_gds(cell), committed_cdl(cell), cell)
     pins = {pin.name: pin for pin in made.pins}
-    gate, diff = expected_antenna()
+    gate, diff = expected_antenna(cell)
     for name, area in gate.items():
         assert pins[name].gate_area == pytest.approx(area, abs=TOLERANCE), name
     for name, area in diff.items():
         assert pins[name].diff_area == pytest.approx(area, abs=TOLERANCE), name
 
 
-def test_committed_antenna_matches_hand_calculation():
-    macro = lef.read_lef(committed_lef(), CELL)
-    gate, diff = expected_antenna()
+@pytest.mark.parametrize("cell", ANTENNA_COUNTS)
+def test_committed_antenna_matches_hand_calculation(cell):
+    macro = lef.read_lef(committed_lef(cell), cell)
+    gate, diff = expected_antenna(cell)
     for name, area in gate.items():
         assert macro.pins[name].gate_area["Metal1"] == pytest.approx(area, abs=TOLERANCE), name
     for name, area in diff.items():
