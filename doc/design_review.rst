@@ -11,7 +11,7 @@ Design review
 The first nine findings come from the review of the plan before any design work. S1 to S3 are the
 cases of the second review of the plan, which read the plan and the specification and simulated
 nothing; read again here, each holds for the plan as written. K1 to K3 were found while this release read the kit,
-ran `signoff` and mapped the kit equivalents. A row whose part is not built names the pending row that stands until it is.
+ran `signoff` and mapped the kit equivalents, K4 to K7 while the full adders were drawn. A row whose part is not built names the pending row that stands until it is.
 
 .. list-table::
    :header-rows: 1
@@ -119,6 +119,38 @@ ran `signoff` and mapped the kit equivalents. A row whose part is not built name
        mapping is the stricter bar once vc_fa_mirror_x1 is drawn, and its datasheet should
        quote both.
      - tests/test_kit_equivalent.py holds the sum form at 50.8 um2
+
+   * - K4
+     - The mirror full adder does not wire on Metal1 in one row. The sum stage's ``carry_n`` gate
+       lies inside the spans of all three input bars, so no landing level is free for its
+       contact, and the carry node's run to it crosses the run of ``nmos_shared``.
+     - medium
+     - The ``carry_n`` device sits at the rail side of its sum branch, so its gate is the last of
+       the sum strip and takes a contact in the strip break. ``nmos_shared`` is joined on a
+       1.3 um Metal2 bar, listed as OBS in the LEF.
+     - ``signoff`` drc, lvs and lef on vc_fa_mirror_x1; tests/test_layout.py,
+       test_break_width_by_hand; tests/test_lef.py, the Metal2 obstruction tests
+   * - K5
+     - The rail-side ``carry_n`` device of K4 lets the node between it and the parallel inputs
+       charge while ``carry_n`` is low, so the sum may be slower when ``carry_n`` arrives last.
+       Not simulated.
+     - low
+     - None yet; the characteriser measures the sum arcs of both full adders.
+     - pending row vela_carry:arcs (issue 8)
+   * - K6
+     - Three fingers a device in vc_fa_mirror_ts set every inner node beside its neighbours, and
+       ``nmos_shared``, ``carry_n`` and ``sum_n`` cannot reach their other ends on Metal1.
+     - medium
+     - Those three nodes run on Metal2 bars over the NMOS with short Metal2 risers to their PMOS
+       halves, all listed as OBS.
+     - ``signoff`` lvs on vc_fa_mirror_ts (84 fingers against 28 devices) and drc; tests/test_lef.py
+   * - K7
+     - Metal2 inside the full adders takes vertical Metal2 tracks from the router over those
+       cells, so mult8 may route worse than with Metal1-only cells.
+     - medium
+     - None until mult8 is routed; the pins stay on Metal1 and every Metal2 bar lies over the NMOS
+       or runs vertically, so each pin can still be reached from above.
+     - pending rows vela_carry:routed and block:mult8
 
 2 Not covered yet
 -----------------

@@ -13,9 +13,9 @@ The library holds ten cells in two parts. Table 1 gives their state in this rele
 | Part | Cell | Function | State |
 |---|---|---|---|
 | 1 | vc_maj3_x1 | X = MAJ(A,B,C) | drawn, passes the drawn checks of `signoff` |
-| 1 | vc_fa_mirror_x1 | S = A^B^CI, CO = MAJ(A,B,CI) | not drawn |
+| 1 | vc_fa_mirror_x1 | S = A^B^CI, CO = MAJ(A,B,CI) | drawn, passes the drawn checks of `signoff` |
 | 1 | vc_ha_x1 | S = A^B, CO = A&B | not drawn |
-| 1 | vc_fa_mirror_ts | as vc_fa_mirror_x1, every device at three times the width | not drawn |
+| 1 | vc_fa_mirror_ts | as vc_fa_mirror_x1, every device at three times the width | drawn, passes the drawn checks of `signoff` |
 | 2 | vc_fa_mirror_x2, vc_fa_mirror_dc, vc_fa_hybrid_x1, vc_fa_tga_x1, vc_fa_tfa_x1, vc_xor3_x1 | full adders and a three-input XOR | waits for part 1 to route in mult8 |
 
 ## 2 Cells
@@ -45,14 +45,6 @@ joined by Metal1 runs inside their diffusion, and the carry node rises beside th
 the space between the devices holds only the three input landings. All signal wiring is on
 Metal1. Every pin has a Metal1 landing of at least 0.29 um by 0.21 um for a Via1.
 
-Table 2 compares the cell with its kit equivalent, the same function mapped onto sg13g2_stdcell by
-Yosys through synth/kit_equivalent.tcl, with the area summed from the kit's typical Liberty. The
-figures were printed by `make area` in the build of this release.
-
-| Cell | Sites | Width, um | Area, um2 | Kit equivalent | Kit area, um2 | Ratio |
-|---|---|---|---|---|---|---|
-| vc_maj3_x1 | 8 | 3.84 | 14.52 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 | 23.59 | 0.62 |
-
 Eight sites is the least this strip fits in. Six gates with four contacted regions and one open
 series gap need 3.245 um between the diffusion ends (tests/test_layout.py sums it by hand), and the ends must stay 0.105 um inside the
 cell so that two abutted cells keep the 0.21 um diffusion space, which makes 3.455 um, more than
@@ -79,6 +71,92 @@ Each 500-sample result of `make mc-full` records digests of the extracted netlis
 bench it ran on. CI compares both with the current ones, and a cell whose digests differ gets its
 pending yield row back, so a 99 % figure never stands for a circuit that has changed since.
 
+### 2.4 vc_fa_mirror_x1
+
+The full adder is the 28-transistor mirror adder. Its carry stage is that of vc_maj3_x1 and pulls
+`carry_n` low. The sum stage pulls `sum_n` low through A, B and CI in series, or through any one
+of them and `carry_n`, and the PMOS stage mirrors both. Two inverters drive S from `sum_n` and CO
+from `carry_n`. Every device has the base widths.
+
+In the branch through `carry_n` the `carry_n` device sits next to the rail and the three parallel
+inputs next to `sum_n`. The function is the same in either order. The order was chosen for the
+layout, because it puts the `carry_n` gate at the end of the sum strip (below). When `carry_n`
+arrives last, the node between the two devices has to discharge through it as well, so the sum
+may be slower than with `carry_n` next to `sum_n`. No simulation has measured this yet. The
+characteriser of issue 8 will.
+
+The pins are those of Table 1. The antenna areas below are those that `make` wrote into
+lef/vc_fa_mirror_x1.lef for this release, and tests/test_lef.py holds them to a hand sum of the
+gate columns and drain regions that each pin reaches.
+
+| Pin | Direction | Gate area, um2 | Drain area, um2 |
+|---|---|---|---|
+| A | input | 0.8528 | |
+| B | input | 0.8528 | |
+| CI | input | 0.6396 | |
+| S | output | | 0.5576 |
+| CO | output | | 0.5576 |
+| VDD, VSS | supply rails on Metal1 | | |
+
+The layout has two diffusion strips. The sum strip runs from the S inverter through the series
+branch (A, B, CI) and the parallel branch (A, B, CI) to the three `carry_n` devices' single
+column, and the carry strip is the strip of vc_maj3_x1 ending in the CO inverter. Each input owns
+one landing level between the devices across both strips, A the lowest, CI the middle one and B
+the highest, so the three input bars never cross. `sum_n` runs along the inner Metal1 row of each
+strip to a riser beside the S inverter, as `carry_n` does beside the CO inverter.
+
+Two things do not fit on Metal1 in one row. The `carry_n` gate of the sum stage lies inside the
+spans of all three input bars, so no landing level is free for its contact. Its poly therefore
+turns into the 0.44 um break between the strips and takes a contact there at the height of the
+NMOS inner row, where the carry node's Metal1 run ends. That run passes over the carry stage's
+inner node `nmos_shared`, which vc_maj3_x1 joins on the same row, so in the full adder that node
+is joined by a 1.3 um Metal2 bar over the NMOS row next to the rail. The LEF lists the bar as an
+obstruction, and tests/test_lef.py holds every Metal2 shape wholly under an OBS rectangle.
+
+### 2.5 vc_fa_mirror_ts
+
+The transistor-sizing variant has the circuit of vc_fa_mirror_x1 with every device three times as
+wide, as the thesis on soft errors in full adders does with its fins (section 4.4 of that thesis),
+re-sized for 1.2 V sg13_lv devices. Each device is three fingers of the base width, so every gate
+stays a straight rectangle of the x1 size. tests/test_cdl.py holds every device of the CDL to
+three times the matching device of vc_fa_mirror_x1, in three fingers, with the same nodes and
+length.
+
+| Pin | Direction | Gate area, um2 | Drain area, um2 |
+|---|---|---|---|
+| A | input | 2.5584 | |
+| B | input | 2.5584 | |
+| CI | input | 1.9188 | |
+| S | output | | 1.1808 |
+| CO | output | | 1.1808 |
+| VDD, VSS | supply rails on Metal1 | | |
+
+The two strips keep the order of vc_fa_mirror_x1 with the three fingers of each device side by
+side, so every inner node meets its neighbours in alternate regions. Each such pair takes the two
+Metal1 rows of the device, one node a row, and neighbouring fingers of one input share a contact
+through a poly bridge. Three nodes must cross runs of the other nodes and go on Metal2 bars over
+the NMOS: `nmos_shared` of the carry stage, `carry_n` from the series branch to the CO inverter,
+and `sum_n` from the series branch to the S inverter. Short Metal2 risers tie the PMOS halves of
+`carry_n` and `sum_n` to those bars. Each output has two drain walls joined on the lowest level,
+and each inverter's three gates share one poly plate, contacted between two fingers.
+
+### 2.7 Area against the kit
+
+Table 2 compares each cell with its kit equivalent, the same function mapped onto sg13g2_stdcell
+by Yosys through synth/kit_equivalent.tcl, with the area summed from the kit's typical Liberty.
+The figures were printed by `make area` in the build of this release's sources. The three-times
+variant is compared with the same kit mapping as the full adder, since its function is the same.
+
+| Cell | Sites | Width, um | Area, um2 | Kit equivalent | Kit area, um2 | Ratio |
+|---|---|---|---|---|---|---|
+| vc_maj3_x1 | 8 | 3.84 | 14.52 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 | 23.59 | 0.62 |
+| vc_fa_mirror_x1 | 17 | 8.16 | 30.84 | sg13g2_a21o_1 + sg13g2_and2_1 + 2 sg13g2_xor2_1 | 50.80 | 0.61 |
+| vc_fa_mirror_ts | 48 | 23.04 | 87.09 | sg13g2_a21o_1 + sg13g2_and2_1 + 2 sg13g2_xor2_1 | 50.80 | 1.71 |
+
+The widths are the least these plans fit in, and tests/test_layout.py sums each one by hand. The
+full adder's two strips, the break and the two 0.105 um margins need 8.12 um, more than the
+7.68 um of sixteen sites, and the three-times variant needs 22.67 um against 22.56 um for 47 sites.
+
 ## 3 Row and rules
 
 Every value of the row is read from the kit's files by src/vela_carry/kit.py and never typed in.
@@ -100,7 +178,7 @@ the base widths, as drawn by the build of this release.
 |---|---|---|---|
 | NMOS diffusion | 0.48 | 1.18 | pSD.j from the substrate tie implant |
 | gate landing 1 (A) | 1.32 | 1.48 | Cnt.e from the NMOS |
-| pin landing 2 (C, and the A and B pins) | 1.66 | 1.88 | M1.b from landings 1 and 3 |
+| pin landing 2 (C or CI, and the A and B pins) | 1.66 | 1.88 | M1.b from landings 1 and 3 |
 | gate landing 3 (B, inverter) | 2.06 | 2.22 | Cnt.e from the PMOS |
 | PMOS diffusion | 2.36 | 3.30 | pSD.i inside the PMOS implant |
 
@@ -135,9 +213,10 @@ Without lvs_netlist xschem writes the subcircuit header as a comment, so the CDL
 subcircuit. tests/test_cdl.py holds each CDL to a real `.subckt` line in the symbol's pin order.
 
 The LEF gives ANTENNAGATEAREA on each input and ANTENNADIFFAREA on each output, computed from the
-gates and drain regions that the pin's Metal1 reaches, as the kit's LEF does. `signoff`'s lef check
-accepted a metal shape that its PIN covered only in part on a probe cell, so tests/test_lef.py holds
-every Metal1 shape of the GDS wholly under a PIN or OBS rectangle.
+gates and drain regions that the pin's Metal1 reaches, as the kit's LEF does. Metal2 inside a cell
+is listed as OBS on Metal2. `signoff`'s lef check accepted a metal shape that its PIN covered only
+in part on a probe cell, so tests/test_lef.py holds every Metal1 and Metal2 shape of the GDS wholly
+under a PIN or OBS rectangle.
 
 ## 6 Sign-off and open items
 
@@ -149,8 +228,10 @@ the project's own. A row whose reason starts with 'tool:' marks a fault of `sign
 names the project's check that stands in. No release is cut while the list holds a row.
 
 Each fault that the specification names is planted by a patch in tests/faults, applied by
-`signoff` to a copy of the project. The carry-stage cut is planted in the shared carry stage and
-caught by lvs on vc_maj3_x1 now. The other faults wait for the parts they test.
+`signoff` to a copy of the project. The specified cut of an inner node in the carry stage of
+vc_fa_mirror_x1 is planted in the shared carry stage, where it opens `pmos_shared`, and lvs
+catches it on vc_fa_mirror_x1. A second cut opens `nmos_shared` on the Metal1 run that only
+vc_maj3_x1 draws, and lvs catches it there. The other faults wait for the parts they test.
 
 .ci/run installs what it uses, runs `make` and `make check` with an empty HOME, prints the time of
 each stage and then signoff/pending, and fails when a test fails or the sign-off run ends in FAIL
