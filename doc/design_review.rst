@@ -11,7 +11,7 @@ Design review
 The first nine findings come from the review of the plan before any design work. S1 to S3 are the
 cases of the second review of the plan, which read the plan and the specification and simulated
 nothing; read again here, each holds for the plan as written. K1 to K3 were found while this release read the kit,
-ran `signoff` and mapped the kit equivalents, K4 to K7 while the full adders were drawn. A row whose part is not built names the pending row that stands until it is.
+ran `signoff` and mapped the kit equivalents, K4 to K8 while the full adders and the half adder were drawn. A row whose part is not built names the pending row that stands until it is.
 
 .. list-table::
    :header-rows: 1
@@ -151,6 +151,16 @@ ran `signoff` and mapped the kit equivalents, K4 to K7 while the full adders wer
      - None until mult8 is routed; the pins stay on Metal1 and every Metal2 bar lies over the NMOS
        or runs vertically, so each pin can still be reached from above.
      - pending rows vela_carry:routed and block:mult8
+
+   * - K8
+     - In vc_ha_x1 the CO wire takes the middle level across the cell, so ``nand_out`` and
+       ``nor_out`` cannot join their NMOS and PMOS drains on Metal1 and join them through their own
+       gate poly. The drain current of each node's far half then flows through about a micrometre
+       of poly and two contacts.
+     - low
+     - Accepted; the poly carries only the charge of one drain region and its wire. The
+       extracted netlist holds the poly resistance only once parasitics are "rc".
+     - ``signoff`` lvs and pex on vc_ha_x1; the arcs of issue 8 will time it
 
 2 Not covered yet
 -----------------

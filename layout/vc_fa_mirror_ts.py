@@ -106,7 +106,7 @@ def build(path, kit_paths=None):
             if len(run) > 1:
                 drawer.bridge(run[0], run[-1], levels[name])
             pads[name].append((drawer, run[len(run) // 2]))
-    bars = {name: mirror.input_net(stack, pads[name], levels[name]) for name in pads}
+    bars = {name: mirror.input_net(pads[name], levels[name]) for name in pads}
     a_pin = mirror.landing(summing, min(bars["A"][0]), stack.level_1)
     b_pin = mirror.landing(carrying, max(bars["B"][0]), stack.level_3)
 

@@ -55,9 +55,9 @@ def build(path, kit_paths=None):
     summing.run(stack.p_high, 5, 7)
 
     # Inputs, one level each
-    a_xs, a_bar = mirror.input_net(stack, [(summing, 1), (summing, 4), (carrying, 0), (carrying, 4)], stack.level_1)
-    b_xs, b_bar = mirror.input_net(stack, [(summing, 2), (summing, 5), (carrying, 1), (carrying, 3)], stack.level_3)
-    c_xs, c_bar = mirror.input_net(stack, [(summing, 3), (summing, 6), (carrying, 2)], stack.level_2)
+    a_xs, a_bar = mirror.input_net([(summing, 1), (summing, 4), (carrying, 0), (carrying, 4)], stack.level_1)
+    b_xs, b_bar = mirror.input_net([(summing, 2), (summing, 5), (carrying, 1), (carrying, 3)], stack.level_3)
+    c_xs, c_bar = mirror.input_net([(summing, 3), (summing, 6), (carrying, 2)], stack.level_2)
     a_pin = mirror.landing(summing, min(a_xs), stack.level_1)
     b_pin = mirror.landing(carrying, max(b_xs), stack.level_3)
 

@@ -236,6 +236,18 @@ def test_committed_antenna_matches_hand_calculation(cell):
         assert macro.pins[name].diff_area["Metal1"] == pytest.approx(area, abs=TOLERANCE), name
 
 
+def test_half_adder_antenna_by_hand():
+    # Two gate columns on each input. S drains an inner NMOS region and the PMOS end lengthened
+    # by 0.085 um for its wall; CO the end of both devices lengthened by 0.105 um and the 0.01 um
+    # that the sites leave over.
+    macro = lef.read_lef(committed_lef("vc_ha_x1"), "vc_ha_x1")
+    pair = 0.70 + 0.94
+    assert macro.pins["A"].gate_area["Metal1"] == pytest.approx(2 * 0.13 * pair, abs=TOLERANCE)
+    assert macro.pins["B"].gate_area["Metal1"] == pytest.approx(2 * 0.13 * pair, abs=TOLERANCE)
+    assert macro.pins["S"].diff_area["Metal1"] == pytest.approx(0.38 * 0.70 + 0.425 * 0.94, abs=TOLERANCE)
+    assert macro.pins["CO"].diff_area["Metal1"] == pytest.approx(0.455 * pair, abs=TOLERANCE)
+
+
 # ----------------------------------------------------------------------------
 # Unreadable inputs
 # ----------------------------------------------------------------------------

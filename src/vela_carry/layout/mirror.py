@@ -361,7 +361,6 @@ def gate_to_break(drawer, gate, x, level, row):
     drawer.canvas.box("GatPoly", x_gate - half_gate, y_level - half_gate, x + half_gate, y_level + half_gate)
     drawer.canvas.box("GatPoly", x - half_gate, y_row, x + half_gate, y_level + half_gate)
     drawer.poly_contact(x, y_row)
-    return x
 
 
 def staggered_gap(rules, stack_):
@@ -373,7 +372,7 @@ def staggered_gap(rules, stack_):
     return snap_up(2 * pad + across - rules["Gat.a"])
 
 
-def input_net(stack_, pads, level):
+def input_net(pads, level):
     # Gate contacts of one input on one level, joined by a bar
     xs = [drawer.gate_contact(gate, level) for drawer, gate in pads]
     drawer = pads[0][0]

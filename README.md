@@ -14,7 +14,7 @@ The library holds ten cells in two parts. Table 1 gives their state in this rele
 |---|---|---|---|
 | 1 | vc_maj3_x1 | X = MAJ(A,B,C) | drawn, passes the drawn checks of `signoff` |
 | 1 | vc_fa_mirror_x1 | S = A^B^CI, CO = MAJ(A,B,CI) | drawn, passes the drawn checks of `signoff` |
-| 1 | vc_ha_x1 | S = A^B, CO = A&B | not drawn |
+| 1 | vc_ha_x1 | S = A^B, CO = A&B | drawn, passes the drawn checks of `signoff` |
 | 1 | vc_fa_mirror_ts | as vc_fa_mirror_x1, every device at three times the width | drawn, passes the drawn checks of `signoff` |
 | 2 | vc_fa_mirror_x2, vc_fa_mirror_dc, vc_fa_hybrid_x1, vc_fa_tga_x1, vc_fa_tfa_x1, vc_xor3_x1 | full adders and a three-input XOR | waits for part 1 to route in mult8 |
 
@@ -140,6 +140,30 @@ and `sum_n` from the series branch to the S inverter. Short Metal2 risers tie th
 `carry_n` and `sum_n` to those bars. Each output has two drain walls joined on the lowest level,
 and each inverter's three gates share one poly plate, contacted between two fingers.
 
+### 2.6 vc_ha_x1
+
+The half adder is fourteen static CMOS devices at the base widths. A NAND gate and an inverter
+give CO, so CO settles two stages after A and B. A NOR gate of A and B gives `nor_out`, and a
+second NOR of `nor_out` and CO gives S, which is high when one input is high and CO is low. The
+other order, S from an AOI gate and CO from S, would put the carry three stages deep.
+
+| Pin | Direction | Gate area, um2 | Drain area, um2 |
+|---|---|---|---|
+| A | input | 0.4264 | |
+| B | input | 0.4264 | |
+| S | output | | 0.6655 |
+| CO | output | | 0.7462 |
+| VDD, VSS | supply rails on Metal1 | | |
+
+Each diffusion has four nets of odd degree, so the devices take two strips, the sum strip with
+both NOR gates and the carry strip with the NAND gate and the inverter. CO runs from its wall at
+the right side along the middle level back to its NOR gate beside S, so `nand_out` and `nor_out`
+cannot cross it on Metal1. Each of those two nodes therefore joins its NMOS and PMOS drains
+through its own gate poly, with contacts on the lowest and highest levels. A lies on the lowest
+level and B on the highest, each with a landing grown into a free stretch of a diffusion row.
+All wiring is Metal1 and poly. The PMOS ends sit 0.11 um inside the cell sides, since the kit's
+pSD reaches only 0.07 um past a side and pSD.c needs 0.18 um.
+
 ### 2.7 Area against the kit
 
 Table 2 compares each cell with its kit equivalent, the same function mapped onto sg13g2_stdcell
@@ -152,10 +176,12 @@ variant is compared with the same kit mapping as the full adder, since its funct
 | vc_maj3_x1 | 8 | 3.84 | 14.52 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 | 23.59 | 0.62 |
 | vc_fa_mirror_x1 | 17 | 8.16 | 30.84 | sg13g2_a21o_1 + sg13g2_and2_1 + 2 sg13g2_xor2_1 | 50.80 | 0.61 |
 | vc_fa_mirror_ts | 48 | 23.04 | 87.09 | sg13g2_a21o_1 + sg13g2_and2_1 + 2 sg13g2_xor2_1 | 50.80 | 1.71 |
+| vc_ha_x1 | 10 | 4.80 | 18.14 | sg13g2_and2_1 + sg13g2_xor2_1 | 23.59 | 0.77 |
 
 The widths are the least these plans fit in, and tests/test_layout.py sums each one by hand. The
 full adder's two strips, the break and the two 0.105 um margins need 8.12 um, more than the
-7.68 um of sixteen sites, and the three-times variant needs 22.67 um against 22.56 um for 47 sites.
+7.68 um of sixteen sites, the three-times variant needs 22.67 um against 22.56 um for 47 sites,
+and the half adder 4.79 um against 4.32 um for nine (tests/test_half.py).
 
 ## 3 Row and rules
 
