@@ -2,10 +2,8 @@
 # vc_fa_mirror_ts.py    Layout plan of the three-times mirror full adder
 # ============================================================================
 
-import math
 import sys
 
-from vela_carry import kit, spec
 from vela_carry.layout import mirror, row
 from vela_carry.layout.canvas import Canvas
 
@@ -22,25 +20,13 @@ CARRY_GATES = ["A", "B"] * 3 + ["CI"] * 3 + ["B"] * 3 + ["A"] * 3 + ["carry_n"] 
 def build(path, kit_paths=None):
     canvas = Canvas(CELL, kit_paths)
     rules = canvas.rules
-    sizes = spec.load().base
-    template = kit.row_template(canvas.kit.root)
-    landing = kit.read_via_landing(canvas.kit.tech_lef)
-    stack = mirror.stack(rules, template, sizes.nmos_w_um, sizes.pmos_w_um, landing)
+    _, stack = mirror.base_stack(canvas)
 
-    # Both strips contacted in every region, with the break between them
+    # Both strips contacted in every region
     sum_gaps = ["contact"] * (len(SUM_GATES) - 1)
     carry_gaps = ["contact"] * (len(CARRY_GATES) - 1)
-    gap = mirror.break_width(rules)
-    length = mirror.strip_length(rules, sum_gaps) + gap + mirror.strip_length(rules, carry_gaps)
-    sites = math.ceil((length + rules["Act.b"]) / template.site.width - 1e-9)
-    frame = row.frame(canvas, sites)
-    left = mirror.snap((frame.width - length) / 2)
-    sum_strip = mirror.strip(rules, left, sum_gaps)
-    carry_strip = mirror.strip(rules, mirror.snap(sum_strip.right + gap), carry_gaps)
-    summing = mirror.Drawer(canvas, stack, sum_strip)
-    carrying = mirror.Drawer(canvas, stack, carry_strip)
-    summing.devices()
-    carrying.devices()
+    frame, summing, carrying = mirror.two_strips(canvas, stack, sum_gaps, carry_gaps)
+    sum_strip, carry_strip = summing.strip, carrying.strip
 
     # Rails
     for drawer, regions in ((summing, (1, 3, 5, 22, 24)), (carrying, (1, 3, 5, 13, 15, 17))):
@@ -111,8 +97,7 @@ def build(path, kit_paths=None):
     b_pin = mirror.landing(carrying, max(bars["B"][0]), stack.level_3)
 
     # Pins
-    row.pin(canvas, "VSS", [(0, template.vss_rail[0], frame.width, template.vss_rail[1])])
-    row.pin(canvas, "VDD", [(0, template.vdd_rail[0], frame.width, template.vdd_rail[1])])
+    row.rail_pins(canvas, frame)
     row.pin(canvas, "A", [bars["A"][1], a_pin], label_at=centre(a_pin))
     row.pin(canvas, "B", [bars["B"][1], b_pin], label_at=centre(b_pin))
     row.pin(canvas, "CI", [bars["CI"][1]])

@@ -2,10 +2,8 @@
 # vc_fa_mirror_x1.py    Layout plan of the mirror full adder
 # ============================================================================
 
-import math
 import sys
 
-from vela_carry import kit, spec
 from vela_carry.layout import mirror, row
 from vela_carry.layout.canvas import Canvas
 
@@ -24,24 +22,9 @@ def plan(rules, stack):
 def build(path, kit_paths=None):
     canvas = Canvas(CELL, kit_paths)
     rules = canvas.rules
-    sizes = spec.load().base
-    template = kit.row_template(canvas.kit.root)
-    landing = kit.read_via_landing(canvas.kit.tech_lef)
-    stack = mirror.stack(rules, template, sizes.nmos_w_um, sizes.pmos_w_um, landing)
-
-    # Width of both strips and the break between them
-    sum_gaps, carry_gaps = plan(rules, stack)
-    gap = mirror.break_width(rules)
-    length = mirror.strip_length(rules, sum_gaps) + gap + mirror.strip_length(rules, carry_gaps)
-    sites = math.ceil((length + rules["Act.b"]) / template.site.width - 1e-9)
-    frame = row.frame(canvas, sites)
-    left = mirror.snap((frame.width - length) / 2)
-    sum_strip = mirror.strip(rules, left, sum_gaps)
-    carry_strip = mirror.strip(rules, mirror.snap(sum_strip.right + gap), carry_gaps)
-    summing = mirror.Drawer(canvas, stack, sum_strip)
-    carrying = mirror.Drawer(canvas, stack, carry_strip)
-    summing.devices()
-    carrying.devices()
+    _, stack = mirror.base_stack(canvas)
+    frame, summing, carrying = mirror.two_strips(canvas, stack, *plan(rules, stack))
+    sum_strip, carry_strip = summing.strip, carrying.strip
     space = rules["M1.b"]
 
     # Carry stage, its inner node y joined on Metal2 so that the carry node can run left
@@ -77,8 +60,7 @@ def build(path, kit_paths=None):
         summing.wire(riser_left, inner[0], sum_strip.regions[4], inner[1])
 
     # Pins
-    row.pin(canvas, "VSS", [(0, template.vss_rail[0], frame.width, template.vss_rail[1])])
-    row.pin(canvas, "VDD", [(0, template.vdd_rail[0], frame.width, template.vdd_rail[1])])
+    row.rail_pins(canvas, frame)
     row.pin(canvas, "A", [a_bar, a_pin], label_at=((a_pin[0] + a_pin[2]) / 2, (a_pin[1] + a_pin[3]) / 2))
     row.pin(canvas, "B", [b_bar, b_pin], label_at=((b_pin[0] + b_pin[2]) / 2, (b_pin[1] + b_pin[3]) / 2))
     row.pin(canvas, "CI", [c_bar])

@@ -5,7 +5,6 @@
 import math
 import sys
 
-from vela_carry import kit, spec
 from vela_carry.layout import half, mirror, row
 from vela_carry.layout.canvas import Canvas
 
@@ -27,10 +26,7 @@ def landing_between(drawer, left, right, level, toward):
 def build(path, kit_paths=None):
     canvas = Canvas(CELL, kit_paths)
     rules = canvas.rules
-    sizes = spec.load().base
-    template = kit.row_template(canvas.kit.root)
-    landing = kit.read_via_landing(canvas.kit.tech_lef)
-    stack = mirror.stack(rules, template, sizes.nmos_w_um, sizes.pmos_w_um, landing)
+    template, stack = mirror.base_stack(canvas)
 
     # Sum strip, Activ space, carry strip; what the sites leave over goes to the CO end
     ends = half.ends(rules)
@@ -70,8 +66,7 @@ def build(path, kit_paths=None):
     co_wire = summing.wire(co_x - summing.half_wire, stack.level_2[0], co_wall[2], stack.level_2[1])
 
     # Pins
-    row.pin(canvas, "VSS", [(0, template.vss_rail[0], frame.width, template.vss_rail[1])])
-    row.pin(canvas, "VDD", [(0, template.vdd_rail[0], frame.width, template.vdd_rail[1])])
+    row.rail_pins(canvas, frame)
     row.pin(canvas, "A", [a_pin, a_bar])
     row.pin(canvas, "B", [b_pin, b_bar])
     row.pin(canvas, "S", sums["S"])

@@ -4,7 +4,6 @@
 
 import sys
 
-from vela_carry import kit, spec
 from vela_carry.layout import mirror, row
 from vela_carry.layout.canvas import Canvas
 
@@ -15,7 +14,6 @@ SITES = 8
 def build(path, kit_paths=None):
     canvas = Canvas(CELL, kit_paths)
     rules = canvas.rules
-    sizes = spec.load().base
     frame = row.frame(canvas, SITES)
 
     # Strip A B C B A X with the series gap just wide enough for the A contact
@@ -23,8 +21,7 @@ def build(path, kit_paths=None):
     gaps = ["contact", "contact", "contact", series_gap, "contact"]
     length = mirror.strip_length(rules, gaps)
     left = mirror.snap((frame.width - length) / 2)
-    landing = kit.read_via_landing(canvas.kit.tech_lef)
-    stack = mirror.stack(rules, frame.template, sizes.nmos_w_um, sizes.pmos_w_um, landing)
+    _, stack = mirror.base_stack(canvas)
     strip = mirror.strip(rules, left, gaps)
 
     drawer = mirror.Drawer(canvas, stack, strip)
@@ -33,9 +30,7 @@ def build(path, kit_paths=None):
     output = mirror.output_inverter(drawer, carry, gate=5, region=6)
 
     # Pins
-    template = frame.template
-    row.pin(canvas, "VSS", [(0, template.vss_rail[0], frame.width, template.vss_rail[1])])
-    row.pin(canvas, "VDD", [(0, template.vdd_rail[0], frame.width, template.vdd_rail[1])])
+    row.rail_pins(canvas, frame)
     for name in ("A", "B", "C"):
         row.pin(canvas, name, carry[name])
     row.pin(canvas, "X", output["X"])

@@ -5,6 +5,9 @@
 import math
 from dataclasses import dataclass, field
 
+from vela_carry import kit, spec
+from vela_carry.layout import row
+
 
 GRID = 0.005
 
@@ -93,6 +96,14 @@ def stack(rules, template, nmos_w, pmos_w, landing):
                  level_1, level_2, level_3)
 
 
+def base_stack(canvas):
+    # Row template and the stack of the base widths
+    template = kit.row_template(canvas.kit.root)
+    sizes = spec.load().base
+    landing = kit.read_via_landing(canvas.kit.tech_lef)
+    return template, stack(canvas.rules, template, sizes.nmos_w_um, sizes.pmos_w_um, landing)
+
+
 # ----------------------------------------------------------------------------
 # Strip of gates along the row
 # ----------------------------------------------------------------------------
@@ -136,6 +147,22 @@ def strip(rules, left, gaps):
 
 def strip_length(rules, gaps):
     return strip(rules, 0.0, gaps).right
+
+
+def two_strips(canvas, stack_, first_gaps, second_gaps):
+    # Two strips with a gate contact's break between them, centred in the fewest sites
+    rules = canvas.rules
+    template = kit.row_template(canvas.kit.root)
+    gap = break_width(rules)
+    length = strip_length(rules, first_gaps) + gap + strip_length(rules, second_gaps)
+    sites = math.ceil((length + rules["Act.b"]) / template.site.width - 1e-9)
+    frame = row.frame(canvas, sites)
+    first = strip(rules, snap((frame.width - length) / 2), first_gaps)
+    second = strip(rules, snap(first.right + gap), second_gaps)
+    drawers = [Drawer(canvas, stack_, made) for made in (first, second)]
+    for drawer in drawers:
+        drawer.devices()
+    return frame, drawers[0], drawers[1]
 
 
 # ----------------------------------------------------------------------------

@@ -53,3 +53,9 @@ def pin(canvas, name, rects, label_at=None):
     x1, y1, x2, y2 = rects[0]
     x, y = label_at or ((x1 + x2) / 2, (y1 + y2) / 2)
     canvas.text("Metal1", "text", name, x, y)
+
+
+def rail_pins(canvas, frame):
+    template = frame.template
+    pin(canvas, "VSS", [(0, template.vss_rail[0], frame.width, template.vss_rail[1])])
+    pin(canvas, "VDD", [(0, template.vdd_rail[0], frame.width, template.vdd_rail[1])])
