@@ -168,8 +168,9 @@ pSD reaches only 0.07 um past a side and pSD.c needs 0.18 um.
 
 Table 2 compares each cell with its kit equivalent, the same function mapped onto sg13g2_stdcell
 by Yosys through synth/kit_equivalent.tcl, with the area summed from the kit's typical Liberty.
-The figures were printed by `make area` in the build of this release's sources. The three-times
-variant is compared with the same kit mapping as the full adder, since its function is the same.
+The figures were printed by `make area` in the build stage of .ci/run on a fresh clone of this
+release. The three-times variant is compared with the same kit mapping as the full adder, since
+its function is the same.
 
 | Cell | Sites | Width, um | Area, um2 | Kit equivalent | Kit area, um2 | Ratio |
 |---|---|---|---|---|---|---|
