@@ -11,7 +11,8 @@ Design review
 The first nine findings come from the review of the plan before any design work. S1 to S3 are the
 cases of the second review of the plan, which read the plan and the specification and simulated
 nothing; read again here, each holds for the plan as written. K1 to K3 were found while this release read the kit,
-ran `signoff` and mapped the kit equivalents, K4 to K8 while the full adders and the half adder were drawn. A row whose part is not built names the pending row that stands until it is.
+ran `signoff` and mapped the kit equivalents, K4 to K8 while the full adders and the half adder were drawn, and K9 to K11 by one fresh
+review of the two full adders, which also measured K5 and K7. A row whose part is not built names the pending row that stands until it is.
 
 .. list-table::
    :header-rows: 1
@@ -131,12 +132,17 @@ ran `signoff` and mapped the kit equivalents, K4 to K8 while the full adders and
      - ``signoff`` drc, lvs and lef on vc_fa_mirror_x1; tests/test_layout.py,
        test_break_width_by_hand; tests/test_lef.py, the Metal2 obstruction tests
    * - K5
-     - The rail-side ``carry_n`` device of K4 lets the node between it and the parallel inputs
-       charge while ``carry_n`` is low, so the sum may be slower when ``carry_n`` arrives last.
-       Not simulated.
-     - low
-     - None yet; the characteriser measures the sum arcs of both full adders.
-     - pending row vela_carry:arcs (issue 8)
+     - The rail-side ``carry_n`` device of K4 slows every sum arc, not only those where
+       ``carry_n`` switches last. The fresh review's schematic probe (ngspice, ss, 1.08 V, 125 C,
+       4 fF loads, 50 ps ramps, all 24 single-input changes, not kept in the project) gave the
+       worst A to S delay as 425 ps against 350 ps with ``carry_n`` next to ``sum_n``, B to S
+       439 against 367 ps and CI to S 405 against 334 ps, 1.19 to 1.41 times over all arcs. The
+       PMOS node between the two devices rests near 0.18 V instead of at VDD. CO is unchanged.
+     - medium
+     - None in this release. The faster order puts the ``carry_n`` gate inside the spans of all
+       three input bars, where no landing level is free; it needs a second strip break and a
+       Metal2 hop for ``carry_n``, about two more sites.
+     - pending row case:sum_order; the arcs of issue 8 will time the drawn order
    * - K6
      - Three fingers a device in vc_fa_mirror_ts set every inner node beside its neighbours, and
        ``nmos_shared``, ``carry_n`` and ``sum_n`` cannot reach their other ends on Metal1.
@@ -145,13 +151,16 @@ ran `signoff` and mapped the kit equivalents, K4 to K8 while the full adders and
        halves, all listed as OBS.
      - ``signoff`` lvs on vc_fa_mirror_ts (84 fingers against 28 devices) and drc; tests/test_lef.py
    * - K7
-     - Metal2 inside the full adders takes vertical Metal2 tracks from the router over those
-       cells, so mult8 may route worse than with Metal1-only cells.
+     - Metal2 inside the full adders takes vertical Metal2 tracks from the router. The fresh
+       review's probe, not kept in the project, counted 4 or 5 of 20 tracks that cannot cross
+       vc_fa_mirror_x1 and 33 to 35 of 55 that cannot cross vc_fa_mirror_ts, so mult8 may
+       route worse than with Metal1-only cells.
      - medium
-     - None until mult8 is routed; the pins stay on Metal1 and every Metal2 bar lies over the NMOS
-       or runs vertically, so each pin can still be reached from above.
-     - pending rows vela_carry:routed and block:mult8
-
+     - Pins stay on Metal1. The review also found that the B landing of vc_fa_mirror_ts sat
+       0.055 um from a Metal2 riser, so no Via1 could reach B. The landing moved to B's first
+       contact, and a test now holds every signal pin to at least one legal Via1.
+     - tests/test_lef.py, test_every_signal_pin_takes_a_via and the via limit tests; pending rows
+       vela_carry:routed and block:mult8 for the routing itself
    * - K8
      - In vc_ha_x1 the CO wire takes the middle level across the cell, so ``nand_out`` and
        ``nor_out`` cannot join their NMOS and PMOS drains on Metal1 and join them through their own
@@ -161,6 +170,29 @@ ran `signoff` and mapped the kit equivalents, K4 to K8 while the full adders and
      - Accepted; the poly carries only the charge of one drain region and its wire. The
        extracted netlist holds the poly resistance only once parasitics are "rc".
      - ``signoff`` lvs and pex on vc_ha_x1; the arcs of issue 8 will time it
+
+   * - K9
+     - The output walls of the full adders, and X of vc_maj3_x1, are 0.21 um wide, so a Via1
+       fits at one x only. In the fresh review's probe, not kept in the project, no Metal2 track
+       met those x positions in any of the seven offsets a placement can give, where the kit's
+       cells meet one in one to seven of them. The router must reach these pins off track.
+     - medium
+     - None in this release; widening a wall to 0.57 um would take about a site per output.
+     - pending row case:output_track_access until mult8 routes
+   * - K10
+     - The series nodes of vc_fa_mirror_ts are contacted and joined on Metal1, where the x1 cell
+       leaves them as uncontacted gaps, so they carry 4.5 to 6.9 times the x1 capacitance in the
+       fresh review's extraction probe, not three times. The soft-error study would credit the
+       sizing with charge that comes from the wiring.
+     - medium
+     - None in this layout; the study reports each node's capacitance beside its charge.
+     - pending row case:ts_series_capacitance
+   * - K11
+     - Three nodes of vc_fa_mirror_ts met their other contacts only through a diffusion region
+       (``nmos_sum_shared``, ``pmos_sum_shared`` and ``carry_n``), as the fresh review found.
+     - low
+     - Metal1 ties between the two contacts of each such region.
+     - ``signoff`` drc and lvs on vc_fa_mirror_ts
 
 2 Not covered yet
 -----------------

@@ -41,12 +41,15 @@ def build(path, kit_paths=None):
         summing.join(inner, [10, 12, 14, 16, 18, 20])
         summing.join(outer, [13, 15, 17, 19, 21])
         summing.join(inner, [21, 23])
+    summing.tie(21, stack.n_low, stack.n_high)
+    summing.tie(21, stack.p_low, stack.p_high)
 
     # Carry stage inner nodes; y crosses the carry node's run on Metal2
     carrying.metal2_bar(stack.n_low, [0, 2, 4, 6, 8])
     carrying.join(stack.p_low, [0, 2, 4, 6, 8])
     carrying.join(stack.n_high, [7, 9])
     carrying.join(stack.n_low, [9, 11])
+    carrying.tie(9, stack.n_low, stack.n_high)
     carrying.join(stack.p_high, [7, 9, 11])
     carrying.join(stack.n_high, [10, 12, 14])
     carrying.join(stack.p_low, [10, 12, 14])
@@ -94,7 +97,9 @@ def build(path, kit_paths=None):
             pads[name].append((drawer, run[len(run) // 2]))
     bars = {name: mirror.input_net(pads[name], levels[name]) for name in pads}
     a_pin = mirror.landing(summing, min(bars["A"][0]), stack.level_1)
-    b_pin = mirror.landing(carrying, max(bars["B"][0]), stack.level_3)
+
+    # B lands at its first contact, clear of the Metal2 riser of the carry node
+    b_pin = mirror.landing(summing, min(bars["B"][0]), stack.level_3)
 
     # Pins
     row.rail_pins(canvas, frame)

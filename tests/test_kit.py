@@ -234,6 +234,7 @@ def test_layout_fails_without_a_rule(tmp_path, rule):
 
 def test_via_landing_from_the_tech_lef():
     assert kit.read_via_landing(kit.paths().tech_lef) == (0.29, 0.21)
+    assert kit.read_via_landing(kit.paths().tech_lef, layer="Metal2") == (0.29, 0.20)
 
 
 def test_missing_via_fails(tmp_path):
@@ -250,3 +251,12 @@ def test_via_without_metal1_fails(tmp_path):
     lef.write_text(text[:start] + text[start:].replace("LAYER Metal1 ;", "LAYER MetalX ;", 1))
     with pytest.raises(kit.KitError, match="no Metal1"):
         kit.read_via_landing(lef)
+
+
+def test_via_without_metal2_fails(tmp_path):
+    lef = tmp_path / "tech.lef"
+    text = kit.paths().tech_lef.read_text()
+    start = text.index("Via  Via1_XX DEFAULT")
+    lef.write_text(text[:start] + text[start:].replace("LAYER Metal2 ;", "LAYER MetalX ;", 1))
+    with pytest.raises(kit.KitError, match="no Metal2"):
+        kit.read_via_landing(lef, layer="Metal2")

@@ -383,3 +383,48 @@ def test_metal2_obstruction_one_step_short_fails(tmp_path, side):
     path = write(tmp_path, f"{METAL2_CELL}.lef", text.replace(lines[0], edited))
     coverage = lef.uncovered(built_gds(METAL2_CELL), path, METAL2_CELL)
     assert not coverage.clean
+
+
+# ----------------------------------------------------------------------------
+# Via access
+# ----------------------------------------------------------------------------
+
+def probe_lef(tmp_path, pin_rect, obstruction=None):
+    lines = ["MACRO probe", "  CLASS CORE ;", "  SIZE 2 BY 3.78 ;", "  SITE CoreSite ;",
+             "  PIN A", "    DIRECTION INPUT ;", "    USE SIGNAL ;", "    PORT", "      LAYER Metal1 ;",
+             f"        RECT {pin_rect} ;", "    END", "  END A"]
+    if obstruction:
+        lines += ["  OBS", "    LAYER Metal2 ;", f"      RECT {obstruction} ;", "  END"]
+    lines += ["END probe", ""]
+    return write(tmp_path, "probe.lef", "\n".join(lines))
+
+
+@pytest.mark.parametrize("cell", library_cells())
+def test_every_signal_pin_takes_a_via(cell):
+    sites = lef.via_sites(committed_lef(cell), cell)
+    assert sites
+    for name, centres in sites.items():
+        assert not centres.is_empty(), f"{cell} pin {name} has no place for a Via1"
+
+
+@pytest.mark.parametrize("rect, fits", [
+    ("1 1 1.29 1.21",   True),
+    ("1 1 1.285 1.21",  False),
+    ("1 1 1.21 1.29",   True),
+    ("1 1 1.21 1.285",  False),
+])
+def test_via_landing_limit(tmp_path, rect, fits):
+    sites = lef.via_sites(probe_lef(tmp_path, rect), "probe")
+    assert (not sites["A"].is_empty()) == fits
+
+
+@pytest.mark.parametrize("left, clear", [(1.5, True), (1.495, False)])
+def test_via_keeps_metal2_space(tmp_path, left, clear):
+    # The via's Metal2 ends at 1.29 um, so Mn.b puts the nearest obstruction at 1.50 um
+    sites = lef.via_sites(probe_lef(tmp_path, "1 1 1.29 1.21", f"{left} 0 {left + 0.2:.3f} 3"), "probe")
+    assert (not sites["A"].is_empty()) == clear
+
+
+def test_via_sites_of_a_missing_lef_fail(tmp_path):
+    with pytest.raises(LefError, match="missing"):
+        lef.via_sites(tmp_path / "nothing.lef", "probe")

@@ -276,16 +276,17 @@ def read_macro(lef_path, cell_name):
     raise KitError(f"{path}: MACRO {cell_name} has no END {cell_name}")
 
 
-def read_via_landing(tech_lef, via="Via1_XX"):
-    # Metal1 footprint of the router's default Via1, long side first
+def read_via_landing(tech_lef, via="Via1_XX", layer="Metal1"):
+    # Footprint of the router's default Via1 on one metal, long side first
     text = read_text(tech_lef)
     block = re.search(rf"^\s*VIA\s+{re.escape(via)}\b(.*?)^\s*END\s+{re.escape(via)}\s*$", text,
                       re.M | re.S | re.I)
     if not block:
         raise KitError(f"via {via} is not in {tech_lef}")
-    metal = re.search(r"LAYER\s+Metal1\s*;\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", block.group(1))
+    metal = re.search(rf"LAYER\s+{re.escape(layer)}\s*;\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;",
+                      block.group(1))
     if not metal:
-        raise KitError(f"via {via} in {tech_lef} has no Metal1 rectangle")
+        raise KitError(f"via {via} in {tech_lef} has no {layer} rectangle")
     x1, y1, x2, y2 = map(float, metal.groups())
     return tuple(sorted((round(x2 - x1, 4), round(y2 - y1, 4)), reverse=True))
 

@@ -317,6 +317,47 @@ def uncovered(gds_path, lef_path, cell_name, kit_paths=None):
 
 
 # ----------------------------------------------------------------------------
+# Via access
+# ----------------------------------------------------------------------------
+
+def via_sites(lef_path, cell_name, kit_paths=None):
+    # Centres, per signal pin, where a Via1 lies wholly on the pin's Metal1 in either
+    # orientation and its Metal2 keeps Mn.b from every Metal2 rect of the cell.
+    kit_paths = kit_paths or kit.paths()
+    macro = read_lef(lef_path, cell_name)
+    space = kit.rules(kit_paths.root)["Mn.b"]
+    lower = kit.read_via_landing(kit_paths.tech_lef, layer=PIN_LAYER)
+    upper = kit.read_via_landing(kit_paths.tech_lef, layer=UPPER_LAYERS[0])
+    scale = 1.0 / kit.DBU_PER_UM
+
+    def region_of(rects):
+        return db.Region([db.DBox(rect.x1, rect.y1, rect.x2, rect.y2).to_itype(scale)
+                          for rect in rects]).merged()
+
+    def dbu(value):
+        return int(round(value / scale))
+
+    metal2 = region_of(macro.obstructions.get(UPPER_LAYERS[0], []))
+    for pin in macro.pins.values():
+        metal2 += region_of(pin.rects.get(UPPER_LAYERS[0], []))
+
+    # Shrinking by one unit less than half the via leaves the line of centres that just fit
+    sites = {}
+    for name, pin in macro.pins.items():
+        if pin.use != "SIGNAL":
+            continue
+        metal1 = region_of(pin.rects.get(PIN_LAYER, []))
+        centres = db.Region()
+        for turn in (False, True):
+            (m1x, m1y), (m2x, m2y) = (lower, upper) if not turn else (lower[::-1], upper[::-1])
+            inside = metal1.sized(1 - dbu(m1x / 2), 1 - dbu(m1y / 2), 2)
+            blocked = metal2.sized(dbu(m2x / 2 + space) - 1, dbu(m2y / 2 + space) - 1, 2)
+            centres += inside - blocked
+        sites[name] = centres.merged()
+    return sites
+
+
+# ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 

@@ -259,6 +259,11 @@ class Drawer:
         reach = self.half_contact + self.endcap
         return self.canvas.box("Metal1", min(xs) - reach, row[0], max(xs) + reach, row[1])
 
+    def tie(self, region, lower, upper):
+        # Metal1 between the contacts of one region on two rows, so the node does not lean on diffusion
+        x = self.strip.regions[region]
+        return self.wire(x - self.half_wire, lower[1], x + self.half_wire, upper[0])
+
     def bridge(self, first, last, level):
         # Gates of neighbouring fingers tied by poly across the gap
         half_gate = self.rules["Gat.a"] / 2

@@ -80,10 +80,12 @@ from `carry_n`. Every device has the base widths.
 
 In the branch through `carry_n` the `carry_n` device sits next to the rail and the three parallel
 inputs next to `sum_n`. The function is the same in either order. The order was chosen for the
-layout, because it puts the `carry_n` gate at the end of the sum strip (below). When `carry_n`
-arrives last, the node between the two devices has to discharge through it as well, so the sum
-may be slower than with `carry_n` next to `sum_n`. No simulation has measured this yet. The
-characteriser of issue 8 will.
+layout, because it puts the `carry_n` gate at the end of the sum strip (below). It costs speed.
+In a schematic probe of the design review at the slow corner (ss, 1.08 V, 125 C, 4 fF loads) the
+worst A to S delay was 425 ps against 350 ps with `carry_n` next to `sum_n`, and every sum arc
+was 1.19 to 1.41 times slower (design review K5). The carry arcs are unchanged. The
+characteriser of issue 8 will time the drawn cell, and case:sum_order stays in
+signoff/pending.
 
 The pins are those of Table 1. The antenna areas below are those that `make` wrote into
 lef/vc_fa_mirror_x1.lef for this release, and tests/test_lef.py holds them to a hand sum of the
@@ -111,7 +113,9 @@ turns into the 0.44 um break between the strips and takes a contact there at the
 NMOS inner row, where the carry node's Metal1 run ends. That run passes over the carry stage's
 inner node `nmos_shared`, which vc_maj3_x1 joins on the same row, so in the full adder that node
 is joined by a 1.3 um Metal2 bar over the NMOS row next to the rail. The LEF lists the bar as an
-obstruction, and tests/test_lef.py holds every Metal2 shape wholly under an OBS rectangle.
+obstruction, and tests/test_lef.py holds every Metal2 shape wholly under an OBS rectangle and
+every signal pin to at least one Via1 whose Metal2 keeps Mn.b from that obstruction. S and CO
+are 0.21 um walls that take a Via1 at one x only, off the Metal2 tracks (design review K9).
 
 ### 2.5 vc_fa_mirror_ts
 
@@ -138,7 +142,9 @@ through a poly bridge. Three nodes must cross runs of the other nodes and go on 
 the NMOS: `nmos_shared` of the carry stage, `carry_n` from the series branch to the CO inverter,
 and `sum_n` from the series branch to the S inverter. Short Metal2 risers tie the PMOS halves of
 `carry_n` and `sum_n` to those bars. Each output has two drain walls joined on the lowest level,
-and each inverter's three gates share one poly plate, contacted between two fingers.
+and each inverter's three gates share one poly plate, contacted between two fingers. The
+series nodes, which the x1 cell leaves as uncontacted gaps, are contacted and joined here, so
+they carry 4.5 to 6.9 times the x1 capacitance rather than three times (design review K10).
 
 ### 2.6 vc_ha_x1
 
