@@ -9,11 +9,9 @@ from vela_carry.layout.canvas import Canvas
 
 CELL = "vc_fa_mirror_ts"
 
-# Gates of the sum strip, in three fingers each
-SUM_GATES = (["sum_n"] * 3 + ["A"] * 3 + ["B"] * 3 + ["CI"] * 3
-             + ["A", "B", "CI"] * 3 + ["carry_n"] * 3)
-
-# Gates of the carry strip
+# Gates of the series strip, the parallel strip and the carry strip, in three fingers each
+SERIES_GATES = ["sum_n"] * 3 + ["A"] * 3 + ["B"] * 3 + ["CI"] * 3 + ["carry_n"] * 3
+PARALLEL_GATES = ["A", "B", "CI"] * 3
 CARRY_GATES = ["A", "B"] * 3 + ["CI"] * 3 + ["B"] * 3 + ["A"] * 3 + ["carry_n"] * 3
 
 
@@ -22,73 +20,75 @@ def build(path, kit_paths=None):
     rules = canvas.rules
     _, stack = mirror.base_stack(canvas)
 
-    # Both strips contacted in every region
-    sum_gaps = ["contact"] * (len(SUM_GATES) - 1)
-    carry_gaps = ["contact"] * (len(CARRY_GATES) - 1)
-    frame, summing, carrying = mirror.two_strips(canvas, stack, sum_gaps, carry_gaps)
-    sum_strip, carry_strip = summing.strip, carrying.strip
+    # Three strips contacted in every region; the first break takes the carry_n contact
+    plans = [["contact"] * (len(gates) - 1) for gates in (SERIES_GATES, PARALLEL_GATES, CARRY_GATES)]
+    frame, (series, parallel, carrying) = mirror.strips(canvas, stack, plans,
+                                                        [mirror.break_width(rules), rules["Act.b"]])
+    drawers = {"series": series, "parallel": parallel, "carry": carrying}
 
     # Rails
-    for drawer, regions in ((summing, (1, 3, 5, 22, 24)), (carrying, (1, 3, 5, 13, 15, 17))):
+    for drawer, regions in ((series, (1, 3, 5)), (parallel, (1, 3, 5, 7, 9)), (carrying, (1, 3, 5, 13, 15, 17))):
         for region in regions:
             drawer.vss_tap(region)
             drawer.vdd_tap(region)
 
-    # Sum stage inner nodes, each node on the row its neighbours leave free
+    # Series strip nodes, each on the row its neighbours leave free; sum_n changes rows at
+    # region 12, and z runs on across the first break into the parallel strip
+    reach = series.half_contact + series.endcap
     for inner, outer in ((stack.n_high, stack.n_low), (stack.p_low, stack.p_high)):
-        summing.join(inner, [4, 6, 8])
-        summing.join(outer, [7, 9, 11])
-        summing.join(inner, [10, 12, 14, 16, 18, 20])
-        summing.join(outer, [13, 15, 17, 19, 21])
-        summing.join(inner, [21, 23])
-    summing.tie(21, stack.n_low, stack.n_high)
-    summing.tie(21, stack.p_low, stack.p_high)
+        series.join(inner, [4, 6, 8])
+        series.join(outer, [7, 9, 11])
+        series.join(inner, [10, 12])
+        series.join(outer, [12, 14])
+        series.tie(12, *sorted((inner, outer)))
+        series.join(inner, [13, 15])
+        parallel.join(inner, [0, 2, 4, 6, 8])
+        series.wire(series.strip.regions[15], inner[0], parallel.strip.regions[0] - reach, inner[1])
 
-    # Carry stage inner nodes; y crosses the carry node's run on Metal2
-    carrying.metal2_bar(stack.n_low, [0, 2, 4, 6, 8])
+    # Carry strip nodes; the carry node keeps to the rail-side rows
+    carrying.join(stack.n_high, [0, 2, 4, 6, 8])
     carrying.join(stack.p_low, [0, 2, 4, 6, 8])
-    carrying.join(stack.n_high, [7, 9])
-    carrying.join(stack.n_low, [9, 11])
-    carrying.tie(9, stack.n_low, stack.n_high)
+    carrying.join(stack.n_low, [7, 9, 11])
     carrying.join(stack.p_high, [7, 9, 11])
     carrying.join(stack.n_high, [10, 12, 14])
     carrying.join(stack.p_low, [10, 12, 14])
 
     # Outputs, two walls each, tied on level 1
     level_1 = stack.level_1
-    s_walls = [summing.wall(0), summing.wall(2)]
+    s_walls = [series.wall(0), series.wall(2)]
     co_walls = [carrying.wall(16), carrying.wall(18)]
-    s_tie = summing.wire(s_walls[0][0], level_1[0], s_walls[1][2], level_1[1])
+    s_tie = series.wire(s_walls[0][0], level_1[0], s_walls[1][2], level_1[1])
     co_tie = carrying.wire(co_walls[0][0], level_1[0], co_walls[1][2], level_1[1])
 
     # Inverter gates tied by a poly plate on level 3, contacted over the rail region between fingers
     level_3 = stack.level_3
-    s_input = plate(summing, 0, 2, 1, level_3)
+    s_input = plate(series, 0, 2, 1, level_3)
     co_input = plate(carrying, 15, 17, 17, level_3)
 
     # Sum node to its inverter on Metal2, and the PMOS half of it to the NMOS half
-    sum_bar = summing.metal2_bar(stack.n_high, [10], reach=[s_input[0]])
+    sum_bar = series.metal2_bar(stack.n_high, [10], reach=[s_input[0]])
     rise(canvas, rules, s_input[0], sum_bar, s_input[1])
-    _, p_sum = summing.via_down(10, stack.p_low)
-    rise(canvas, rules, sum_strip.regions[10], sum_bar, p_sum)
+    _, p_sum = series.via_down(10, stack.p_low)
+    rise(canvas, rules, series.strip.regions[10], sum_bar, p_sum)
 
-    # Carry node to its inverter on Metal2, and the PMOS half of it to the NMOS half
-    carry_bar = carrying.metal2_bar(stack.n_low, [11], reach=[co_input[0]])
+    # Carry node on one Metal2 bar along the rail-side NMOS row, from the sum stage's carry_n
+    # contact in the first break to the CO inverter, with its PMOS half on a riser
+    pad_x = mirror.snap((series.strip.right + parallel.strip.left) / 2)
+    series.bridge(12, 14, stack.level_2)
+    mirror.gate_to_break(series, 14, pad_x, stack.level_2, stack.n_low)
+    tap_x = series.strip.regions[15]
+    series.wire(tap_x - stack.landing[0] / 2, stack.n_low[0], pad_x + reach, stack.n_low[1])
+    mirror.via_stack(canvas, rules, tap_x, (stack.n_low[0] + stack.n_low[1]) / 2)
+    carry_bar = carrying.metal2_bar(stack.n_low, [11], reach=[tap_x, co_input[0]])
     rise(canvas, rules, co_input[0], carry_bar, co_input[1])
     _, p_carry = carrying.via_down(11, stack.p_high)
-    rise(canvas, rules, carry_strip.regions[11], carry_bar, p_carry)
-
-    # Carry node to the sum stage's gates through a contact in the break
-    summing.bridge(21, 23, stack.level_2)
-    pad_x = mirror.snap((sum_strip.right + carry_strip.left) / 2)
-    mirror.gate_to_break(summing, 23, pad_x, stack.level_2, stack.n_high)
-    carrying.wire(pad_x - carrying.half_contact - carrying.endcap, stack.n_high[0],
-                  carry_strip.regions[7], stack.n_high[1])
+    rise(canvas, rules, carrying.strip.regions[11], carry_bar, p_carry)
 
     # Inputs, one level each, fingers side by side tied by poly
     pads = {"A": [], "B": [], "CI": []}
     levels = {"A": stack.level_1, "B": stack.level_3, "CI": stack.level_2}
-    for drawer, gates in ((summing, SUM_GATES), (carrying, CARRY_GATES)):
+    for name_of, gates in (("series", SERIES_GATES), ("parallel", PARALLEL_GATES), ("carry", CARRY_GATES)):
+        drawer = drawers[name_of]
         for name, run in runs(gates):
             if name not in pads:
                 continue
@@ -96,10 +96,10 @@ def build(path, kit_paths=None):
                 drawer.bridge(run[0], run[-1], levels[name])
             pads[name].append((drawer, run[len(run) // 2]))
     bars = {name: mirror.input_net(pads[name], levels[name]) for name in pads}
-    a_pin = mirror.landing(summing, min(bars["A"][0]), stack.level_1)
+    a_pin = mirror.landing(series, min(bars["A"][0]), stack.level_1)
 
     # B lands at its first contact, clear of the Metal2 riser of the carry node
-    b_pin = mirror.landing(summing, min(bars["B"][0]), stack.level_3)
+    b_pin = mirror.landing(series, min(bars["B"][0]), stack.level_3)
 
     # Pins
     row.rail_pins(canvas, frame)

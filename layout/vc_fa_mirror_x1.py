@@ -11,53 +11,63 @@ CELL = "vc_fa_mirror_x1"
 
 
 def plan(rules, stack):
-    # Sum strip S SNinv A B CI A B CI CONsum, carry strip A B CI B A COinv
+    # Series strip S SNinv A B CI CONsum, parallel strip A B CI, carry strip A B CI B A COinv
     series_gap = mirror.snap(rules["Gat.b"] + rules["Cnt.a"] / 2 + rules["Cnt.d"] - rules["Gat.a"] / 2)
-    sum_gaps = ["contact", series_gap, mirror.staggered_gap(rules, stack), "contact", "contact", "contact",
-                "contact"]
-    carry_gaps = ["contact", "contact", "contact", series_gap, "contact"]
-    return sum_gaps, carry_gaps
+    series = ["contact", series_gap, mirror.staggered_gap(rules, stack), "contact"]
+    parallel = ["contact", "contact"]
+    carry = ["contact", "contact", "contact", series_gap, "contact"]
+    return [series, parallel, carry], [mirror.break_width(rules), rules["Act.b"]]
 
 
 def build(path, kit_paths=None):
     canvas = Canvas(CELL, kit_paths)
     rules = canvas.rules
     _, stack = mirror.base_stack(canvas)
-    frame, summing, carrying = mirror.two_strips(canvas, stack, *plan(rules, stack))
-    sum_strip, carry_strip = summing.strip, carrying.strip
+    frame, (series, parallel, carrying) = mirror.strips(canvas, stack, *plan(rules, stack))
     space = rules["M1.b"]
 
-    # Carry stage, its inner node y joined on Metal2 so that the carry node can run left
-    mirror.carry_nodes(carrying, y_on_metal2=True)
+    # Carry stage as vc_maj3_x1 draws it
+    mirror.carry_nodes(carrying)
 
-    # Sum stage rails and inner nodes, z on the outer rows
-    for region in (1, 8):
-        summing.vss_tap(region)
-        summing.vdd_tap(region)
-    summing.run(stack.n_low, 5, 7)
-    summing.run(stack.p_high, 5, 7)
+    # Sum stage rails
+    series.vss_tap(1)
+    series.vdd_tap(1)
+    for region in (1, 3):
+        parallel.vss_tap(region)
+        parallel.vdd_tap(region)
+
+    # Node z below carry_n crosses the first break on the inner rows
+    reach = parallel.half_contact + parallel.endcap
+    for inner in (stack.n_high, stack.p_low):
+        series.diffusion_contact(5, inner)
+        parallel.join(inner, [0, 2])
+        parallel.wire(series.strip.regions[5] - reach, inner[0], parallel.strip.regions[0], inner[1])
 
     # Inputs, one level each
-    a_xs, a_bar = mirror.input_net([(summing, 1), (summing, 4), (carrying, 0), (carrying, 4)], stack.level_1)
-    b_xs, b_bar = mirror.input_net([(summing, 2), (summing, 5), (carrying, 1), (carrying, 3)], stack.level_3)
-    c_xs, c_bar = mirror.input_net([(summing, 3), (summing, 6), (carrying, 2)], stack.level_2)
-    a_pin = mirror.landing(summing, min(a_xs), stack.level_1)
+    a_xs, a_bar = mirror.input_net([(series, 1), (parallel, 0), (carrying, 0), (carrying, 4)], stack.level_1)
+    b_xs, b_bar = mirror.input_net([(series, 2), (parallel, 1), (carrying, 1), (carrying, 3)], stack.level_3)
+    c_xs, c_bar = mirror.input_net([(series, 3), (parallel, 2), (carrying, 2)], stack.level_2)
+    a_pin = mirror.landing(series, min(a_xs), stack.level_1)
     b_pin = mirror.landing(carrying, max(b_xs), stack.level_3)
 
-    # Carry node from its riser at the carry output back to the sum gate in the break
+    # Carry node from its own region on Metal2 along the rail-side NMOS row, over the parallel
+    # strip to the carry_n gate's contact in the first break
     carry_out = mirror.output_inverter(carrying, {"riser_left": a_bar[2] + space}, gate=5, region=6)
-    pad_x = mirror.snap((sum_strip.right + carry_strip.left) / 2)
-    mirror.gate_to_break(summing, 7, pad_x, stack.level_2, stack.n_high)
-    carrying.wire(pad_x - carrying.half_contact - carrying.endcap, stack.n_high[0],
-                  carry_strip.regions[3], stack.n_high[1])
+    pad_x = mirror.snap((series.strip.right + parallel.strip.left) / 2)
+    mirror.gate_to_break(series, 4, pad_x, stack.level_2, stack.n_low)
+    tap_x = series.strip.regions[5]
+    series.wire(tap_x - stack.landing[0] / 2, stack.n_low[0], pad_x + reach, stack.n_low[1])
+    carrying.diffusion_contact(3, stack.n_low)
+    carrying.tie(3, stack.n_low, stack.n_high)
+    mirror.metal2_link(canvas, rules, stack.n_low, tap_x, carrying.strip.regions[3])
 
-    # Sum node from both strips of the parallel group to the riser at the sum inverter
-    sum_out, riser_left = mirror.output_inverter_left(summing, gate=0, region=0)
+    # Sum node from the series strip to the riser at the sum inverter
+    sum_out, riser_left = mirror.output_inverter_left(series, gate=0, region=0)
     riser_right = a_pin[0] - space
-    summing.wire(riser_left, stack.n_high[0], riser_right, stack.p_low[1])
+    series.wire(riser_left, stack.n_high[0], riser_right, stack.p_low[1])
     for inner in (stack.n_high, stack.p_low):
-        summing.run(inner, 4, 6)
-        summing.wire(riser_left, inner[0], sum_strip.regions[4], inner[1])
+        series.diffusion_contact(4, inner)
+        series.wire(riser_left, inner[0], series.strip.regions[4] + series.half_contact + series.endcap, inner[1])
 
     # Pins
     row.rail_pins(canvas, frame)

@@ -259,7 +259,7 @@ def test_sized_widths_meet_the_variant_rule(tmp_path, sized_text):
     ("MMP1",  "w=2.82u", "w=2.825u", "width"),
     ("MMN14", "ng=3",    "ng=2",     "fingers"),
     ("MMN3",  "l=0.13u", "l=0.14u",  "length"),
-    ("MMN7",  "sum_n A", "sum_n B",  "MMN7 is"),
+    ("MMN7",  "nmos_sum_shared A", "nmos_sum_shared B", "MMN7 is"),
 ])
 def test_sized_device_off_three_times(tmp_path, sized_text, name, old, new, word):
     problems = sized_problems(tmp_path, device_edited(sized_text, name, old, new))

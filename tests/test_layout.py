@@ -183,26 +183,30 @@ def test_break_width_takes_the_largest_bound():
 
 
 def test_full_adder_width_by_hand():
-    # Sum strip of 8 gates, carry strip of 6, the break, and half of Act.b at each side
+    # Series strip of 5 gates, parallel strip of 3, carry strip of 6, the contact's break, the
+    # plain break, and half of Act.b at each side
     end = 0.07 + 0.16 + 0.11
     contacted = 0.11 + 0.16 + 0.11
-    sum_strip = 2 * end + 8 * 0.13 + 5 * contacted + 0.265 + 0.34
-    carry_strip = 2 * end + 6 * 0.13 + 4 * contacted + 0.265
-    total = sum_strip + 0.44 + carry_strip + 0.21
-    assert 16 * 0.48 < total <= 17 * 0.48
+    series = 2 * end + 5 * 0.13 + 2 * contacted + 0.265 + 0.34
+    parallel = 2 * end + 3 * 0.13 + 2 * contacted
+    carry = 2 * end + 6 * 0.13 + 4 * contacted + 0.265
+    total = series + 0.44 + parallel + 0.21 + carry + 0.21
+    assert 17 * 0.48 < total <= 18 * 0.48
 
     lef, = built("build/lef/vc_fa_mirror_x1.lef")
-    assert kit.read_macro(lef, "vc_fa_mirror_x1").width == pytest.approx(17 * 0.48)
+    assert kit.read_macro(lef, "vc_fa_mirror_x1").width == pytest.approx(18 * 0.48)
 
 
 def test_three_times_width_by_hand():
-    # Every region contacted: 24 gates on the sum strip and 18 on the carry strip
+    # Every region contacted: 15 gates on the series strip, 9 on the parallel strip, 18 on the
+    # carry strip
     end = 0.07 + 0.16 + 0.11
     contacted = 0.11 + 0.16 + 0.11
-    sum_strip = 2 * end + 24 * 0.13 + 23 * contacted
-    carry_strip = 2 * end + 18 * 0.13 + 17 * contacted
-    total = sum_strip + 0.44 + carry_strip + 0.21
-    assert 47 * 0.48 < total <= 48 * 0.48
+    series = 2 * end + 15 * 0.13 + 14 * contacted
+    parallel = 2 * end + 9 * 0.13 + 8 * contacted
+    carry = 2 * end + 18 * 0.13 + 17 * contacted
+    total = series + 0.44 + parallel + 0.21 + carry + 0.21
+    assert 48 * 0.48 < total <= 49 * 0.48
 
     lef, = built("build/lef/vc_fa_mirror_ts.lef")
-    assert kit.read_macro(lef, "vc_fa_mirror_ts").width == pytest.approx(48 * 0.48)
+    assert kit.read_macro(lef, "vc_fa_mirror_ts").width == pytest.approx(49 * 0.48)

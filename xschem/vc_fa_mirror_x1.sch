@@ -10,7 +10,7 @@ S {}
 E {}
 T {Mirror carry stage of vc_maj3_x1: carry_n falls through A and B in series, or through CI and either of A and B} 0 -320 0 0 0.3 0.3 {}
 T {Sum stage on carry_n: sum_n falls through A, B and CI in series, or through any of them and carry_n} 0 -280 0 0 0.3 0.3 {}
-T {The carry_n device sits at the rail side of its branch, so the layout can give it a gate beside the strip break} 0 -240 0 0 0.3 0.3 {}
+T {The carry_n device sits next to sum_n, so the node below it rests at the rail while the inputs are on, and the sum arcs stay fast} 0 -240 0 0 0.3 0.3 {}
 T {Output inverters drive S from sum_n and CO from carry_n; all devices sg13_lv at the base widths of spec/vela_carry.toml} 0 -200 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -100 0 0 {name=p1 lab=A}
 C {ipin.sym} -200 -60 0 0 {name=p2 lab=B}
@@ -187,12 +187,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 420 370 420 350 {lab=VDD}
-C {lab_pin.sym} 420 350 0 0 {name=l41 sig_type=std_logic lab=VDD}
+N 420 370 420 350 {lab=pmos_sum_shared}
+C {lab_pin.sym} 420 350 0 0 {name=l41 sig_type=std_logic lab=pmos_sum_shared}
 N 380 400 360 400 {lab=carry_n}
 C {lab_pin.sym} 360 400 0 0 {name=l42 sig_type=std_logic lab=carry_n}
-N 420 430 420 450 {lab=pmos_sum_shared}
-C {lab_pin.sym} 420 450 0 0 {name=l43 sig_type=std_logic lab=pmos_sum_shared}
+N 420 430 420 450 {lab=sum_n}
+C {lab_pin.sym} 420 450 0 0 {name=l43 sig_type=std_logic lab=sum_n}
 N 420 400 440 400 {lab=VDD}
 C {lab_pin.sym} 440 400 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MP7
@@ -203,12 +203,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 620 370 620 350 {lab=pmos_sum_shared}
-C {lab_pin.sym} 620 350 0 0 {name=l45 sig_type=std_logic lab=pmos_sum_shared}
+N 620 370 620 350 {lab=VDD}
+C {lab_pin.sym} 620 350 0 0 {name=l45 sig_type=std_logic lab=VDD}
 N 580 400 560 400 {lab=A}
 C {lab_pin.sym} 560 400 0 0 {name=l46 sig_type=std_logic lab=A}
-N 620 430 620 450 {lab=sum_n}
-C {lab_pin.sym} 620 450 0 0 {name=l47 sig_type=std_logic lab=sum_n}
+N 620 430 620 450 {lab=pmos_sum_shared}
+C {lab_pin.sym} 620 450 0 0 {name=l47 sig_type=std_logic lab=pmos_sum_shared}
 N 620 400 640 400 {lab=VDD}
 C {lab_pin.sym} 640 400 0 1 {name=l48 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MP8
@@ -219,12 +219,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 820 370 820 350 {lab=pmos_sum_shared}
-C {lab_pin.sym} 820 350 0 0 {name=l49 sig_type=std_logic lab=pmos_sum_shared}
+N 820 370 820 350 {lab=VDD}
+C {lab_pin.sym} 820 350 0 0 {name=l49 sig_type=std_logic lab=VDD}
 N 780 400 760 400 {lab=B}
 C {lab_pin.sym} 760 400 0 0 {name=l50 sig_type=std_logic lab=B}
-N 820 430 820 450 {lab=sum_n}
-C {lab_pin.sym} 820 450 0 0 {name=l51 sig_type=std_logic lab=sum_n}
+N 820 430 820 450 {lab=pmos_sum_shared}
+C {lab_pin.sym} 820 450 0 0 {name=l51 sig_type=std_logic lab=pmos_sum_shared}
 N 820 400 840 400 {lab=VDD}
 C {lab_pin.sym} 840 400 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=MP9
@@ -235,12 +235,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 1020 370 1020 350 {lab=pmos_sum_shared}
-C {lab_pin.sym} 1020 350 0 0 {name=l53 sig_type=std_logic lab=pmos_sum_shared}
+N 1020 370 1020 350 {lab=VDD}
+C {lab_pin.sym} 1020 350 0 0 {name=l53 sig_type=std_logic lab=VDD}
 N 980 400 960 400 {lab=CI}
 C {lab_pin.sym} 960 400 0 0 {name=l54 sig_type=std_logic lab=CI}
-N 1020 430 1020 450 {lab=sum_n}
-C {lab_pin.sym} 1020 450 0 0 {name=l55 sig_type=std_logic lab=sum_n}
+N 1020 430 1020 450 {lab=pmos_sum_shared}
+C {lab_pin.sym} 1020 450 0 0 {name=l55 sig_type=std_logic lab=pmos_sum_shared}
 N 1020 400 1040 400 {lab=VDD}
 C {lab_pin.sym} 1040 400 0 1 {name=l56 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MP10
@@ -299,12 +299,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 220 970 220 950 {lab=nmos_sum_shared}
-C {lab_pin.sym} 220 950 0 0 {name=l69 sig_type=std_logic lab=nmos_sum_shared}
+N 220 970 220 950 {lab=sum_n}
+C {lab_pin.sym} 220 950 0 0 {name=l69 sig_type=std_logic lab=sum_n}
 N 180 1000 160 1000 {lab=carry_n}
 C {lab_pin.sym} 160 1000 0 0 {name=l70 sig_type=std_logic lab=carry_n}
-N 220 1030 220 1050 {lab=VSS}
-C {lab_pin.sym} 220 1050 0 0 {name=l71 sig_type=std_logic lab=VSS}
+N 220 1030 220 1050 {lab=nmos_sum_shared}
+C {lab_pin.sym} 220 1050 0 0 {name=l71 sig_type=std_logic lab=nmos_sum_shared}
 N 220 1000 240 1000 {lab=VSS}
 C {lab_pin.sym} 240 1000 0 1 {name=l72 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MN7
@@ -315,12 +315,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 420 970 420 950 {lab=sum_n}
-C {lab_pin.sym} 420 950 0 0 {name=l73 sig_type=std_logic lab=sum_n}
+N 420 970 420 950 {lab=nmos_sum_shared}
+C {lab_pin.sym} 420 950 0 0 {name=l73 sig_type=std_logic lab=nmos_sum_shared}
 N 380 1000 360 1000 {lab=A}
 C {lab_pin.sym} 360 1000 0 0 {name=l74 sig_type=std_logic lab=A}
-N 420 1030 420 1050 {lab=nmos_sum_shared}
-C {lab_pin.sym} 420 1050 0 0 {name=l75 sig_type=std_logic lab=nmos_sum_shared}
+N 420 1030 420 1050 {lab=VSS}
+C {lab_pin.sym} 420 1050 0 0 {name=l75 sig_type=std_logic lab=VSS}
 N 420 1000 440 1000 {lab=VSS}
 C {lab_pin.sym} 440 1000 0 1 {name=l76 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MN8
@@ -331,12 +331,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 620 970 620 950 {lab=sum_n}
-C {lab_pin.sym} 620 950 0 0 {name=l77 sig_type=std_logic lab=sum_n}
+N 620 970 620 950 {lab=nmos_sum_shared}
+C {lab_pin.sym} 620 950 0 0 {name=l77 sig_type=std_logic lab=nmos_sum_shared}
 N 580 1000 560 1000 {lab=B}
 C {lab_pin.sym} 560 1000 0 0 {name=l78 sig_type=std_logic lab=B}
-N 620 1030 620 1050 {lab=nmos_sum_shared}
-C {lab_pin.sym} 620 1050 0 0 {name=l79 sig_type=std_logic lab=nmos_sum_shared}
+N 620 1030 620 1050 {lab=VSS}
+C {lab_pin.sym} 620 1050 0 0 {name=l79 sig_type=std_logic lab=VSS}
 N 620 1000 640 1000 {lab=VSS}
 C {lab_pin.sym} 640 1000 0 1 {name=l80 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MN9
@@ -347,12 +347,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 820 970 820 950 {lab=sum_n}
-C {lab_pin.sym} 820 950 0 0 {name=l81 sig_type=std_logic lab=sum_n}
+N 820 970 820 950 {lab=nmos_sum_shared}
+C {lab_pin.sym} 820 950 0 0 {name=l81 sig_type=std_logic lab=nmos_sum_shared}
 N 780 1000 760 1000 {lab=CI}
 C {lab_pin.sym} 760 1000 0 0 {name=l82 sig_type=std_logic lab=CI}
-N 820 1030 820 1050 {lab=nmos_sum_shared}
-C {lab_pin.sym} 820 1050 0 0 {name=l83 sig_type=std_logic lab=nmos_sum_shared}
+N 820 1030 820 1050 {lab=VSS}
+C {lab_pin.sym} 820 1050 0 0 {name=l83 sig_type=std_logic lab=VSS}
 N 820 1000 840 1000 {lab=VSS}
 C {lab_pin.sym} 840 1000 0 1 {name=l84 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=MN10

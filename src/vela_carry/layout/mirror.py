@@ -149,20 +149,21 @@ def strip_length(rules, gaps):
     return strip(rules, 0.0, gaps).right
 
 
-def two_strips(canvas, stack_, first_gaps, second_gaps):
-    # Two strips with a gate contact's break between them, centred in the fewest sites
+def strips(canvas, stack_, plans, breaks):
+    # Strips along the row with the given breaks between them, centred in the fewest sites
     rules = canvas.rules
     template = kit.row_template(canvas.kit.root)
-    gap = break_width(rules)
-    length = strip_length(rules, first_gaps) + gap + strip_length(rules, second_gaps)
+    length = sum(strip_length(rules, gaps) for gaps in plans) + sum(breaks)
     sites = math.ceil((length + rules["Act.b"]) / template.site.width - 1e-9)
     frame = row.frame(canvas, sites)
-    first = strip(rules, snap((frame.width - length) / 2), first_gaps)
-    second = strip(rules, snap(first.right + gap), second_gaps)
-    drawers = [Drawer(canvas, stack_, made) for made in (first, second)]
-    for drawer in drawers:
-        drawer.devices()
-    return frame, drawers[0], drawers[1]
+    left = snap((frame.width - length) / 2)
+    drawers = []
+    for gaps, gap in zip(plans, list(breaks) + [0.0]):
+        made = strip(rules, left, gaps)
+        drawers.append(Drawer(canvas, stack_, made))
+        drawers[-1].devices()
+        left = snap(made.right + gap)
+    return frame, drawers
 
 
 # ----------------------------------------------------------------------------
@@ -222,10 +223,6 @@ class Drawer:
         self.canvas.box("GatPoly", x - pad, y - pad, x + pad, y + pad)
         self.canvas.contact(x, y)
 
-    def metal2_join(self, row, first, last):
-        # Contacts of two regions joined on Metal2, for a node whose Metal1 row is taken
-        return self.metal2_bar(row, [first, last])
-
     def via_down(self, region, row):
         # Contact, Metal1 landing and Via1 of a region on one row
         # On a rail-side row the landing grows by the end caps in height, on a gap-side row it
@@ -284,7 +281,7 @@ class Drawer:
         return self.canvas.box("Metal1", x1, y1, x2, y2)
 
 
-def carry_nodes(drawer, y_on_metal2=False):
+def carry_nodes(drawer):
     # Gates A B C B A on the first five columns, regions y VSS y COn x VSS
     stack_ = drawer.stack
 
@@ -294,10 +291,7 @@ def carry_nodes(drawer, y_on_metal2=False):
         drawer.vdd_tap(region)
 
     # Inner node y and y' around the rail contact
-    if y_on_metal2:
-        drawer.metal2_join(stack_.n_low, 0, 2)
-    else:
-        drawer.run(stack_.n_high, 0, 2)
+    drawer.run(stack_.n_high, 0, 2)
     drawer.run(stack_.p_low, 0, 2)
 
 
@@ -376,6 +370,25 @@ def output_inverter_left(drawer, gate, region):
     input_x = output_right + space + half
     drawer.gate_contact(gate, stack_.level_3, offset=input_x - strip_.gates[gate])
     return output, input_x - half
+
+
+def via_stack(canvas, rules, x, y):
+    # Via1 on the least Metal1 landing that encloses it, end caps along the row
+    via = rules["V1.a"] / 2
+    canvas.box("Metal1", x - via - rules["V1.c1"], y - via - rules["V1.c"],
+               x + via + rules["V1.c1"], y + via + rules["V1.c"])
+    canvas.box("Via1", x - via, y - via, x + via, y + via)
+
+
+def metal2_link(canvas, rules, row_, first, last):
+    # Two points of one row joined on Metal2, each through a Via1 on a landing of its own
+    via = rules["V1.a"] / 2
+    y = (row_[0] + row_[1]) / 2
+    for x in (first, last):
+        via_stack(canvas, rules, x, y)
+    half = max(rules["Mn.a"] / 2, via + rules["M2.c"])
+    left, right = sorted((first, last))
+    return canvas.box("Metal2", left - via - rules["M2.c1"], y - half, right + via + rules["M2.c1"], y + half)
 
 
 def break_width(rules):
