@@ -124,37 +124,37 @@ review of the two full adders, which also measured K5 and K7. A row whose part i
    * - K4
      - The mirror full adder does not wire on Metal1 in one row. The sum stage's ``carry_n`` gate
        lies inside the spans of all three input bars, so no landing level is free for its
-       contact, and the carry node's run to it crosses the run of ``nmos_shared``.
+       contact.
      - medium
-     - The ``carry_n`` device sits at the rail side of its sum branch, so its gate is the last of
-       the sum strip and takes a contact in the strip break. ``nmos_shared`` is joined on a
-       1.3 um Metal2 bar, listed as OBS in the LEF.
+     - The sum strip is split after the ``carry_n`` device, whose poly turns into the break and
+       takes a contact there. One Metal2 bar along the rail-side NMOS row brings ``carry_n`` to
+       it, listed as OBS in the LEF.
      - ``signoff`` drc, lvs and lef on vc_fa_mirror_x1; tests/test_layout.py,
        test_break_width_by_hand; tests/test_lef.py, the Metal2 obstruction tests
    * - K5
-     - The rail-side ``carry_n`` device of K4 slows every sum arc, not only those where
-       ``carry_n`` switches last. The fresh review's schematic probe (ngspice, ss, 1.08 V, 125 C,
-       4 fF loads, 50 ps ramps, all 24 single-input changes, not kept in the project) gave the
-       worst A to S delay as 425 ps against 350 ps with ``carry_n`` next to ``sum_n``, B to S
-       439 against 367 ps and CI to S 405 against 334 ps, 1.19 to 1.41 times over all arcs. The
-       PMOS node between the two devices rests near 0.18 V instead of at VDD. CO is unchanged.
+     - A first drawing put the ``carry_n`` device of the sum branch next to the rail, so that its
+       gate ended the sum strip. The fresh review's schematic probe (ngspice, ss, 1.08 V, 125 C,
+       4 fF loads, 50 ps ramps, all 24 single-input changes, not kept in the project) found every
+       sum arc 1.19 to 1.41 times slower than with ``carry_n`` next to ``sum_n``, A to S 425 ps
+       against 350 ps, because the PMOS node between the two devices rested near 0.18 V.
      - medium
-     - None in this release. The faster order puts the ``carry_n`` gate inside the spans of all
-       three input bars, where no landing level is free; it needs a second strip break and a
-       Metal2 hop for ``carry_n``, about two more sites.
-     - pending row case:sum_order; the arcs of issue 8 will time the drawn order
+     - ``carry_n`` now sits next to ``sum_n`` in both full adders (K4 gives the layout). The same
+       probe, run again on this release's extracted vc_fa_mirror_x1, gave 341, 346 and 318 ps
+       from A, B and CI to S, against 395, 397 and 369 ps for the first drawing.
+     - the probe run named here; the arcs of issue 8 will time both cells
    * - K6
      - Three fingers a device in vc_fa_mirror_ts set every inner node beside its neighbours, and
-       ``nmos_shared``, ``carry_n`` and ``sum_n`` cannot reach their other ends on Metal1.
+       ``carry_n`` and ``sum_n`` cannot reach their inverters on Metal1.
      - medium
-     - Those three nodes run on Metal2 bars over the NMOS with short Metal2 risers to their PMOS
-       halves, all listed as OBS.
+     - Both run on Metal2 bars over the NMOS with short Metal2 risers to their PMOS halves, all
+       listed as OBS.
      - ``signoff`` lvs on vc_fa_mirror_ts (84 fingers against 28 devices) and drc; tests/test_lef.py
    * - K7
      - Metal2 inside the full adders takes vertical Metal2 tracks from the router. The fresh
-       review's probe, not kept in the project, counted 4 or 5 of 20 tracks that cannot cross
-       vc_fa_mirror_x1 and 33 to 35 of 55 that cannot cross vc_fa_mirror_ts, so mult8 may
-       route worse than with Metal1-only cells.
+       review's track probe, run again on this release's LEFs and not kept in the project, found
+       that 12 or 13 of 21 tracks cannot cross vc_fa_mirror_x1 and 49 or 50 of 56 cannot cross
+       vc_fa_mirror_ts, so routes over those cells must take Metal4, and mult8 may route worse
+       than with Metal1-only cells.
      - medium
      - Pins stay on Metal1. The review also found that the B landing of vc_fa_mirror_ts sat
        0.055 um from a Metal2 riser, so no Via1 could reach B. The landing moved to B's first
@@ -170,7 +170,6 @@ review of the two full adders, which also measured K5 and K7. A row whose part i
      - Accepted; the poly carries only the charge of one drain region and its wire. The
        extracted netlist holds the poly resistance only once parasitics are "rc".
      - ``signoff`` lvs and pex on vc_ha_x1; the arcs of issue 8 will time it
-
    * - K9
      - The output walls of the full adders, and X of vc_maj3_x1, are 0.21 um wide, so a Via1
        fits at one x only. In the fresh review's probe, not kept in the project, no Metal2 track
@@ -181,17 +180,19 @@ review of the two full adders, which also measured K5 and K7. A row whose part i
      - pending row case:output_track_access until mult8 routes
    * - K10
      - The series nodes of vc_fa_mirror_ts are contacted and joined on Metal1, where the x1 cell
-       leaves them as uncontacted gaps, so they carry 4.5 to 6.9 times the x1 capacitance in the
-       fresh review's extraction probe, not three times. The soft-error study would credit the
-       sizing with charge that comes from the wiring.
+       leaves them as uncontacted gaps, so they carry 4.5 to 6.8 times the x1 capacitance in the
+       fresh review's extraction probe, run again on this release and not kept in the project,
+       not three times. The soft-error study would credit the sizing with charge that comes from
+       the wiring.
      - medium
      - None in this layout; the study reports each node's capacitance beside its charge.
      - pending row case:ts_series_capacitance
    * - K11
-     - Three nodes of vc_fa_mirror_ts met their other contacts only through a diffusion region
-       (``nmos_sum_shared``, ``pmos_sum_shared`` and ``carry_n``), as the fresh review found.
+     - A drawing of vc_fa_mirror_ts joined three nodes to their other contacts only through a
+       diffusion region, as the fresh review found.
      - low
-     - Metal1 ties between the two contacts of each such region.
+     - Each node now changes rows on Metal1, with a tie between the two contacts of the region
+       where it does.
      - ``signoff`` drc and lvs on vc_fa_mirror_ts
 
 2 Not covered yet

@@ -78,14 +78,12 @@ The full adder is the 28-transistor mirror adder. Its carry stage is that of vc_
 of them and `carry_n`, and the PMOS stage mirrors both. Two inverters drive S from `sum_n` and CO
 from `carry_n`. Every device has the base widths.
 
-In the branch through `carry_n` the `carry_n` device sits next to the rail and the three parallel
-inputs next to `sum_n`. The function is the same in either order. The order was chosen for the
-layout, because it puts the `carry_n` gate at the end of the sum strip (below). It costs speed.
-In a schematic probe of the design review at the slow corner (ss, 1.08 V, 125 C, 4 fF loads) the
-worst A to S delay was 425 ps against 350 ps with `carry_n` next to `sum_n`, and every sum arc
-was 1.19 to 1.41 times slower (design review K5). The carry arcs are unchanged. The
-characteriser of issue 8 will time the drawn cell, and case:sum_order stays in
-signoff/pending.
+In the branch through `carry_n` the `carry_n` device sits next to `sum_n` and the three parallel
+inputs next to the rail, so the node between them rests at the rail while an input is on. The
+design review measured the other order, with `carry_n` next to the rail, in a schematic probe at
+the slow corner (ss, 1.08 V, 125 C, 4 fF loads, 50 ps ramps): every sum arc was 1.19 to 1.41
+times slower, A to S 425 ps against 350 ps (design review K5). The same probe, run again on this
+release's extracted cell, gave 341 ps from A, 346 ps from B and 318 ps from CI to S.
 
 The pins are those of Table 1. The antenna areas below are those that `make` wrote into
 lef/vc_fa_mirror_x1.lef for this release, and tests/test_lef.py holds them to a hand sum of the
@@ -100,22 +98,22 @@ gate columns and drain regions that each pin reaches.
 | CO | output | | 0.5576 |
 | VDD, VSS | supply rails on Metal1 | | |
 
-The layout has two diffusion strips. The sum strip runs from the S inverter through the series
-branch (A, B, CI) and the parallel branch (A, B, CI) to the three `carry_n` devices' single
-column, and the carry strip is the strip of vc_maj3_x1 ending in the CO inverter. Each input owns
-one landing level between the devices across both strips, A the lowest, CI the middle one and B
-the highest, so the three input bars never cross. `sum_n` runs along the inner Metal1 row of each
-strip to a riser beside the S inverter, as `carry_n` does beside the CO inverter.
+The layout has three diffusion strips. The series strip runs from the S inverter through the
+series branch (A, B, CI) to the `carry_n` gate of the sum stage, the parallel strip holds the
+three parallel inputs, and the carry strip is the strip of vc_maj3_x1 ending in the CO inverter.
+Each input owns one landing level between the devices across all strips, A the lowest, CI the
+middle one and B the highest, so the three input bars never cross. `sum_n` runs along the inner
+Metal1 row to a riser beside the S inverter, as `carry_n` does beside the CO inverter.
 
-Two things do not fit on Metal1 in one row. The `carry_n` gate of the sum stage lies inside the
-spans of all three input bars, so no landing level is free for its contact. Its poly therefore
-turns into the 0.44 um break between the strips and takes a contact there at the height of the
-NMOS inner row, where the carry node's Metal1 run ends. That run passes over the carry stage's
-inner node `nmos_shared`, which vc_maj3_x1 joins on the same row, so in the full adder that node
-is joined by a 1.3 um Metal2 bar over the NMOS row next to the rail. The LEF lists the bar as an
-obstruction, and tests/test_lef.py holds every Metal2 shape wholly under an OBS rectangle and
-every signal pin to at least one Via1 whose Metal2 keeps Mn.b from that obstruction. S and CO
-are 0.21 um walls that take a Via1 at one x only, off the Metal2 tracks (design review K9).
+The `carry_n` gate of the sum stage lies inside the spans of all three input bars, so no landing
+level is free for its contact. Its poly therefore turns into the 0.44 um break after the series
+strip and takes a contact there at the height of the NMOS rail-side row, while the node below it
+crosses the break on the inner rows into the parallel strip. The carry node reaches that contact
+on one 4.4 um Metal2 bar along the rail-side NMOS row, from an extra contact in its own region of
+the carry strip. The LEF lists the bar as an obstruction, and tests/test_lef.py holds every
+Metal2 shape wholly under an OBS rectangle and every signal pin to at least one Via1 whose Metal2
+keeps Mn.b from that obstruction. S and CO are 0.21 um walls that take a Via1 at one x only, off
+the Metal2 tracks (design review K9).
 
 ### 2.5 vc_fa_mirror_ts
 
@@ -135,16 +133,18 @@ length.
 | CO | output | | 1.1808 |
 | VDD, VSS | supply rails on Metal1 | | |
 
-The two strips keep the order of vc_fa_mirror_x1 with the three fingers of each device side by
+The three strips keep the order of vc_fa_mirror_x1 with the three fingers of each device side by
 side, so every inner node meets its neighbours in alternate regions. Each such pair takes the two
 Metal1 rows of the device, one node a row, and neighbouring fingers of one input share a contact
-through a poly bridge. Three nodes must cross runs of the other nodes and go on Metal2 bars over
-the NMOS: `nmos_shared` of the carry stage, `carry_n` from the series branch to the CO inverter,
-and `sum_n` from the series branch to the S inverter. Short Metal2 risers tie the PMOS halves of
-`carry_n` and `sum_n` to those bars. Each output has two drain walls joined on the lowest level,
-and each inverter's three gates share one poly plate, contacted between two fingers. The
-series nodes, which the x1 cell leaves as uncontacted gaps, are contacted and joined here, so
-they carry 4.5 to 6.9 times the x1 capacitance rather than three times (design review K10).
+through a poly bridge. `sum_n` and `carry_n` cannot reach their inverters on Metal1. `sum_n` goes
+on a Metal2 bar along the inner NMOS row from the series branch to the S inverter, and `carry_n`
+on a Metal2 bar along the rail-side NMOS row from the `carry_n` contact in the first break to the
+CO inverter, with short Metal2 risers to their PMOS halves. Each output has two drain walls
+joined on the lowest level, and each inverter's three gates share one poly plate, contacted
+between two fingers. The series nodes, which the x1 cell leaves as uncontacted gaps, are
+contacted and joined here, so they carry 4.5 to 6.8 times the x1 capacitance rather than three
+times, in the design review's capacitance probe run again on this release's extraction (design
+review K10).
 
 ### 2.6 vc_ha_x1
 
@@ -181,14 +181,14 @@ its function is the same.
 | Cell | Sites | Width, um | Area, um2 | Kit equivalent | Kit area, um2 | Ratio |
 |---|---|---|---|---|---|---|
 | vc_maj3_x1 | 8 | 3.84 | 14.52 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 | 23.59 | 0.62 |
-| vc_fa_mirror_x1 | 17 | 8.16 | 30.84 | sg13g2_a21o_1 + sg13g2_and2_1 + 2 sg13g2_xor2_1 | 50.80 | 0.61 |
-| vc_fa_mirror_ts | 48 | 23.04 | 87.09 | sg13g2_a21o_1 + sg13g2_and2_1 + 2 sg13g2_xor2_1 | 50.80 | 1.71 |
+| vc_fa_mirror_x1 | 18 | 8.64 | 32.66 | sg13g2_a21o_1 + sg13g2_and2_1 + 2 sg13g2_xor2_1 | 50.80 | 0.64 |
+| vc_fa_mirror_ts | 49 | 23.52 | 88.91 | sg13g2_a21o_1 + sg13g2_and2_1 + 2 sg13g2_xor2_1 | 50.80 | 1.75 |
 | vc_ha_x1 | 10 | 4.80 | 18.14 | sg13g2_and2_1 + sg13g2_xor2_1 | 23.59 | 0.77 |
 
 The widths are the least these plans fit in, and tests/test_layout.py sums each one by hand. The
-full adder's two strips, the break and the two 0.105 um margins need 8.12 um, more than the
-7.68 um of sixteen sites, the three-times variant needs 22.67 um against 22.56 um for 47 sites,
-and the half adder 4.79 um against 4.32 um for nine (tests/test_half.py).
+full adder's three strips, its two breaks and the two 0.105 um margins need 8.63 um, more than
+the 8.16 um of seventeen sites, the three-times variant needs 23.18 um against 23.04 um for 48
+sites, and the half adder 4.79 um against 4.32 um for nine (tests/test_half.py).
 
 ## 3 Row and rules
 
