@@ -10,6 +10,8 @@ import pytest
 from vela_carry import kit
 from vela_carry.layout import half, mirror
 
+from test_layout import Edited
+
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "vc_ha_x1"
 
@@ -36,6 +38,21 @@ def test_ends_by_hand():
 def test_side_takes_the_psd_enclosure():
     # pSD.c of 0.18 um from the kit's pSD edge 0.07 um past the side
     assert half.side(kit.rules(), kit.row_template()) == pytest.approx(0.18 - 0.07)
+
+
+def test_side_takes_the_largest_bound():
+    template = kit.row_template()
+    assert half.side(Edited(Act_b=0.40), template) == pytest.approx(0.20)
+    assert half.side(Edited(NW_c=0.50), template) == pytest.approx(0.50 - template.nwell[2])
+
+
+@pytest.mark.parametrize("rule, value, lean", [
+    ("Gat_b", 0.30, 0.30 + 0.30 - 0.51),
+    ("M1_b",  0.30, 0.30 + 0.26 - 0.51),
+])
+def test_lean_takes_the_larger_space(rule, value, lean):
+    # Poly pads 0.30 um wide against contact Metal1 0.26 um wide with end caps
+    assert half.ends(Edited(**{rule: value})).lean == pytest.approx(lean)
 
 
 def test_lengthened_strip_keeps_its_gates():

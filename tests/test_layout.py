@@ -164,6 +164,20 @@ def test_staggered_gap_by_hand():
     assert mirror.staggered_gap(rules, stack) == pytest.approx(0.34)
 
 
+@pytest.mark.parametrize("lower, upper", [(0.10, 0.05), (0.05, 0.10)])
+def test_staggered_gap_takes_the_nearer_pair_of_levels(lower, upper):
+    # Pads 0.30 um tall on levels whose centres sit 0.30 um plus the given rise apart
+    rules = kit.rules()
+    stack = make_stack(0.70, 0.94)
+    centre = 1.40
+    level = lambda y: (round(y - 0.08, 4), round(y + 0.08, 4))
+    staggered = stack.__class__(**{**stack.__dict__, "level_1": level(centre),
+                                   "level_2": level(centre + 0.30 + lower),
+                                   "level_3": level(centre + 0.60 + lower + upper)})
+    across = (0.18 ** 2 - 0.05 ** 2) ** 0.5
+    assert mirror.staggered_gap(rules, staggered) == pytest.approx(mirror.snap_up(0.30 + across - 0.13))
+
+
 @pytest.mark.parametrize("gap, clear", [(0.34, True), (0.335, False)])
 def test_staggered_gap_limit(gap, clear):
     rules = kit.rules()
