@@ -244,19 +244,11 @@ def test_missing_via_fails(tmp_path):
         kit.read_via_landing(lef)
 
 
-def test_via_without_metal1_fails(tmp_path):
+@pytest.mark.parametrize("layer", ["Metal1", "Metal2"])
+def test_via_without_its_metal_fails(tmp_path, layer):
     lef = tmp_path / "tech.lef"
     text = kit.paths().tech_lef.read_text()
     start = text.index("Via  Via1_XX DEFAULT")
-    lef.write_text(text[:start] + text[start:].replace("LAYER Metal1 ;", "LAYER MetalX ;", 1))
-    with pytest.raises(kit.KitError, match="no Metal1"):
-        kit.read_via_landing(lef)
-
-
-def test_via_without_metal2_fails(tmp_path):
-    lef = tmp_path / "tech.lef"
-    text = kit.paths().tech_lef.read_text()
-    start = text.index("Via  Via1_XX DEFAULT")
-    lef.write_text(text[:start] + text[start:].replace("LAYER Metal2 ;", "LAYER MetalX ;", 1))
-    with pytest.raises(kit.KitError, match="no Metal2"):
-        kit.read_via_landing(lef, layer="Metal2")
+    lef.write_text(text[:start] + text[start:].replace(f"LAYER {layer} ;", "LAYER MetalX ;", 1))
+    with pytest.raises(kit.KitError, match=f"no {layer}"):
+        kit.read_via_landing(lef, layer=layer)
