@@ -1,5 +1,5 @@
 # ============================================================================
-# mirror.py    Mirror carry stage and output inverter on one strip
+# mirror.py    Stack, strips and drawing of the mirror adder cells
 # ============================================================================
 
 import math
@@ -241,14 +241,8 @@ class Drawer:
 
     def metal2_bar(self, row, regions, reach=()):
         # Regions of one row joined by a Metal2 bar, which may reach on to further x
-        rules = self.rules
-        via = rules["V1.a"] / 2
-        y = (row[0] + row[1]) / 2
         xs = [self.via_down(region, row)[0] for region in regions]
-        half = max(rules["Mn.a"] / 2, via + rules["M2.c"])
-        ends = xs + list(reach)
-        return self.canvas.box("Metal2", min(ends) - via - rules["M2.c1"], y - half,
-                               max(ends) + via + rules["M2.c1"], y + half)
+        return metal2_run(self.canvas, self.rules, (row[0] + row[1]) / 2, xs + list(reach))
 
     def join(self, row, regions):
         # Contacts of several regions of one node and the run between them
@@ -380,15 +374,19 @@ def via_stack(canvas, rules, x, y):
     canvas.box("Via1", x - via, y - via, x + via, y + via)
 
 
+def metal2_run(canvas, rules, y, xs):
+    # Metal2 at height y over the vias at xs, with end caps past the outer ones
+    via = rules["V1.a"] / 2
+    half = max(rules["Mn.a"] / 2, via + rules["M2.c"])
+    return canvas.box("Metal2", min(xs) - via - rules["M2.c1"], y - half, max(xs) + via + rules["M2.c1"], y + half)
+
+
 def metal2_link(canvas, rules, row_, first, last):
     # Two points of one row joined on Metal2, each through a Via1 on a landing of its own
-    via = rules["V1.a"] / 2
     y = (row_[0] + row_[1]) / 2
     for x in (first, last):
         via_stack(canvas, rules, x, y)
-    half = max(rules["Mn.a"] / 2, via + rules["M2.c"])
-    left, right = sorted((first, last))
-    return canvas.box("Metal2", left - via - rules["M2.c1"], y - half, right + via + rules["M2.c1"], y + half)
+    return metal2_run(canvas, rules, y, [first, last])
 
 
 def break_width(rules):
