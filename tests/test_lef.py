@@ -418,9 +418,10 @@ def test_via_landing_limit(tmp_path, rect, fits):
     assert (not sites["A"].is_empty()) == fits
 
 
-@pytest.mark.parametrize("left, clear", [(1.5, True), (1.495, False)])
+@pytest.mark.parametrize("left, clear", [(1.455, True), (1.45, False)])
 def test_via_keeps_metal2_space(tmp_path, left, clear):
-    # The via's Metal2 ends at 1.29 um, so Mn.b puts the nearest obstruction at 1.50 um
+    # The only centre is 1.145 um, where the via's Metal2 turned upright (Via1_XY) ends at
+    # 1.245 um, so Mn.b puts the nearest obstruction at 1.455 um
     sites = lef.via_sites(probe_lef(tmp_path, "1 1 1.29 1.21", f"{left} 0 {left + 0.2:.3f} 3"), "probe")
     assert (not sites["A"].is_empty()) == clear
 

@@ -234,6 +234,10 @@ def read_lef(lef_path, cell_name):
         raise LefError(str(error)) from error
 
 
+def rect_region(rects, scale):
+    return db.Region([db.DBox(rect.x1, rect.y1, rect.x2, rect.y2).to_itype(scale) for rect in rects]).merged()
+
+
 # ----------------------------------------------------------------------------
 # Coverage
 # ----------------------------------------------------------------------------
@@ -271,8 +275,7 @@ def uncovered(gds_path, lef_path, cell_name, kit_paths=None):
     metal = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(PIN_LAYER, "drawing", kit_paths)))).merged()
 
     def region_of(rects):
-        return db.Region([db.DBox(rect.x1, rect.y1, rect.x2, rect.y2).to_itype(scale)
-                          for rect in rects]).merged()
+        return rect_region(rects, scale)
 
     def shapes_of(region):
         return [polygon.to_dtype(scale) for polygon in region.merged().each()]
@@ -321,8 +324,9 @@ def uncovered(gds_path, lef_path, cell_name, kit_paths=None):
 # ----------------------------------------------------------------------------
 
 def via_sites(lef_path, cell_name, kit_paths=None):
-    # Centres, per signal pin, where a Via1 lies wholly on the pin's Metal1 in either
-    # orientation and its Metal2 keeps Mn.b from every Metal2 rect of the cell.
+    # Centres, per signal pin, where a Via1 lies wholly on the pin's Metal1 and its Metal2 keeps
+    # Mn.b from every other Metal2 rect of the cell. The kit's Via1 variants turn either metal, so
+    # every pairing of the two footprints counts.
     kit_paths = kit_paths or kit.paths()
     macro = read_lef(lef_path, cell_name)
     space = kit.rules(kit_paths.root)["Mn.b"]
@@ -330,29 +334,24 @@ def via_sites(lef_path, cell_name, kit_paths=None):
     upper = kit.read_via_landing(kit_paths.tech_lef, layer=UPPER_LAYERS[0])
     scale = 1.0 / kit.DBU_PER_UM
 
-    def region_of(rects):
-        return db.Region([db.DBox(rect.x1, rect.y1, rect.x2, rect.y2).to_itype(scale)
-                          for rect in rects]).merged()
-
     def dbu(value):
         return int(round(value / scale))
-
-    metal2 = region_of(macro.obstructions.get(UPPER_LAYERS[0], []))
-    for pin in macro.pins.values():
-        metal2 += region_of(pin.rects.get(UPPER_LAYERS[0], []))
 
     # Shrinking by one unit less than half the via leaves the line of centres that just fit
     sites = {}
     for name, pin in macro.pins.items():
         if pin.use != "SIGNAL":
             continue
-        metal1 = region_of(pin.rects.get(PIN_LAYER, []))
+        metal1 = rect_region(pin.rects.get(PIN_LAYER, []), scale)
+        metal2 = rect_region(macro.obstructions.get(UPPER_LAYERS[0], []), scale)
+        for other in macro.pins.values():
+            if other is not pin:
+                metal2 += rect_region(other.rects.get(UPPER_LAYERS[0], []), scale)
         centres = db.Region()
-        for turn in (False, True):
-            (m1x, m1y), (m2x, m2y) = (lower, upper) if not turn else (lower[::-1], upper[::-1])
+        for m1x, m1y in (lower, lower[::-1]):
             inside = metal1.sized(1 - dbu(m1x / 2), 1 - dbu(m1y / 2), 2)
-            blocked = metal2.sized(dbu(m2x / 2 + space) - 1, dbu(m2y / 2 + space) - 1, 2)
-            centres += inside - blocked
+            for m2x, m2y in (upper, upper[::-1]):
+                centres += inside - metal2.sized(dbu(m2x / 2 + space) - 1, dbu(m2y / 2 + space) - 1, 2)
         sites[name] = centres.merged()
     return sites
 
