@@ -46,7 +46,7 @@ def build(path, kit_paths=None):
     # Inputs, one level each
     a_xs, a_bar = mirror.input_net([(series, 1), (parallel, 0), (carrying, 0), (carrying, 4)], stack.level_1)
     b_xs, b_bar = mirror.input_net([(series, 2), (parallel, 1), (carrying, 1), (carrying, 3)], stack.level_3)
-    c_xs, c_bar = mirror.input_net([(series, 3), (parallel, 2), (carrying, 2)], stack.level_2)
+    _, c_bar = mirror.input_net([(series, 3), (parallel, 2), (carrying, 2)], stack.level_2)
     a_pin = mirror.landing(series, min(a_xs), stack.level_1)
     b_pin = mirror.landing(carrying, max(b_xs), stack.level_3)
 
