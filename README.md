@@ -109,7 +109,7 @@ The `carry_n` gate of the sum stage lies inside the spans of all three input bar
 level is free for its contact. Its poly therefore turns into the 0.44 um break after the series
 strip and takes a contact there at the height of the NMOS rail-side row, while the node below it
 crosses the break on the inner rows into the parallel strip. The carry node reaches that contact
-on one 4.4 um Metal2 bar along the rail-side NMOS row, from an extra contact in its own region of
+on one 4.6 um Metal2 bar along the rail-side NMOS row, from an extra contact in its own region of
 the carry strip. The LEF lists the bar as an obstruction, and tests/test_lef.py holds every
 Metal2 shape wholly under an OBS rectangle and every signal pin to at least one Via1 whose Metal2
 keeps Mn.b from that obstruction. S and CO are 0.21 um walls that take a Via1 at one x only, off
