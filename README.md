@@ -263,8 +263,8 @@ names the project's check that stands in. No release is cut while the list holds
 Each fault that the specification names is planted by a patch in tests/faults, applied by
 `signoff` to a copy of the project. The specified cut of an inner node in the carry stage of
 vc_fa_mirror_x1 is planted in the shared carry stage, where it opens `pmos_shared`, and lvs
-catches it on vc_fa_mirror_x1. A second cut opens `nmos_shared` on the Metal1 run that only
-vc_maj3_x1 draws, and lvs catches it there. The other faults wait for the parts they test.
+catches it on vc_fa_mirror_x1. A second cut opens `nmos_shared` of the same stage, and lvs
+catches it on vc_maj3_x1. The other faults wait for the parts they test.
 
 .ci/run installs what it uses, runs `make` and `make check` with an empty HOME, prints the time of
 each stage and then signoff/pending, and fails when a test fails or the sign-off run ends in FAIL
