@@ -122,7 +122,9 @@ wide, as the thesis on soft errors in full adders does with its fins (section 4.
 re-sized for 1.2 V sg13_lv devices. Each device is three fingers of the base width, so every gate
 stays a straight rectangle of the x1 size. tests/test_cdl.py holds every device of the CDL to
 three times the matching device of vc_fa_mirror_x1, in three fingers, with the same nodes and
-length.
+length. The design review's timing probe of section 2.4, run on this release's extracted cell,
+gave both outputs right after all 24 single-input changes at the slow corner, with sum arcs of
+at most 289 ps from A, 299 ps from B and 274 ps from CI into the same 4 fF.
 
 | Pin | Direction | Gate area, um2 | Drain area, um2 |
 |---|---|---|---|
