@@ -172,9 +172,10 @@ review of the two full adders, which also measured K5 and K7. A row whose part i
      - ``signoff`` lvs and pex on vc_ha_x1; the arcs of issue 8 will time it
    * - K9
      - The output walls of the full adders, and X of vc_maj3_x1, are 0.21 um wide, so a Via1
-       fits at one x only. In the fresh review's probe, not kept in the project, no Metal2 track
-       met those x positions in any of the seven offsets a placement can give, where the kit's
-       cells meet one in one to seven of them. The router must reach these pins off track.
+       fits at one x only. In the fresh review's track probe, run again on this release's LEFs
+       and not kept in the project, no Metal2 track met those x positions in any of the seven
+       offsets a placement can give, where the kit's cells meet one in one to seven of them. The
+       router must reach these pins off track.
      - medium
      - None in this release; widening a wall to 0.57 um would take about a site per output.
      - pending row case:output_track_access until mult8 routes
