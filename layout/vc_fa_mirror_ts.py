@@ -24,7 +24,6 @@ def build(path, kit_paths=None):
     plans = [["contact"] * (len(gates) - 1) for gates in (SERIES_GATES, PARALLEL_GATES, CARRY_GATES)]
     frame, (series, parallel, carrying) = mirror.strips(canvas, stack, plans,
                                                         [mirror.break_width(rules), rules["Act.b"]])
-    drawers = {"series": series, "parallel": parallel, "carry": carrying}
 
     # Rails
     for drawer, regions in ((series, (1, 3, 5)), (parallel, (1, 3, 5, 7, 9)), (carrying, (1, 3, 5, 13, 15, 17))):
@@ -87,8 +86,7 @@ def build(path, kit_paths=None):
     # Inputs, one level each, fingers side by side tied by poly
     pads = {"A": [], "B": [], "CI": []}
     levels = {"A": stack.level_1, "B": stack.level_3, "CI": stack.level_2}
-    for name_of, gates in (("series", SERIES_GATES), ("parallel", PARALLEL_GATES), ("carry", CARRY_GATES)):
-        drawer = drawers[name_of]
+    for drawer, gates in ((series, SERIES_GATES), (parallel, PARALLEL_GATES), (carrying, CARRY_GATES)):
         for name, run in runs(gates):
             if name not in pads:
                 continue
