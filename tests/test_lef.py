@@ -429,3 +429,9 @@ def test_via_keeps_metal2_space(tmp_path, left, clear):
 def test_via_sites_of_a_missing_lef_fail(tmp_path):
     with pytest.raises(LefError, match="missing"):
         lef.via_sites(tmp_path / "nothing.lef", "probe")
+
+
+def test_via_sites_of_a_garbled_lef_fail(tmp_path):
+    path = probe_lef(tmp_path, "1 1 1.29")
+    with pytest.raises(LefError, match="cannot read"):
+        lef.via_sites(path, "probe")
