@@ -48,6 +48,8 @@ class Characterisation:
     slew_upper_percent: float
     delay_percent:      float
     input_waveform:     str
+    nominal_slew_ns:    float
+    nominal_load_pf:    float
 
 
 @dataclass(frozen=True)
@@ -274,13 +276,23 @@ def read_characterisation(data, path):
     upper = table.fraction("slew_upper_percent", 100)
     if lower >= upper:
         table.fail("slew_lower_percent", f"{lower:g} is not below slew_upper_percent ({upper:g})")
+    slews = table.grid("slews_ns")
+    loads = table.grid("loads_pf")
+    nominal_slew = table.positive("nominal_slew_ns")
+    nominal_load = table.positive("nominal_load_pf")
+    if nominal_slew not in slews:
+        table.fail("nominal_slew_ns", f"{nominal_slew:g} ns is not a value of characterisation.slews_ns")
+    if nominal_load not in loads:
+        table.fail("nominal_load_pf", f"{nominal_load:g} pF is not a value of characterisation.loads_pf")
     return Characterisation(
-        slews_ns           = table.grid("slews_ns"),
-        loads_pf           = table.grid("loads_pf"),
+        slews_ns           = slews,
+        loads_pf           = loads,
         slew_lower_percent = lower,
         slew_upper_percent = upper,
         delay_percent      = table.fraction("delay_percent", 100),
         input_waveform     = table.text("input_waveform", WAVEFORMS),
+        nominal_slew_ns    = nominal_slew,
+        nominal_load_pf    = nominal_load,
     )
 
 

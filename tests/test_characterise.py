@@ -1,0 +1,275 @@
+# ============================================================================
+# test_characterise.py    Tests of the ngspice characteriser
+# ============================================================================
+
+import multiprocessing
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vela_carry import characterise, liberty, ngspice, spec
+from vela_carry.characterise import (Arc, CharacteriseError, Edge, Job, Point, Result, Worker,
+                                     arcs, cell_entry, integral, internal_energy, last_crossing,
+                                     plan, point_table, read_cell, read_ports)
+from vela_carry.ngspice import NgspiceError
+
+ROOT   = Path(__file__).resolve().parents[1]
+SPEC   = spec.load()
+GRID   = SPEC.characterisation
+TYP    = SPEC.corner("typ_1p20V_25C")
+CELLS  = ("vc_maj3_x1", "vc_ha_x1", "vc_fa_mirror_x1", "vc_fa_mirror_ts")
+
+
+def extracted(name):
+    return ROOT / "build" / "extracted" / f"{name}.spice"
+
+
+def abstract(name):
+    return ROOT / "build" / "lef" / f"{name}.lef"
+
+
+def cell(name):
+    return read_cell(name, extracted(name), abstract(name))
+
+
+def edited_netlist(tmp_path, name, old, new, count=1):
+    text = extracted(name).read_text()
+    assert text.count(old) >= count
+    path = tmp_path / f"{name}.spice"
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Cells and arcs
+# ----------------------------------------------------------------------------
+
+def test_full_adder_ports_and_function():
+    adder = cell("vc_fa_mirror_x1")
+    assert adder.inputs == ("A", "B", "CI")
+    assert adder.outputs == ("S", "CO")
+    assert adder.output_values({"A": 1, "B": 1, "CI": 0}) == {"S": False, "CO": True}
+    assert adder.output_values({"A": 1, "B": 1, "CI": 1}) == {"S": True, "CO": True}
+
+
+def test_sum_arcs_take_the_sense_of_each_side_state():
+    adder = cell("vc_fa_mirror_x1")
+    senses = {side: [(arc.output, arc.sense) for arc in arcs(adder, "A", side)]
+              for side in characterise.side_states(adder, "A")}
+    assert senses[(("B", 0), ("CI", 0))] == [("S", "positive_unate")]
+    assert senses[(("B", 0), ("CI", 1))] == [("S", "negative_unate"), ("CO", "positive_unate")]
+    assert senses[(("B", 1), ("CI", 0))] == [("S", "negative_unate"), ("CO", "positive_unate")]
+    assert senses[(("B", 1), ("CI", 1))] == [("S", "positive_unate")]
+
+
+def test_plan_gives_quiet_states_one_point():
+    majority = cell("vc_maj3_x1")
+    jobs = plan(majority, TYP, GRID)
+    assert len(jobs) == 3 * 4
+    full = [job for job in jobs if len(job.points) == 49]
+    quiet = [job for job in jobs if len(job.points) == 1]
+    assert len(full) == 6 and len(quiet) == 6
+    assert quiet[0].points == ((GRID.nominal_slew_ns, GRID.nominal_load_pf),)
+    assert sum(len(job.points) for job in jobs) == 300
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="signoff extract"):
+        read_cell("vc_maj3_x1", tmp_path / "vc_maj3_x1.spice", abstract("vc_maj3_x1"))
+
+
+def test_netlist_without_subckt_fails(tmp_path):
+    path = edited_netlist(tmp_path, "vc_maj3_x1", ".subckt vc_maj3_x1", ".subckt vc_maj3_x2")
+    with pytest.raises(CharacteriseError, match="no .subckt vc_maj3_x1"):
+        read_ports(path, "vc_maj3_x1")
+
+
+def test_netlist_without_ends_fails(tmp_path):
+    path = edited_netlist(tmp_path, "vc_maj3_x1", ".ends", "* cut")
+    with pytest.raises(CharacteriseError, match="no .ends"):
+        read_ports(path, "vc_maj3_x1")
+
+
+def test_netlist_without_supply_fails(tmp_path):
+    path = edited_netlist(tmp_path, "vc_maj3_x1", " VSS\n", " GND\n")
+    with pytest.raises(CharacteriseError, match="no VSS port"):
+        read_cell("vc_maj3_x1", path, abstract("vc_maj3_x1"))
+
+
+def test_netlist_without_output_fails(tmp_path):
+    path = edited_netlist(tmp_path, "vc_maj3_x1", " X VDD", " Y VDD")
+    with pytest.raises(CharacteriseError, match="no output port X"):
+        read_cell("vc_maj3_x1", path, abstract("vc_maj3_x1"))
+
+
+def test_netlist_without_devices_fails(tmp_path):
+    text = extracted("vc_maj3_x1").read_text()
+    path = tmp_path / "vc_maj3_x1.spice"
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("X")) + "\n")
+    with pytest.raises(CharacteriseError, match="holds no sg13 device"):
+        read_cell("vc_maj3_x1", path, abstract("vc_maj3_x1"))
+
+
+def test_cell_without_function_fails():
+    with pytest.raises(CharacteriseError, match="no function"):
+        read_cell("vc_fa_mirror_x3", extracted("vc_fa_mirror_x1"), abstract("vc_fa_mirror_x1"))
+
+
+def test_missing_corner_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="corner typ_1p20V_30C is not a"):
+        characterise.characterise(["vc_maj3_x1"], ["typ_1p20V_30C"], tmp_path, 1)
+
+
+def test_no_worker_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="0 workers"):
+        characterise.characterise(["vc_maj3_x1"], ["typ_1p20V_25C"], tmp_path, 0)
+
+
+# ----------------------------------------------------------------------------
+# Waveform measures
+# ----------------------------------------------------------------------------
+
+def test_last_crossing_interpolates():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    wave = np.array([0.0, 0.2, 1.0, 1.2])
+    assert last_crossing(time, wave, 0.6, True, 0.0, 3.0) == pytest.approx(1.5)
+
+
+def test_last_crossing_takes_the_last_after_a_glitch():
+    time = np.arange(7.0)
+    wave = np.array([0.0, 1.0, 0.0, 0.0, 0.5, 1.0, 1.0])
+    assert last_crossing(time, wave, 0.5, True, 0.0, 6.0) == pytest.approx(4.0)
+    assert last_crossing(time, wave, 0.5, False, 0.0, 6.0) == pytest.approx(1.5)
+
+
+def test_last_crossing_of_the_wrong_sense_fails():
+    time = np.arange(4.0)
+    wave = np.array([1.0, 1.0, 0.0, 0.0])
+    with pytest.raises(CharacteriseError, match="no rising crossing"):
+        last_crossing(time, wave, 0.5, True, 0.0, 3.0)
+
+
+def test_crossing_past_the_window_is_not_seen():
+    time = np.arange(5.0)
+    wave = np.array([0.0, 0.0, 0.0, 1.0, 1.0])
+    with pytest.raises(CharacteriseError, match="no rising crossing"):
+        last_crossing(time, wave, 0.5, True, 0.0, 2.4)
+
+
+def test_integral_interpolates_its_ends():
+    time = np.array([0.0, 1.0, 2.0])
+    wave = np.array([0.0, 2.0, 2.0])
+    # Area from 0.5 to 1.5: triangle part 0.75 plus rectangle 1.0
+    assert integral(time, wave, 0.5, 1.5) == pytest.approx(1.75)
+
+
+def test_internal_energy_subtracts_leakage_and_charged_loads():
+    rising = Arc("A", (), "X", "positive_unate")
+    falling = Arc("A", (), "Y", "negative_unate")
+    point = Point(0.1, 0.02, None, None, 2e-9)
+    edge = Edge(True, energy=100e-15)
+    # 100 fJ less 1 nW for 2 ns less one load of 20 fF at 1.2 V
+    expected = 100e-15 - 1e-9 * 2e-9 - 20e-15 * 1.44
+    assert internal_energy(point, edge, [rising, falling], TYP, 1e-9, 2e-9) == pytest.approx(expected)
+    edge = Edge(False, energy=100e-15)
+    assert internal_energy(point, edge, [rising, falling], TYP, 1e-9, 2e-9) == pytest.approx(expected)
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def grid_points(slews, loads):
+    return [Point(slew, load, Edge(True, delay={"X": slew + load}), Edge(False), 1e-9)
+            for slew in slews for load in loads]
+
+
+def test_point_table_rows_by_slew():
+    points = grid_points(GRID.slews_ns, GRID.loads_pf)
+    rows = point_table(points, GRID, lambda point: point.rise.delay["X"])
+    assert rows[1][0] == pytest.approx(GRID.slews_ns[1] + GRID.loads_pf[0])
+    assert rows[0][1] == pytest.approx(GRID.slews_ns[0] + GRID.loads_pf[1])
+
+
+def test_point_just_past_the_grid_edge_fails():
+    slews = GRID.slews_ns[:-1] + (GRID.slews_ns[-1] + 0.0001,)
+    with pytest.raises(CharacteriseError, match=f"no result at slew {GRID.slews_ns[-1]} ns"):
+        point_table(grid_points(slews, GRID.loads_pf), GRID, lambda point: 0)
+
+
+def test_load_just_past_the_grid_edge_fails():
+    loads = GRID.loads_pf[:-1] + (GRID.loads_pf[-1] + 0.0001,)
+    with pytest.raises(CharacteriseError, match=f"load {GRID.loads_pf[-1]} pF"):
+        point_table(grid_points(GRID.slews_ns, loads), GRID, lambda point: 0)
+
+
+# ----------------------------------------------------------------------------
+# ngspice runs
+# ----------------------------------------------------------------------------
+
+def in_child(target, *arguments):
+    """libngspice keeps global state and a session moves into its run folder, so each gets a process"""
+    context = multiprocessing.get_context("fork")
+    with context.Pool(1) as pool:
+        return pool.apply(target, arguments)
+
+
+def nominal_run(folder, netlist):
+    majority = read_cell("vc_maj3_x1", netlist, abstract("vc_maj3_x1"))
+    worker = Worker(folder, {majority.name: majority}, {TYP.name: TYP}, GRID)
+    job = Job("vc_maj3_x1", TYP.name, "A", (("B", 1), ("C", 0)),
+              ((GRID.nominal_slew_ns, GRID.nominal_load_pf),))
+    try:
+        return worker.run(job), worker.leakage("vc_maj3_x1", TYP.name)
+    except NgspiceError as error:
+        return str(error), None
+
+
+def test_one_point_of_the_majority_cell(tmp_path):
+    result, powers = in_child(nominal_run, str(tmp_path), extracted("vc_maj3_x1"))
+    point = result.nominal
+    assert [arc.output for arc in result.arcs] == ["X"]
+    for edge in (point.rise, point.fall):
+        assert 0.02e-9 < edge.delay["X"] < 1e-9
+        assert 0.02e-9 < edge.transition["X"] < 1e-9
+
+    # A swings the gates of four devices, a few fF
+    assert 1e-15 < point.rise.input_charge / TYP.vdd < 10e-15
+    assert 1e-15 < -point.fall.input_charge / TYP.vdd < 10e-15
+
+    # Leakage in every state
+    assert len(powers) == 8
+    assert all(0 < power.supply <= power.total < 1e-8 for power in powers.values())
+
+    # Inputs held low feed nothing, inputs held high feed their gates
+    assert powers[(0, 0, 0)].total == powers[(0, 0, 0)].supply
+    assert powers[(1, 1, 1)].total > powers[(1, 1, 1)].supply
+
+
+def test_garbled_netlist_fails_in_ngspice(tmp_path):
+    path = edited_netlist(tmp_path, "vc_maj3_x1", " sg13_lv_nmos ", " sg13_lv_nmos_nokit ")
+    message, _ = in_child(nominal_run, str(tmp_path / "worker"), path)
+    assert isinstance(message, str) and "ngspice could not read the circuit" in message
+
+
+# ----------------------------------------------------------------------------
+# Libraries
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module", params=[corner.name for corner in SPEC.corners])
+def library(request):
+    return liberty.read(ROOT / "lib" / f"vela_carry_{request.param}.lib")
+
+
+def test_library_limits_sit_at_the_table_edges(library):
+    for cell_group in library.children("cell"):
+        for pin in cell_group.children("pin"):
+            if pin.text("direction") == "output":
+                assert pin.number("max_capacitance") == GRID.loads_pf[-1]
+                assert pin.number("max_transition") == GRID.slews_ns[-1]
+
+
+def test_each_cell_has_its_own_footprint(library):
+    footprints = [group.text("cell_footprint") for group in library.children("cell")]
+    assert sorted(footprints) == sorted(CELLS)
