@@ -8,6 +8,8 @@ VENV      := build/venv
 VPY       := $(VENV)/bin/python
 STAMP     := $(VENV)/.installed
 CELLS     := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' signoff/vela_carry.toml | tr -d '",')
+CORNERS   := $(shell sed -n '/^\[\[corner\]\]/,/^name/ s/^name *= *"\(.*\)"/\1/p' spec/vela_carry.toml)
+WORKERS   ?= $(shell nproc)
 
 export PDK        := ihp-sg13g2
 export TMPDIR     := /tmp
@@ -20,11 +22,15 @@ endif
 GDS       := $(CELLS:%=build/gds/%.gds)
 CDL       := $(CELLS:%=build/cdl/%.cdl)
 LEF       := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIB       := $(CORNERS:%=build/lib/vela_carry_%.lib)
+VERILOG   := $(CELLS:%=build/verilog/%.v)
+TYPICAL   := build/lib/vela_carry_$(firstword $(CORNERS)).lib
 
-.PHONY: all views check test signoff area clean
+.PHONY: all views check test signoff area compare clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(CDL) $(LEF) area
+all: $(GDS) $(CDL) $(LEF) area $(LIB) $(VERILOG) compare
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -51,12 +57,34 @@ build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl src/vela_carry/lef.py src/vela_
 	@mkdir -p $(@D)
 	$(VPY) -m vela_carry.lef $* build/gds/$*.gds build/cdl/$*.cdl $@
 
+# ----------------------------------------------------------------------------
+# Models
+# ----------------------------------------------------------------------------
+
+build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
+	signoff extract signoff/vela_carry.toml $*
+
+# One run writes every corner, so that its workers share the cores
+$(LIB) &: $(EXTRACTED) $(LEF) src/vela_carry/characterise.py src/vela_carry/ngspice.py \
+          src/vela_carry/logic.py src/vela_carry/templates/liberty.lib.j2 spec/vela_carry.toml
+	$(VPY) -m vela_carry.characterise --workers $(WORKERS) --out build/lib $(CELLS)
+
+$(VERILOG) &: $(TYPICAL) src/vela_carry/verilog.py src/vela_carry/liberty.py
+	$(VPY) -m vela_carry.verilog $(TYPICAL) $(CELLS) --out build/verilog
+
 area: $(LEF)
 	$(VPY) -m vela_carry.area $(CELLS)
 
-views: $(CDL) $(LEF)
+# Runs after area, since both map the kit equivalents into one folder
+compare: $(TYPICAL) area
+	$(VPY) -m vela_carry.compare
+
+views: $(CDL) $(LEF) $(LIB) $(VERILOG)
 	cp $(CDL) cdl/
 	cp $(LEF) lef/
+	mkdir -p lib verilog
+	cp $(LIB) lib/
+	cp $(VERILOG) verilog/
 
 # ----------------------------------------------------------------------------
 # Checks
@@ -64,10 +92,10 @@ views: $(CDL) $(LEF)
 
 check: test signoff
 
-test: $(GDS) $(CDL) $(LEF)
+test: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG)
 	time $(VPY) -m pytest
 
-signoff: $(GDS) $(CDL) $(LEF)
+signoff: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG)
 	time signoff run signoff/vela_carry.toml
 
 clean:

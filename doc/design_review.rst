@@ -10,9 +10,11 @@ Design review
 
 The first nine findings come from the review of the plan before any design work. S1 to S3 are the
 cases of the second review of the plan, which read the plan and the specification and simulated
-nothing; read again here, each holds for the plan as written. K1 to K3 were found while this release read the kit,
-ran `signoff` and mapped the kit equivalents, K4 to K8 while the full adders and the half adder were drawn, and K9 to K11 by one fresh
-review of the two full adders, which also measured K5 and K7. A row whose part is not built names the pending row that stands until it is.
+nothing; read again here, each holds for the plan as written. K1 to K3 were found while this
+release read the kit, ran `signoff` and mapped the kit equivalents, K4 to K8 while the full adders
+and the half adder were drawn, and K9 to K11 by one fresh review of the two full adders, which also
+measured K5 and K7. K12 to K15 were found while the cells were characterised. A row whose part is
+not built names the pending row that stands until it is.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +74,8 @@ review of the two full adders, which also measured K5 and K7. A row whose part i
      - ngspice keeps every plot, so eight workers would need about 32 GB.
      - medium
      - Each step destroys its plot once measured.
-     - pending row study:memory
+     - tests/test_ngspice.py, test_worker_memory_stays_flat (within 4 MB over 250 steps) and
+       test_kept_plots_would_fail_the_bound (13.5 MB when the plots are kept)
    * - R9
      - repair_timing in floorplan.tcl can swap one full adder for another of equal function.
      - low
@@ -141,7 +144,7 @@ review of the two full adders, which also measured K5 and K7. A row whose part i
      - ``carry_n`` now sits next to ``sum_n`` in both full adders (K4 gives the layout). The same
        probe, run again on this release's extracted vc_fa_mirror_x1, gave 341, 346 and 318 ps
        from A, B and CI to S, against 395, 397 and 369 ps for the first drawing.
-     - the probe run named here; the arcs of issue 8 will time both cells
+     - the probe run named here; ``signoff`` arcs on the Liberty of both full adders
    * - K6
      - Three fingers a device in vc_fa_mirror_ts set every inner node beside its neighbours, and
        ``carry_n`` and ``sum_n`` cannot reach their inverters on Metal1.
@@ -169,7 +172,7 @@ review of the two full adders, which also measured K5 and K7. A row whose part i
      - low
      - Accepted; the poly carries only the charge of one drain region and its wire. The
        extracted netlist holds the poly resistance only once parasitics are "rc".
-     - ``signoff`` lvs and pex on vc_ha_x1; the arcs of issue 8 will time it
+     - ``signoff`` lvs and pex on vc_ha_x1, and arcs on its Liberty
    * - K9
      - The output walls of the full adders, and X of vc_maj3_x1, are 0.21 um wide, so a Via1
        fits at one x only. In the fresh review's track probe, run again on this release's LEFs
@@ -195,6 +198,34 @@ review of the two full adders, which also measured K5 and K7. A row whose part i
      - Each node now changes rows on Metal1, with a tie between the two contacts of the region
        where it does.
      - ``signoff`` drc and lvs on vc_fa_mirror_ts
+   * - K12
+     - ngspice reads a circuit line that it cannot parse, such as a resistor with one node, with
+       only a warning and simulates the rest, so a garbled extracted netlist would be
+       characterised as another circuit.
+     - medium
+     - A session fails on any complaint while it reads a circuit.
+     - tests/test_ngspice.py, test_garbled_circuit_fails, and tests/test_characterise.py,
+       test_garbled_netlist_fails_in_ngspice
+   * - K13
+     - One input edge of a full adder can move S and CO together. Its whole energy in the
+       internal_power group of each output would be counted twice by a tool that adds the groups.
+     - low
+     - The characteriser shares the energy evenly between the outputs that the edge moved.
+     - ``signoff`` arcs, whose energy items add the groups of both outputs
+   * - K14
+     - The Liberty reader stopped at a line continuation inside quoted text, which the kit's
+       statetables use, so it could not read the kit's own Liberty.
+     - low
+     - Quoted text may run over lines, and comments keep their line breaks for messages.
+     - tests/test_liberty.py, test_continuation_inside_quotes and test_kit_inverter_entry
+   * - K15
+     - A first Liberty took leakage from VDD alone. With every input high, the inputs feed gate
+       leakage of up to 7.5 times that figure at the fast corner, and the arcs check of
+       ``signoff`` passed it all the same.
+     - medium
+     - Leakage counts every source, as the kit's Liberty does.
+     - tests/test_characterise.py, test_one_point_of_the_majority_cell; the 'tool:' row
+       vela_carry:arcs in signoff/pending
 
 2 Not covered yet
 -----------------

@@ -32,13 +32,13 @@ FUNCTIONS = {
 }
 
 # Transient settings
-START_NS        = 0.05      # first input edge
-SETTLE_NS       = 1.0       # settling time before the load term
+START_NS         = 0.05             # first input edge
+SETTLE_NS        = 1.0              # settling time before the load term
 SETTLE_NS_PER_PF = 25.0
-SETTLE_TRIES    = 3         # each try doubles the settling time
-SETTLED_SHARE   = 0.02      # an output within this share of VDD of its rail has settled
-SOLVER_OPTIONS  = "reltol=1e-6"
-MAX_STEP_NS     = 0.2       # the solver's error control sets shorter steps at the edges
+SETTLE_TRIES     = 3                # each try doubles the settling time
+SETTLED_SHARE    = 0.02             # an output within this share of VDD of its rail has settled
+SOLVER_OPTIONS   = "reltol=1e-6"
+MAX_STEP_NS      = 0.2              # the solver's error control sets shorter steps at the edges
 
 
 class CharacteriseError(Exception):
@@ -224,7 +224,7 @@ def last_crossing(time, wave, level, rising, start, stop):
         raise CharacteriseError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V "
                                 f"between {start:.4g} s and {stop:.4g} s")
     index = found[-1]
-    return t[index] + (0 - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
 def integral(time, wave, start, stop):
@@ -245,10 +245,11 @@ class Edge:
     input_charge: float = 0.0                             # C into the input pin
 
 
-def measure_edge(waves, pin, cell, corner, grid, arcs_moved, rising, start, ramp, stop):
+def measure_edge(waves, pin, corner, grid, arcs_moved, rising, start, ramp, stop):
     vdd = corner.vdd
     edge = Edge(rising)
-    middle = start + ramp * grid.delay_percent / 100
+    share = grid.delay_percent / 100
+    middle = start + ramp * (share if rising else 1 - share)
     lower = vdd * grid.slew_lower_percent / 100
     upper = vdd * grid.slew_upper_percent / 100
     for arc in arcs_moved:
@@ -354,8 +355,8 @@ class Worker:
                 f"(slew {slew} ns, load {load} pF), after {SETTLE_TRIES} tries; "
                 "the cell does not settle to its function")
 
-        rise = measure_edge(waves, job.pin, cell, corner, self.grid, moved, True, start, ramp, fall_start)
-        fall = measure_edge(waves, job.pin, cell, corner, self.grid, moved, False, fall_start, ramp, stop)
+        rise = measure_edge(waves, job.pin, corner, self.grid, moved, True, start, ramp, fall_start)
+        fall = measure_edge(waves, job.pin, corner, self.grid, moved, False, fall_start, ramp, stop)
         return Point(slew, load, rise, fall, ramp + settle), attempt + 1
 
     def run(self, job):

@@ -12,10 +12,10 @@ The library holds ten cells in two parts. Table 1 gives their state in this rele
 
 | Part | Cell | Function | State |
 |---|---|---|---|
-| 1 | vc_maj3_x1 | X = MAJ(A,B,C) | drawn, passes the drawn checks of `signoff` |
-| 1 | vc_fa_mirror_x1 | S = A^B^CI, CO = MAJ(A,B,CI) | drawn, passes the drawn checks of `signoff` |
-| 1 | vc_ha_x1 | S = A^B, CO = A&B | drawn, passes the drawn checks of `signoff` |
-| 1 | vc_fa_mirror_ts | as vc_fa_mirror_x1, every device at three times the width | drawn, passes the drawn checks of `signoff` |
+| 1 | vc_maj3_x1 | X = MAJ(A,B,C) | drawn and characterised, passes the drawn and model checks of `signoff` |
+| 1 | vc_fa_mirror_x1 | S = A^B^CI, CO = MAJ(A,B,CI) | drawn and characterised, passes the drawn and model checks of `signoff` |
+| 1 | vc_ha_x1 | S = A^B, CO = A&B | drawn and characterised, passes the drawn and model checks of `signoff` |
+| 1 | vc_fa_mirror_ts | as vc_fa_mirror_x1, every device at three times the width | drawn and characterised, passes the drawn and model checks of `signoff` |
 | 2 | vc_fa_mirror_x2, vc_fa_mirror_dc, vc_fa_hybrid_x1, vc_fa_tga_x1, vc_fa_tfa_x1, vc_xor3_x1 | full adders and a three-input XOR | waits for part 1 to route in mult8 |
 
 ## 2 Cells
@@ -219,17 +219,19 @@ the base widths, as drawn by the build of this release.
 
 ## 4 Use
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, xschem, KLayout, Yosys and the
-sign-off command `signoff` on the PATH. Two commands do all the rest on a fresh clone.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, xschem, KLayout, Yosys,
+ngspice with its shared library libngspice, OpenSTA (`sta`), Icarus Verilog and the sign-off
+command `signoff` on the PATH. Two commands do all the rest on a fresh clone.
 
 | Command | Does |
 |---|---|
-| `make` | makes a Python environment in build/venv, then the CDL, GDS and LEF of every listed cell, and prints Table 2 |
+| `make` | makes a Python environment in build/venv, then the CDL, GDS, LEF, extracted netlist, Liberty and Verilog of every listed cell, and prints Tables 2 and 6 |
 | `make check` | runs the tests and `signoff run signoff/vela_carry.toml` whole |
 
 Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything
-that failed stands in signoff/pending with its reason. `make views` copies the built CDL and LEF
-into cdl/ and lef/, which are never edited by hand.
+that failed stands in signoff/pending with its reason. `make views` copies the built CDL, LEF,
+Liberty and Verilog into cdl/, lef/, lib/ and verilog/, which are never edited by hand. The
+characteriser runs `WORKERS` ngspice workers, by default one for each core (`make WORKERS=2`).
 
 ## 5 Views
 
@@ -243,6 +245,8 @@ Each view is made from the one before it. Table 4 lists them.
 | GDS | build/gds/CELL.gds | the layout script | no |
 | LEF | lef/CELL.lef | `python -m vela_carry.lef` from the GDS and CDL | yes |
 | Extracted netlist | build/extracted/CELL.spice | `signoff extract signoff/vela_carry.toml CELL` | no |
+| Liberty | lib/vela_carry_CORNER.lib | `python -m vela_carry.characterise`, ngspice on the extracted netlists | yes |
+| Verilog | verilog/CELL.v | `python -m vela_carry.verilog` from the typical Liberty | yes |
 
 Without lvs_netlist xschem writes the subcircuit header as a comment, so the CDL would hold no
 subcircuit. tests/test_cdl.py holds each CDL to a real `.subckt` line in the symbol's pin order.
@@ -253,7 +257,119 @@ is listed as OBS on Metal2. `signoff`'s lef check accepted a metal shape that it
 in part on a probe cell, so tests/test_lef.py holds every Metal1 and Metal2 shape of the GDS wholly
 under a PIN or OBS rectangle.
 
-## 6 Sign-off and open items
+## 6 Timing and power models
+
+### 6.1 Characterisation
+
+src/vela_carry/characterise.py writes one NLDM Liberty for each locked corner,
+lib/vela_carry_typ_1p20V_25C.lib, lib/vela_carry_slow_1p08V_125C.lib and
+lib/vela_carry_fast_1p32V_m40C.lib, through the jinja2 template
+src/vela_carry/templates/liberty.lib.j2. Its ngspice runs use the kit's models at the corner and
+the very netlist that `signoff extract signoff/vela_carry.toml CELL` writes, which `signoff` also
+simulates. Units, thresholds and the 7x7 index grid are those of sg13g2_stdcell, as
+spec/vela_carry.toml holds them.
+
+For each input pin and each state of the other inputs, one transient for each table point ramps
+the pin up and back down while the other inputs hold, with the point's capacitor on every output.
+The ramp is straight, and its 20 to 80 % time is the table's slew. A state in which the pin moves
+no output gets one transient at the nominal point of spec/vela_carry.toml (0.0966 ns, 0.0234 pF),
+for the pin's capacitance. Table 5 gives how each Liberty item is taken from these runs.
+
+| Liberty item | Taken as |
+|---|---|
+| cell_rise, cell_fall | from the 50 % point of the input ramp to the output's last 50 % crossing |
+| rise_transition, fall_transition | between the output's last 20 % and 80 % crossings |
+| timing groups | one for each input, output and side state, with its `when` and sdf_cond, and the sense that the function gives in that state |
+| rise_power, fall_power | energy from VDD over the edge, less leakage over the same time and the CV^2 of each load that the edge charged, shared evenly between the outputs that the edge moved |
+| capacitance | charge from the input's source over the swing at the nominal point, the mean over side states, with the least and greatest as its ranges |
+| leakage_power | power from VDD and from the inputs held high, at the operating point in each input state, and cell_leakage_power as their mean |
+| max_capacitance, max_transition | the last load and slew of the tables, 0.3 pF and 2.5074 ns |
+| cell_footprint | the cell's own name, so that the flow never swaps one adder for another |
+
+Inputs held high feed the gate leakage of their devices, which at the fast corner can be several
+times the current from VDD. Leakage therefore counts the power of every source, as the kit's
+Liberty does. A probe of sg13g2_inv_1 at the typical corner, not kept in the project, gave 54 pW
+from VDD and 25 pW from A held high, against 82.5 pW for that state in the kit's Liberty.
+
+The sum arcs are non-unate. Each side state has a timing group of its own with the sense that it
+gives, so no side state stands for another. An edge of A that moves both S and CO of a full adder
+gives half of its energy to the group of each output, and a tool that adds both groups counts it
+once, as `signoff`'s arcs check does.
+
+Each worker keeps one ngspice alive through libngspice, in its own run folder under
+build/characterise with the kit's .spiceinit and PDK=ihp-sg13g2, on one thread. It reads a cell's
+bench once and then alters only sources and loads, and each step destroys its plot once it is
+measured. tests/test_ngspice.py holds a live session within 4 MB over 250 steps, where kept plots
+grew it by 13.5 MB (design review R8). The runs use reltol=1e-6 and the solver's own step control
+up to 0.2 ns. In a probe of five table points of vc_maj3_x1 at the slow corner, run while this
+release was made and not kept in the project, that moved no delay by more than 1.2 ps and no slew
+by more than 3.6 ps from steps of at most 50 ps. An output that has not settled within 2 % of its
+rail before the next edge doubles the window, at most three times, and a cell that still has not
+settled stops the run with its state. The characteriser prints the transients done
+and to do for each cell and corner.
+
+### 6.2 Verilog
+
+src/vela_carry/verilog.py reads the typical Liberty and writes verilog/CELL.v. Each output is a
+continuous assignment of its Liberty function, and the specify block holds one path for each
+timing group, under the group's `when` and with the polarity of its sense. The two delays of a
+path are its group's cell_rise and cell_fall entries at the nominal point, so every Verilog delay
+comes from Liberty and lies inside its table. tests/test_verilog.py reads both files apart from
+the generator and holds each path to the entries that it names.
+
+### 6.3 Second sources
+
+`signoff`'s arcs check simulates the Liberty again, with benches and solver settings of its own,
+and stands as the second source of its delays, slews, pin capacitance, leakage and energy. In
+the check stage of .ci/run on a fresh clone of this release its 672 items passed over the three
+corners, 288 delays, 288 slews, 33 pin capacitances, 42 leakage figures and 21 energies. The logic
+check drives the extracted cells through their input vectors against the Verilog and the
+Liberty function, and the liberty check holds each specify delay inside its tables. The output
+limits, which nothing simulates, are the tables' last entries, and tests/test_characterise.py
+holds them there.
+
+### 6.4 Results against the kit
+
+Table 6 gives each cell at the typical corner, at the nominal slew of 96.6 ps and a load of four
+sg13g2_inv_1 inputs (11.47 fF), beside its kit equivalent of Table 2. `make` prints it through
+src/vela_carry/compare.py, and the figures are those that it printed in the build stage of
+.ci/run on a fresh clone of this release. OpenSTA times the worst arc to each output, on a netlist
+of one instance for the cell and on the Yosys mapping for the kit equivalent. The cell's energy is the largest rise plus fall internal energy of one input edge
+pair, summed over its outputs. The kit equivalent's energy is the sum along the stages of its
+slowest path, so the mapped cells off that path are left out and the figure is low. Leakage is
+the mean over input states, summed over the mapped cells for the kit.
+
+| Cell | Output | Delay, ps | Kit, ps | Energy, fJ | Kit, fJ | Leakage, pW | Kit, pW |
+|---|---|---|---|---|---|---|---|
+| vc_maj3_x1 | X | 160.5 | 216.0 | 16.21 | 15.35 | 187.7 | 289.1 |
+| vc_ha_x1 | S | 249.8 | 170.9 | 23.55 | 15.21 | 262.4 | 322.4 |
+| | CO | 140.8 | 134.3 | | | | |
+| vc_fa_mirror_x1 | S | 260.5 | 326.5 | 36.53 | 29.37 | 416.9 | 665.5 |
+| | CO | 194.8 | 310.7 | | | | |
+| vc_fa_mirror_ts | S | 214.7 | 326.5 | 94.44 | 29.37 | 1250.7 | 665.5 |
+| | CO | 154.9 | 310.7 | | | | |
+
+The mirror adder and the majority cell are faster than their kit equivalents on every output and
+leak about two thirds as much. vc_ha_x1 is slower to S than the kit's xor2, since S waits for CO
+through the NAND gate and the inverter (section 2.6). vc_fa_mirror_ts is 18 % faster to S than
+vc_fa_mirror_x1 at this light load, for 2.6 times the energy and 3.0 times the leakage.
+
+### 6.5 Run time
+
+Table 7 compares the characterisation with the plan's budget, which counted 11,800 transients at
+0.15 s each, 5 minutes on eight cores. The count here is lower, since one transient gives both
+edges and a state that moves no output gets one transient rather than 49, and each costs more, mostly in vc_fa_mirror_ts, whose
+84 devices take about three times as long as the 28 of vc_fa_mirror_x1. The figures are those
+that the characteriser printed in a `make` run on this eight-core machine while this release was
+made, and the worker time is the wall time times eight workers over the transients.
+
+| Item | Plan | This release |
+|---|---|---|
+| transients, four cells at three corners | 11,800 | 5,016 |
+| worker time a transient | 0.15 s | 0.58 s |
+| whole characterisation on eight cores | 5 min | 361 s |
+
+## 7 Sign-off and open items
 
 signoff/vela_carry.toml includes the locked limits signoff/vela_carry.limits.toml, lists the
 cells and their views, and names the committed views that `signoff` rebuilds. signoff/pending
@@ -266,13 +382,16 @@ Each fault that the specification names is planted by a patch in tests/faults, a
 `signoff` to a copy of the project. The specified cut of an inner node in the carry stage of
 vc_fa_mirror_x1 is planted in the shared carry stage, where it opens `pmos_shared`, and lvs
 catches it on vc_fa_mirror_x1. A second cut opens `nmos_shared` of the same stage, and lvs
-catches it on vc_maj3_x1. The other faults wait for the parts they test.
+catches it on vc_maj3_x1. The specified vc_ha_x1 with S and CO swapped trades the two output
+labels in its schematic and its layout together, so lvs still passes, and logic catches it against
+the committed Verilog and Liberty. The faults of the soft-error study wait for the parts they
+test.
 
 .ci/run installs what it uses, runs `make` and `make check` with an empty HOME, prints the time of
 each stage and then signoff/pending, and fails when a test fails or the sign-off run ends in FAIL
 or ERROR.
 
-## 7 Packages
+## 8 Packages
 
 Every Python package that the plan names is served by PyPI and installed by `make` into
 build/venv: klayout, numpy, pytest, matplotlib and jinja2.
