@@ -11,16 +11,18 @@ from vela_carry.layout.canvas import Canvas
 CELL = "vc_ha_x1"
 
 
-def landing_between(drawer, left, right, level, toward):
-    # The middle level carries CO, so an input landing grows off its bar into the free
-    # stretch of the diffusion row beside it, between the runs that end at left and right.
+def landing_between(drawer, bar, left, right, toward):
+    # The middle level carries nand_out, so an input landing grows off its bar into the
+    # free stretch of the diffusion row beside it, between the runs that end at left and right.
     long_side, short_side = drawer.stack.landing
-    if right - left < long_side + 2 * drawer.rules["M1.b"] - 1e-9:
+    space = drawer.rules["M1.b"]
+    low, high = max(left + space, bar[0]), min(right - space, bar[2])
+    if high - low < long_side - 1e-9:
         raise ValueError(f"{CELL}: no room for a landing between {left:.3f} and {right:.3f} um")
-    x = mirror.snap((left + right - long_side) / 2)
+    x = mirror.snap((low + high - long_side) / 2)
     if toward == "down":
-        return drawer.wire(x, level[1] - short_side, x + long_side, level[1])
-    return drawer.wire(x, level[0], x + long_side, level[0] + short_side)
+        return drawer.wire(x, bar[3] - short_side, x + long_side, bar[3])
+    return drawer.wire(x, bar[1], x + long_side, bar[1] + short_side)
 
 
 def build(path, kit_paths=None):
@@ -28,18 +30,13 @@ def build(path, kit_paths=None):
     rules = canvas.rules
     template, stack = mirror.base_stack(canvas)
 
-    # Sum strip, Activ space, carry strip; what the sites leave over goes to the CO end
-    ends = half.ends(rules)
-    side = half.side(rules, template)
+    # Sum strip, Activ space, carry strip, centred in the fewest sites
     gap = rules["Act.b"]
-    length = (mirror.strip_length(rules, half.SUM_GAPS) + ends.sum_end + gap
-              + mirror.strip_length(rules, half.CARRY_GAPS) + ends.carry_end)
-    sites = math.ceil((length + 2 * side) / template.site.width - 1e-9)
+    length = mirror.strip_length(rules, half.SUM_GAPS) + gap + mirror.strip_length(rules, half.CARRY_GAPS)
+    sites = math.ceil((length + 2 * half.side(rules, template)) / template.site.width - 1e-9)
     frame = row.frame(canvas, sites)
-    spare = mirror.snap(frame.width - 2 * side - length)
-    sum_strip = half.lengthened(mirror.strip(rules, side + ends.sum_end, half.SUM_GAPS), left=ends.sum_end)
-    carry_strip = half.lengthened(mirror.strip(rules, mirror.snap(sum_strip.right + gap), half.CARRY_GAPS),
-                                  right=ends.carry_end + spare)
+    sum_strip = mirror.strip(rules, mirror.snap((frame.width - length) / 2), half.SUM_GAPS)
+    carry_strip = mirror.strip(rules, mirror.snap(sum_strip.right + gap), half.CARRY_GAPS)
     summing = mirror.Drawer(canvas, stack, sum_strip)
     carrying = mirror.Drawer(canvas, stack, carry_strip)
     summing.devices()
@@ -47,30 +44,25 @@ def build(path, kit_paths=None):
 
     # Stages
     sums = half.sum_stage(summing)
-    carries = half.carry_stage(carrying, ends.lean)
-    nor_low, nor_high = sums["nor_out"]
-    nand_low, nand_high = carries["nand_out"]
 
-    # Inputs across the Activ space, A inside B
-    _, a_bar = mirror.input_net([(summing, 3), (carrying, 0)], stack.level_1)
-    _, b_bar = mirror.input_net([(summing, 2), (carrying, 1)], stack.level_3)
-    a_pin = landing_between(summing, nor_low[2], nand_low[0], stack.level_1, toward="down")
-    b_pin = landing_between(summing, nor_high[2], nand_high[0], stack.level_3, toward="up")
+    # The nand_out riser contact leans towards the B pad on the highest level, so it takes the lowest
+    carries = half.carry_stage(carrying, stack.level_1)
 
-    # CO from its wall back along the middle level to its gate beside the S wall
-    co_wall, = carries["CO"]
-    co_x = summing.gate_contact(0, stack.level_2)
-    co_y = (stack.level_2[0] + stack.level_2[1]) / 2
-    reach = summing.half_contact + summing.endcap
-    co_contact = summing.wire(co_x - summing.half_wire, co_y - reach, co_x + summing.half_wire, co_y + reach)
-    co_wire = summing.wire(co_x - summing.half_wire, stack.level_2[0], co_wall[2], stack.level_2[1])
+    # Inputs across the Activ space, A on the lowest level and B on the highest
+    _, a_bar = mirror.input_net([(summing, 2), (carrying, 0)], stack.level_1)
+    _, b_bar = mirror.input_net([(summing, 3), (carrying, 1)], stack.level_3)
+    a_pin = landing_between(summing, a_bar, sums["sum_low"][2], carries["nand_low"][0], toward="down")
+    b_pin = landing_between(summing, b_bar, sums["sum_high"][2], carries["nand_high"][0], toward="up")
+
+    # nand_out along the middle level from its riser to the sum strip
+    summing.wire(sums["nand_out"][0], stack.level_2[0], carries["nand_out"][2], stack.level_2[1])
 
     # Pins
     row.rail_pins(canvas, frame)
     row.pin(canvas, "A", [a_pin, a_bar])
     row.pin(canvas, "B", [b_pin, b_bar])
     row.pin(canvas, "S", sums["S"])
-    row.pin(canvas, "CO", [co_wall, co_wire, co_contact])
+    row.pin(canvas, "CO", carries["CO"])
     canvas.write(path)
     return frame
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from vela_carry import kit
-from vela_carry.layout import half, mirror
+from vela_carry.layout import half
 
 from test_layout import Edited
 
@@ -24,16 +24,8 @@ def built_lef():
 
 
 # ----------------------------------------------------------------------------
-# Ends and sides
+# Sides
 # ----------------------------------------------------------------------------
-
-def test_ends_by_hand():
-    # Gate centre to end contact centre is 0.255 um on a plain end
-    ends = half.ends(kit.rules())
-    assert ends.sum_end == pytest.approx(0.16 + 0.18 - 0.255)
-    assert ends.lean == pytest.approx(0.18 + 0.30 - 0.51)
-    assert ends.carry_end == pytest.approx(0.08 + 0.18 + 0.13 + ends.lean - 0.255)
-
 
 def test_side_takes_the_psd_enclosure():
     # pSD.c of 0.18 um from the kit's pSD edge 0.07 um past the side
@@ -46,24 +38,28 @@ def test_side_takes_the_largest_bound():
     assert half.side(Edited(NW_c=0.50), template) == pytest.approx(0.50 - template.nwell[2])
 
 
-@pytest.mark.parametrize("rule, value, lean", [
-    ("Gat_b", 0.30, 0.30 + 0.30 - 0.51),
-    ("M1_b",  0.30, 0.30 + 0.26 - 0.51),
+# ----------------------------------------------------------------------------
+# Risers beside the output walls
+# ----------------------------------------------------------------------------
+
+def test_riser_offset_by_hand():
+    # A wire and M1.b from the wall, against 0.255 um from the region centre to the gate centre
+    assert half.riser_offset(kit.rules()) == pytest.approx(0.16 + 0.18 - 0.255)
+
+
+def test_riser_centred_when_the_wall_is_far():
+    assert half.riser_offset(Edited(Cnt_f=0.20)) == 0.0
+
+
+@pytest.mark.parametrize("space, problem", [
+    (0.30, "next gate"),
+    (0.32, "leaves its gate"),
 ])
-def test_lean_takes_the_larger_space(rule, value, lean):
-    # Poly pads 0.30 um wide against contact Metal1 0.26 um wide with end caps
-    assert half.ends(Edited(**{rule: value})).lean == pytest.approx(lean)
-
-
-def test_lengthened_strip_keeps_its_gates():
-    rules = kit.rules()
-    plain = mirror.strip(rules, 1.0, half.CARRY_GAPS)
-    longer = half.lengthened(plain, left=0.1, right=0.2)
-    assert longer.gates == plain.gates
-    assert longer.regions[1:-1] == plain.regions[1:-1]
-    assert longer.regions[0] - longer.left == pytest.approx(plain.regions[0] - plain.left)
-    assert longer.right - longer.regions[-1] == pytest.approx(plain.right - plain.regions[-1])
-    assert longer.right - longer.left == pytest.approx(plain.right - plain.left + 0.3)
+def test_riser_offset_limits(space, problem):
+    # A pad of 0.30 um at 0.205 um keeps only 0.09 um from the next gate, and at 0.225 um
+    # it no longer reaches its own
+    with pytest.raises(ValueError, match=problem):
+        half.riser_offset(Edited(M1_b=space))
 
 
 # ----------------------------------------------------------------------------
@@ -71,11 +67,21 @@ def test_lengthened_strip_keeps_its_gates():
 # ----------------------------------------------------------------------------
 
 def test_half_adder_width_by_hand():
-    # Strips of four and three gates, their longer outer ends, Act.b between them and both sides
+    # Strips of four and three gates with every region contacted, Act.b between them and both sides
     end = 0.07 + 0.16 + 0.11
     contacted = 0.11 + 0.16 + 0.11
-    sum_strip = 2 * end + 4 * 0.13 + 3 * contacted + 0.085
-    carry_strip = 2 * end + 3 * 0.13 + 2 * contacted + 0.105
+    sum_strip = 2 * end + 4 * 0.13 + 3 * contacted
+    carry_strip = 2 * end + 3 * 0.13 + 2 * contacted
     total = sum_strip + 0.21 + carry_strip + 2 * 0.11
     assert 9 * 0.48 < total <= 10 * 0.48
     assert kit.read_macro(built_lef(), CELL).width == pytest.approx(10 * 0.48)
+
+
+def test_no_plan_fits_nine_sites():
+    # Four NMOS nets have odd degree, so every plan of the fourteen devices needs two strips.
+    # Only nand_stack over sum_stack can share an open gap, so four of the five inner gaps
+    # stay contacted and the least open gap is Gat.b.
+    end = 0.07 + 0.16 + 0.11
+    contacted = 0.11 + 0.16 + 0.11
+    least = 4 * end + 7 * 0.13 + 4 * contacted + 0.18 + 0.21 + 2 * 0.11
+    assert least > 9 * 0.48

@@ -237,15 +237,15 @@ def test_committed_antenna_matches_hand_calculation(cell):
 
 
 def test_half_adder_antenna_by_hand():
-    # Two gate columns on each input. S drains an inner NMOS region and the PMOS end lengthened
-    # by 0.085 um for its wall; CO the end of both devices lengthened by 0.105 um and the 0.01 um
-    # that the sites leave over.
+    # Two gate columns on each input. Each output drains the plain end regions of its
+    # inverter, 0.34 um long in both devices.
     macro = lef.read_lef(committed_lef("vc_ha_x1"), "vc_ha_x1")
     pair = 0.70 + 0.94
+    end = 0.07 + 0.16 + 0.11
     assert macro.pins["A"].gate_area["Metal1"] == pytest.approx(2 * 0.13 * pair, abs=TOLERANCE)
     assert macro.pins["B"].gate_area["Metal1"] == pytest.approx(2 * 0.13 * pair, abs=TOLERANCE)
-    assert macro.pins["S"].diff_area["Metal1"] == pytest.approx(0.38 * 0.70 + 0.425 * 0.94, abs=TOLERANCE)
-    assert macro.pins["CO"].diff_area["Metal1"] == pytest.approx(0.455 * pair, abs=TOLERANCE)
+    assert macro.pins["S"].diff_area["Metal1"] == pytest.approx(end * pair, abs=TOLERANCE)
+    assert macro.pins["CO"].diff_area["Metal1"] == pytest.approx(end * pair, abs=TOLERANCE)
 
 
 # ----------------------------------------------------------------------------
