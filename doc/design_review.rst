@@ -13,8 +13,9 @@ cases of the second review of the plan, which read the plan and the specificatio
 nothing; read again here, each holds for the plan as written. K1 to K3 were found while this
 release read the kit, ran `signoff` and mapped the kit equivalents, K4 to K8 while the full adders
 and the half adder were drawn, and K9 to K11 by one fresh review of the two full adders, which also
-measured K5 and K7. K12 to K15 were found while the cells were characterised. A row whose part is
-not built names the pending row that stands until it is.
+measured K5 and K7. K12 to K15 were found while the cells were characterised, and K16 to K21 by one
+fresh review of the characteriser, which also measured K16 and K17. A row whose part is not built
+names the pending row that stands until it is.
 
 .. list-table::
    :header-rows: 1
@@ -170,8 +171,8 @@ not built names the pending row that stands until it is.
        gate poly. The drain current of each node's far half then flows through about a micrometre
        of poly and two contacts.
      - low
-     - Accepted; the poly carries only the charge of one drain region and its wire. The
-       extracted netlist holds the poly resistance only once parasitics are "rc".
+     - Gone with the redraw of K16, whose ``sum_n`` and ``nand_out`` join their NMOS and PMOS
+       drains at Metal1 risers.
      - ``signoff`` lvs and pex on vc_ha_x1, and arcs on its Liberty
    * - K9
      - The output walls of the full adders, and X of vc_maj3_x1, are 0.21 um wide, so a Via1
@@ -226,6 +227,52 @@ not built names the pending row that stands until it is.
      - Leakage counts every source, as the kit's Liberty does.
      - tests/test_characterise.py, test_one_point_of_the_majority_cell; the 'tool:' row
        vela_carry:arcs in signoff/pending
+   * - K16
+     - vc_ha_x1 took S from a NOR gate of ``nor_out`` and the output pin CO, so the load on CO
+       set the delay to S, which no Liberty table can show. In the fresh review's probe at the
+       typical corner, S fell 0.32 ns after A with CO at 23.4 fF and 1.50 ns after it with CO at
+       0.3 pF.
+     - high
+     - vc_ha_x1 is redrawn so that an inverter drives each output and no output pin reaches a
+       gate inside the cell (section 2.6 of the README).
+     - tests/test_characterise.py, test_sum_of_the_half_adder_ignores_the_carry_load
+   * - K17
+     - Internal energy took off the whole CV^2 of a rising load, but a heavy load is still short
+       of its rail when the window ends, so rise_power read low and, at the slow corner, below
+       zero (-1.29 fJ where a settled run gave 3.46 fJ in the fresh review's probe).
+     - medium
+     - Each window takes off the charge that VDD put on the loads in it, C times VDD times the
+       rise that each made from its start, up to VDD.
+     - tests/test_characterise.py, test_internal_energy_takes_the_rise_of_a_load_short_of_its_rail
+       and test_raised_counts_from_the_start_up_to_vdd; ``signoff`` arcs energy items
+   * - K18
+     - The Verilog held only conditional paths, so a change that left no condition true, such as
+       A and B of vc_ha_x1 falling together, reached CO with no delay in Icarus.
+     - medium
+     - Each pin pair has an ifnone path at the largest of its entries.
+     - tests/test_verilog.py, test_inputs_falling_together_keep_a_delay and
+       test_each_pin_pair_has_a_default_at_its_largest_entries
+   * - K19
+     - The specify conditions were written as ``(~B & ~CI)`` while sdf_cond, which OpenSTA writes
+       into each SDF COND, read ``B == 1'b0 && CI == 1'b0``. A simulator that matches COND to the
+       specify condition as text would drop those delays. Not tried in such a simulator.
+     - low
+     - The specify condition is the sdf_cond text.
+     - tests/test_verilog.py, test_conditions_are_the_sdf_conditions
+   * - K20
+     - The energy of an input change that moves no output was measured and dropped, where the kit
+       writes it on the input pin.
+     - low
+     - Each such state gets an internal_power group on its input, over the slew grid.
+     - tests/test_characterise.py, test_plan_gives_quiet_states_the_slews_alone and
+       test_template_writes_a_readable_library; ``signoff`` arcs
+   * - K21
+     - No pin pair has an unconditional timing group, where the kit adds a non_unate one to its
+       XOR arcs. A tool that looks only for a default arc finds none.
+     - low
+     - None. OpenSTA 3.1.0 reads all three libraries without a warning and times with the
+       conditional groups, and the ifnone paths of K18 give the Verilog its defaults.
+     - ``signoff`` liberty, whose OpenSTA and Yosys items pass
 
 2 Not covered yet
 -----------------

@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vela_carry import characterise, liberty, ngspice, spec
-from vela_carry.characterise import (Arc, CharacteriseError, Edge, Job, Point, Result, Worker,
-                                     arcs, cell_entry, integral, internal_energy, last_crossing,
+from vela_carry import characterise, liberty, spec
+from vela_carry.characterise import (CharacteriseError, Edge, Job, Point, Worker,
+                                     arcs, integral, internal_energy, last_crossing,
                                      plan, point_table, read_cell, read_ports)
 from vela_carry.ngspice import NgspiceError
 
@@ -63,15 +63,15 @@ def test_sum_arcs_take_the_sense_of_each_side_state():
     assert senses[(("B", 1), ("CI", 1))] == [("S", "positive_unate")]
 
 
-def test_plan_gives_quiet_states_one_point():
+def test_plan_gives_quiet_states_the_slews_alone():
     majority = cell("vc_maj3_x1")
     jobs = plan(majority, TYP, GRID)
     assert len(jobs) == 3 * 4
     full = [job for job in jobs if len(job.points) == 49]
-    quiet = [job for job in jobs if len(job.points) == 1]
+    quiet = [job for job in jobs if len(job.points) == 7]
     assert len(full) == 6 and len(quiet) == 6
-    assert quiet[0].points == ((GRID.nominal_slew_ns, GRID.nominal_load_pf),)
-    assert sum(len(job.points) for job in jobs) == 300
+    assert quiet[0].points == tuple((slew, GRID.nominal_load_pf) for slew in GRID.slews_ns)
+    assert sum(len(job.points) for job in jobs) == 6 * 49 + 6 * 7
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -165,15 +165,31 @@ def test_integral_interpolates_its_ends():
 
 
 def test_internal_energy_subtracts_leakage_and_charged_loads():
-    rising = Arc("A", (), "X", "positive_unate")
-    falling = Arc("A", (), "Y", "negative_unate")
     point = Point(0.1, 0.02, None, None, 2e-9)
-    edge = Edge(True, energy=100e-15)
-    # 100 fJ less 1 nW for 2 ns less one load of 20 fF at 1.2 V
+    edge = Edge(True, raised={"X": 1.2, "Y": 0.0}, energy=100e-15)
+    # 100 fJ less 1 nW for 2 ns less one load of 20 fF charged to 1.2 V
     expected = 100e-15 - 1e-9 * 2e-9 - 20e-15 * 1.44
-    assert internal_energy(point, edge, [rising, falling], TYP, 1e-9, 2e-9) == pytest.approx(expected)
-    edge = Edge(False, energy=100e-15)
-    assert internal_energy(point, edge, [rising, falling], TYP, 1e-9, 2e-9) == pytest.approx(expected)
+    assert internal_energy(point, edge, TYP, 1e-9, 2e-9) == pytest.approx(expected)
+    edge = Edge(False, raised={"X": 0.0, "Y": 1.2}, energy=100e-15)
+    assert internal_energy(point, edge, TYP, 1e-9, 2e-9) == pytest.approx(expected)
+
+
+def test_internal_energy_takes_the_rise_of_a_load_short_of_its_rail():
+    point = Point(0.1, 0.3, None, None, 2e-9)
+    edge = Edge(True, raised={"X": 1.18}, energy=500e-15)
+    # 300 fF raised by 1.18 V from a 1.2 V supply, not the whole CV^2
+    assert internal_energy(point, edge, TYP, 0.0, 2e-9) == pytest.approx(500e-15 - 300e-15 * 1.2 * 1.18)
+
+
+def test_raised_counts_from_the_start_up_to_vdd():
+    time = np.arange(6.0)
+    # Dips below its start, then rises past VDD
+    wave = np.array([0.1, -0.1, 0.6, 1.1, 1.3, 1.2])
+    assert characterise.raised(time, wave, 0.0, 5.0, 1.2) == pytest.approx(1.1)
+    # From 2.5 (0.85 V) to a window end short of the rail
+    assert characterise.raised(time, wave, 2.5, 3.0, 1.2) == pytest.approx(0.25)
+    # A falling load raises nothing
+    assert characterise.raised(time, wave[::-1], 0.0, 5.0, 1.2) == 0.0
 
 
 # ----------------------------------------------------------------------------
@@ -273,3 +289,68 @@ def test_library_limits_sit_at_the_table_edges(library):
 def test_each_cell_has_its_own_footprint(library):
     footprints = [group.text("cell_footprint") for group in library.children("cell")]
     assert sorted(footprints) == sorted(CELLS)
+
+
+def test_template_writes_a_readable_library():
+    table = [[0.1 * (row + 1) + 0.01 * column for column in range(7)] for row in range(7)]
+    timing = {"related_pin": "A", "when": "", "sdf_cond": "", "sense": "negative_unate",
+              "cell_rise": table, "rise_transition": table, "cell_fall": table, "fall_transition": table}
+    entry = {"name": "nokit_inv", "area": 5.4, "footprint": "nokit_inv", "leakage": 50.0,
+             "leakage_states": [{"when": "!A", "value": 40.0}, {"when": "A", "value": 60.0}],
+             "inputs": [{"name": "A", "capacitance": 0.003, "rise_capacitance": 0.003,
+                         "fall_capacitance": 0.003, "rise_range": (0.002, 0.004),
+                         "fall_range": (0.002, 0.004),
+                         "powers": [{"when": "!B", "rise_power": [0.001] * 7, "fall_power": [0.002] * 7}]}],
+             "outputs": [{"name": "Y", "function": "!A", "timings": [timing],
+                          "powers": [{"related_pin": "A", "when": "", "rise_power": table,
+                                      "fall_power": table}]}]}
+    text = characterise.render(TYP, GRID, [entry], "test")
+    library = liberty.parse(text)
+    cell_group = library.child("cell", "nokit_inv")
+    group = cell_group.child("pin", "Y").children("timing")[0]
+    assert "when" not in group.attributes and "sdf_cond" not in group.attributes
+    assert liberty.table(group.children("cell_fall")[0], library).entry(GRID.slews_ns[1], GRID.loads_pf[2]) \
+        == pytest.approx(0.22)
+
+    # Own energy of the input
+    power, = cell_group.child("pin", "A").children("internal_power")
+    assert power.text("when") == "!B"
+    values = power.children("fall_power")[0].attributes["values"]
+    assert [float(value) for value in values[0].split(",")] == [0.002] * 7
+
+    # Every closing brace sits at its group's indentation
+    depth = 0
+    for line in text.splitlines():
+        if line.strip() == "}":
+            depth -= 1
+            assert line == "  " * depth + "}", line
+        else:
+            depth += line.count("{") - line.count("}")
+
+
+# ----------------------------------------------------------------------------
+# Output loads
+# ----------------------------------------------------------------------------
+
+def sum_delay_with_carry_load(folder, carry_load_pf):
+    """Delay of A rising to S falling in vc_ha_x1, B high, with its own load on CO"""
+    half = read_cell("vc_ha_x1", extracted("vc_ha_x1"), abstract("vc_ha_x1"))
+    worker = Worker(folder, {half.name: half}, {TYP.name: TYP}, GRID)
+    worker.bench(half.name, TYP.name)
+    session = worker.session
+    characterise.set_level(session, "B", TYP.vdd)
+    session.command(f"alter cs = {GRID.nominal_load_pf * 1e-12:.6g}")
+    session.command(f"alter cco = {carry_load_pf * 1e-12:.6g}")
+    ramp = GRID.nominal_slew_ns * 1e-9 * 100 / (GRID.slew_upper_percent - GRID.slew_lower_percent)
+    session.command("alter @va[pwl] = " + characterise.pwl(((0, 0), (1e-10, 0), (1e-10 + ramp, TYP.vdd),
+                                                           (1, TYP.vdd))))
+    waves = session.transient(8e-9, ["s"], max_step=0.05e-9)
+    crossing = last_crossing(waves["time"], waves["s"], TYP.vdd / 2, False, 1e-10, 8e-9)
+    return crossing - (1e-10 + ramp / 2)
+
+
+def test_sum_of_the_half_adder_ignores_the_carry_load(tmp_path):
+    light = in_child(sum_delay_with_carry_load, str(tmp_path / "light"), GRID.nominal_load_pf)
+    heavy = in_child(sum_delay_with_carry_load, str(tmp_path / "heavy"), GRID.loads_pf[-1])
+    # An output pin that drove a gate inside the cell moved S by more than four times
+    assert heavy == pytest.approx(light, rel=0.05), (light, heavy)

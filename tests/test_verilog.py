@@ -22,8 +22,8 @@ SENSES   = {"+": "positive_unate", "-": "negative_unate"}
 # The Verilog carries six significant digits of each Liberty entry
 DIGITS   = 1e-5
 
-PATH = re.compile(r"^\s*(?:if\s*\((?P<condition>.+)\)\s*)?"
-                  r"\((?P<related>\w+)\s*(?P<polarity>[+-])=>\s*(?P<output>\w+)\)\s*"
+PATH = re.compile(r"^\s*(?:if\s*\((?P<condition>.+)\)\s*|(?P<default>ifnone)\s+)?"
+                  r"\((?P<related>\w+)\s*(?P<polarity>[+-]?)=>\s*(?P<output>\w+)\)\s*"
                   r"=\s*\(\s*(?P<rise>[^,\s]+)\s*,\s*(?P<fall>[^)\s]+)\s*\)\s*;\s*$")
 
 
@@ -69,11 +69,12 @@ def states(inputs):
 
 
 def held_verilog(condition, inputs):
-    """Input states where a specify condition holds, read with Python int operators"""
+    """Input states where a specify condition holds, read with Python operators"""
     if condition is None:
         return frozenset(tuple(state.values()) for state in states(inputs))
+    text = re.sub(r"1'b([01])", r"\1", condition).replace("&&", " and ").replace("||", " or ")
     return frozenset(tuple(state.values()) for state in states(inputs)
-                     if eval(condition, {"__builtins__": {}}, state) & 1)
+                     if eval(text, {"__builtins__": {}}, state) & 1)
 
 
 def held_liberty(when, inputs):
@@ -101,6 +102,8 @@ def matched(cell):
     groups = timing_groups(cell, inputs)
     pairs = []
     for path in specify_paths(text):
+        if path["default"]:
+            continue
         key = (path["related"], path["output"], SENSES[path["polarity"]],
                held_verilog(path["condition"], inputs))
         assert key in groups, f"{cell}: path {path} names no timing group"
@@ -145,6 +148,32 @@ def test_delays_equal_nominal_entries(cell):
 
 
 @pytest.mark.parametrize("cell", CELLS)
+def test_conditions_are_the_sdf_conditions(cell):
+    pairs, _ = matched(cell)
+    for path, _, timing in pairs:
+        assert path["condition"] == timing.text("sdf_cond"), path
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_each_pin_pair_has_a_default_at_its_largest_entries(cell):
+    slew, load = nominal()
+    pairs, _ = matched(cell)
+    largest = {}
+    for path, _, timing in pairs:
+        rise, fall = tables(timing)
+        pair = (path["related"], path["output"])
+        rises, falls = largest.get(pair, (0.0, 0.0))
+        largest[pair] = (max(rises, rise.entry(slew, load)), max(falls, fall.entry(slew, load)))
+    defaults = {(path["related"], path["output"]): path
+                for path in specify_paths(verilog_text(cell)) if path["default"]}
+    assert set(defaults) == set(largest)
+    for pair, (rise, fall) in largest.items():
+        assert defaults[pair]["polarity"] == "" and defaults[pair]["condition"] is None
+        assert float(defaults[pair]["rise"]) == pytest.approx(rise, rel=DIGITS), pair
+        assert float(defaults[pair]["fall"]) == pytest.approx(fall, rel=DIGITS), pair
+
+
+@pytest.mark.parametrize("cell", CELLS)
 def test_delays_inside_table_range(cell):
     pairs, _ = matched(cell)
     for path, _, timing in pairs:
@@ -156,6 +185,37 @@ def test_delays_inside_table_range(cell):
 # ----------------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------------
+
+def test_inputs_falling_together_keep_a_delay(tmp_path):
+    source = tmp_path / "bench.v"
+    source.write_text("\n".join([
+        "`timescale 1ns / 1ps",
+        "module bench;",
+        "    reg A, B;",
+        "    wire S, CO;",
+        "    vc_ha_x1 model (.S(S), .CO(CO), .A(A), .B(B));",
+        "    initial begin",
+        "        A = 1; B = 1;",
+        "        #10 A = 0; B = 0;",
+        "    end",
+        "    always @(negedge CO) $display(\"CO falls at %.4f\", $realtime);",
+        "endmodule",
+        "",
+    ]))
+    program = tmp_path / "bench.vvp"
+    compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(program),
+                               str(ROOT / "verilog" / "vc_ha_x1.v"), str(source)],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
+    found = re.search(r"CO falls at ([0-9.]+)", run.stdout)
+    assert found, run.stdout + run.stderr
+
+    # No condition holds after the change, so a default path sets the delay
+    defaults = [float(path["fall"]) for path in specify_paths(verilog_text("vc_ha_x1"))
+                if path["default"] and path["output"] == "CO"]
+    delay = float(found.group(1)) - 10
+    assert any(delay == pytest.approx(fall, abs=1e-3) for fall in defaults), (delay, defaults)
 
 def bench(cell, inputs, outputs):
     connections = ", ".join(f".{name}({name})" for name in outputs + inputs)
@@ -255,7 +315,8 @@ def test_small_library_writes(tmp_path):
     text = written[0].read_text()
     assert re.search(r"assign Y = ~A;", text)
     assert specify_paths(text) == [
-        {"condition": None, "related": "A", "polarity": "-", "output": "Y", "rise": "0.05", "fall": "0.05"},
+        {"condition": None, "default": None, "related": "A", "polarity": "-", "output": "Y",
+         "rise": "0.05", "fall": "0.05"},
     ]
 
 

@@ -156,12 +156,17 @@ def arcs(cell, pin, side):
 
 
 def plan(cell, corner, grid):
-    """One job for each input and side state; states that move no output get the nominal point only"""
+    """One job for each input and side state
+
+    A state that moves no output needs no load axis, so its job takes every slew at the
+    nominal load, for the pin's own energy table and its capacitance.
+    """
     jobs = []
     every = tuple(itertools.product(grid.slews_ns, grid.loads_pf))
+    quiet = tuple((slew, grid.nominal_load_pf) for slew in grid.slews_ns)
     for pin in cell.inputs:
         for side in side_states(cell, pin):
-            points = every if arcs(cell, pin, side) else ((grid.nominal_slew_ns, grid.nominal_load_pf),)
+            points = every if arcs(cell, pin, side) else quiet
             jobs.append(Job(cell.name, corner.name, pin, side, points))
     return jobs
 
@@ -235,12 +240,25 @@ def integral(time, wave, start, stop):
     return float(np.trapezoid(v, t))
 
 
+def raised(time, wave, start, stop, ceiling):
+    """How far a load rose over [start, stop] from where it began, counted up to the ceiling
+
+    Only charge from VDD counts, so a dip below the start or a bump above VDD, which
+    the input couples in through the gates, adds nothing.
+    """
+    inside = (time > start) & (time < stop)
+    first = float(np.interp(start, time, wave))
+    highest = max([first, float(np.interp(stop, time, wave))] + list(wave[inside]))
+    return max(0.0, min(highest, ceiling) - first)
+
+
 @dataclass
 class Edge:
     """What one input edge did, for every output that it moved"""
     rising:       bool
     delay:        dict = field(default_factory=dict)      # output to s
     transition:   dict = field(default_factory=dict)      # output to s
+    raised:       dict = field(default_factory=dict)      # output to V that VDD raised it by
     energy:       float = 0.0                             # J from VDD over the edge's window
     input_charge: float = 0.0                             # C into the input pin
 
@@ -261,6 +279,8 @@ def measure_edge(waves, pin, corner, grid, arcs_moved, rising, start, ramp, stop
         low_time = last_crossing(waves["time"], wave, lower, output_rising, start, stop)
         high_time = last_crossing(waves["time"], wave, upper, output_rising, start, stop)
         edge.transition[arc.output] = abs(high_time - low_time)
+    for arc in arcs_moved:
+        edge.raised[arc.output] = raised(waves["time"], waves[node(arc.output)], start, stop, vdd)
     edge.energy = -vdd * integral(waves["time"], waves["vvdd#branch"], start, stop)
     edge.input_charge = -integral(waves["time"], waves[f"v{node(pin)}#branch"], start, stop)
     return edge
@@ -434,10 +454,22 @@ def nominal_point(points, grid):
                             f"and load {grid.nominal_load_pf} pF")
 
 
-def internal_energy(point, edge, moved, corner, leakage_watts, window):
-    """Energy of one edge from VDD, less leakage and the CV^2 of loads that it charged, in J"""
-    charged = sum(1 for arc in moved if edge.rising == (arc.sense == "positive_unate"))
-    return edge.energy - leakage_watts * window - charged * point.load * 1e-12 * corner.vdd ** 2
+def internal_energy(point, edge, corner, leakage_watts, window):
+    """Energy of one edge from VDD, less leakage and the charge that VDD put on the loads, in J
+
+    A heavy load is still a little short of its rail when the window ends and finishes in
+    the next one, so each window takes off what the outputs that the pin moves rose in it,
+    not CV^2. A glitch on an output that does not move stays in, as no tool counts it.
+    """
+    raised = sum(edge.raised.values())
+    return edge.energy - leakage_watts * window - point.load * 1e-12 * corner.vdd * raised
+
+
+def state_leakage(cell, leakage, side, pin):
+    """VDD leakage between the two states of one change, as its energy is taken from VDD"""
+    low = leakage[tuple(int(dict(side, **{pin: 0})[name]) for name in cell.inputs)]
+    high = leakage[tuple(int(dict(side, **{pin: 1})[name]) for name in cell.inputs)]
+    return (low.supply + high.supply) / 2
 
 
 def cell_entry(cell, corner, grid, results, leakage):
@@ -451,18 +483,35 @@ def cell_entry(cell, corner, grid, results, leakage):
 
     inputs = []
     for pin in cell.inputs:
-        rises, falls = [], []
+        rises, falls, powers = [], [], []
         for result in results:
-            if result.job.pin == pin:
-                point = result.nominal
-                rises.append(point.rise.input_charge / vdd * 1e12)
-                falls.append(-point.fall.input_charge / vdd * 1e12)
+            if result.job.pin != pin:
+                continue
+            point = result.nominal
+            rises.append(point.rise.input_charge / vdd * 1e12)
+            falls.append(-point.fall.input_charge / vdd * 1e12)
+
+            # Energy of a change that moves no output
+            if not result.arcs:
+                leak = state_leakage(cell, leakage, result.job.side, pin)
+                by_slew = sorted(result.points, key=lambda point: point.slew)
+                if [point.slew for point in by_slew] != list(grid.slews_ns):
+                    raise CharacteriseError(f"{cell.name}/{pin} at {corner.name}: the quiet runs "
+                                            "do not cover the slew grid")
+                powers.append({
+                    "when":       logic.state_condition(dict(result.job.side)),
+                    "rise_power": [internal_energy(point, point.rise, corner, leak, point.window) * 1e12
+                                   for point in by_slew],
+                    "fall_power": [internal_energy(point, point.fall, corner, leak, point.window) * 1e12
+                                   for point in by_slew],
+                })
         if not rises:
             raise CharacteriseError(f"{cell.name}/{pin} at {corner.name} has no capacitance run")
         rise, fall = sum(rises) / len(rises), sum(falls) / len(falls)
         inputs.append({"name": pin, "capacitance": (rise + fall) / 2,
                        "rise_capacitance": rise, "fall_capacitance": fall,
-                       "rise_range": (min(rises), max(rises)), "fall_range": (min(falls), max(falls))})
+                       "rise_range": (min(rises), max(rises)), "fall_range": (min(falls), max(falls)),
+                       "powers": powers})
 
     outputs = []
     for output in cell.outputs:
@@ -487,14 +536,11 @@ def cell_entry(cell, corner, grid, results, leakage):
                     "fall_transition": point_table(result.points, grid, lambda p: falling(p).transition[output] * in_ns),
                 })
                 share = len(result.arcs)
-                # The edge's energy is taken from VDD, so only VDD's leakage comes off
-                low = leakage[tuple(int(dict(side, **{arc.pin: 0})[name]) for name in cell.inputs)]
-                high = leakage[tuple(int(dict(side, **{arc.pin: 1})[name]) for name in cell.inputs)]
-                leak = (low.supply + high.supply) / 2
+                leak = state_leakage(cell, leakage, arc.side, arc.pin)
 
                 def energy(point, edge):
                     window = point.window
-                    return internal_energy(point, edge, result.arcs, corner, leak, window) / share * 1e12
+                    return internal_energy(point, edge, corner, leak, window) / share * 1e12
 
                 powers.append({
                     "related_pin": arc.pin,

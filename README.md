@@ -150,27 +150,40 @@ review K10).
 
 ### 2.6 vc_ha_x1
 
-The half adder is fourteen static CMOS devices at the base widths. A NAND gate and an inverter
-give CO, so CO settles two stages after A and B. A NOR gate of A and B gives `nor_out`, and a
-second NOR of `nor_out` and CO gives S, which is high when one input is high and CO is low. The
-other order, S from an AOI gate and CO from S, would put the carry three stages deep.
+The half adder is fourteen static CMOS devices at the base widths. A NAND gate of A and B gives
+`nand_out`, and an inverter of `nand_out` drives CO. An OAI21 gate gives `sum_n`, which is low
+when `nand_out` and either input are high, and a second inverter of `sum_n` drives S. Both outputs
+come from inverters and no output pin drives a gate inside the cell, so the delay to S does not
+depend on the load on CO (design review K16). CO settles two stages after A and B, and S three.
+
+The pins follow the kit's naming. The antenna areas below are those that `make` wrote into
+lef/vc_ha_x1.lef for this release, and tests/test_lef.py holds them to a hand calculation.
 
 | Pin | Direction | Gate area, um2 | Drain area, um2 |
 |---|---|---|---|
 | A | input | 0.4264 | |
 | B | input | 0.4264 | |
-| S | output | | 0.6655 |
-| CO | output | | 0.7462 |
+| S | output | | 0.5576 |
+| CO | output | | 0.5576 |
 | VDD, VSS | supply rails on Metal1 | | |
 
-Each diffusion has four nets of odd degree, so the devices take two strips, the sum strip with
-both NOR gates and the carry strip with the NAND gate and the inverter. CO runs from its wall at
-the right side along the middle level back to its NOR gate beside S, so `nand_out` and `nor_out`
-cannot cross it on Metal1. Each of those two nodes therefore joins its NMOS and PMOS drains
-through its own gate poly, with contacts on the lowest and highest levels. A lies on the lowest
-level and B on the highest, each with a landing grown into a free stretch of a diffusion row.
-All wiring is Metal1 and poly. The PMOS ends sit 0.11 um inside the cell sides, since the kit's
-pSD reaches only 0.07 um past a side and pSD.c needs 0.18 um.
+Four NMOS nets have odd degree, so the devices take two strips. The sum strip holds the S
+inverter and the OAI21 gate, with the gates in the order `sum_n`, `nand_out`, A, B. The carry
+strip holds the NAND gate and the CO inverter, with the gates A, B and `nand_out`. Every inner
+region is contacted, and S and CO are walls at the two cell sides.
+
+`sum_n` and `nand_out` each join their NMOS and PMOS drains on the inner diffusion rows at one
+Metal1 riser, which stands on the gate of their inverter beside the output wall. `sum_n` joins its
+two stacks only at that riser, so the middle levels stay open and `nand_out` runs along the middle
+level from its own riser to its gate in the sum strip. A lies on the lowest level and B on the
+highest, and each has a landing for a Via1 grown into a free stretch of a diffusion row between
+the strips. All wiring is Metal1 and poly.
+
+Each riser keeps M1.b from its wall, which puts its gate contact 0.085 um off the centre of the
+gate, towards the next gate. That next gate therefore takes its contact two levels away. The
+`nand_out` contact in the sum strip is on the highest level, beside the `sum_n` contact on the
+lowest, and the `nand_out` contact in the carry strip is on the lowest level, beside B on the
+highest.
 
 ### 2.7 Area against the kit
 
@@ -190,7 +203,9 @@ its function is the same.
 The widths are the least these plans fit in, and tests/test_layout.py sums each one by hand. The
 full adder's three strips, its two breaks and the two 0.105 um margins need 8.63 um, more than
 the 8.16 um of seventeen sites, the three-times variant needs 23.18 um against 23.04 um for 48
-sites, and the half adder 4.79 um against 4.32 um for nine (tests/test_half.py).
+sites, and the half adder 4.60 um against 4.32 um for nine (tests/test_half.py). Any plan of the
+half adder needs two strips, and the least of them, 4.40 um, would put both inverters in one strip
+between the output walls, where one of their inputs could be reached only on Metal2.
 
 ## 3 Row and rules
 
@@ -272,15 +287,17 @@ spec/vela_carry.toml holds them.
 For each input pin and each state of the other inputs, one transient for each table point ramps
 the pin up and back down while the other inputs hold, with the point's capacitor on every output.
 The ramp is straight, and its 20 to 80 % time is the table's slew. A state in which the pin moves
-no output gets one transient at the nominal point of spec/vela_carry.toml (0.0966 ns, 0.0234 pF),
-for the pin's capacitance. Table 5 gives how each Liberty item is taken from these runs.
+no output gets one transient for each slew at the nominal load of spec/vela_carry.toml
+(0.0234 pF), for the pin's own energy. Capacitance is read at the nominal point (0.0966 ns,
+0.0234 pF). Table 5 gives how each Liberty item is taken from these runs.
 
 | Liberty item | Taken as |
 |---|---|
 | cell_rise, cell_fall | from the 50 % point of the input ramp to the output's last 50 % crossing |
 | rise_transition, fall_transition | between the output's last 20 % and 80 % crossings |
 | timing groups | one for each input, output and side state, with its `when` and sdf_cond, and the sense that the function gives in that state |
-| rise_power, fall_power | energy from VDD over the edge, less leakage over the same time and the CV^2 of each load that the edge charged, shared evenly between the outputs that the edge moved |
+| rise_power, fall_power of an output | energy from VDD over the edge's window, less VDD's leakage over the same time and the charge that VDD put on the loads (C times VDD times how far each load rose from its start in the window, up to VDD), shared evenly between the outputs that the edge moved |
+| rise_power, fall_power of an input | the same energy for a change that moves no output, with its `when`, at each slew of the grid |
 | capacitance | charge from the input's source over the swing at the nominal point, the mean over side states, with the least and greatest as its ranges |
 | leakage_power | power from VDD and from the inputs held high, at the operating point in each input state, and cell_leakage_power as their mean |
 | max_capacitance, max_transition | the last load and slew of the tables, 0.3 pF and 2.5074 ns |
@@ -312,17 +329,21 @@ and to do for each cell and corner.
 
 src/vela_carry/verilog.py reads the typical Liberty and writes verilog/CELL.v. Each output is a
 continuous assignment of its Liberty function, and the specify block holds one path for each
-timing group, under the group's `when` and with the polarity of its sense. The two delays of a
-path are its group's cell_rise and cell_fall entries at the nominal point, so every Verilog delay
-comes from Liberty and lies inside its table. tests/test_verilog.py reads both files apart from
-the generator and holds each path to the entries that it names.
+timing group, under the group's sdf_cond text and with the polarity of its sense. The condition
+is written as the sdf_cond, since a simulator that annotates SDF matches each COND against it as
+text. The two delays of a path are its group's cell_rise and cell_fall entries at the nominal
+point, so every Verilog delay comes from Liberty and lies inside its table. Each pin pair also has
+an ifnone path at the largest of its entries, because two inputs that change together can leave
+no condition true, and the output would then follow with no delay. tests/test_verilog.py reads
+both files apart from the generator, holds each path to the entries that it names and simulates
+A and B of vc_ha_x1 falling together.
 
 ### 6.3 Second sources
 
 `signoff`'s arcs check simulates the Liberty again, with benches and solver settings of its own,
 and stands as the second source of its delays, slews, pin capacitance, leakage and energy. In
-the check stage of .ci/run on a fresh clone of this release its 672 items passed over the three
-corners, 288 delays, 288 slews, 33 pin capacitances, 42 leakage figures and 21 energies. The logic
+the check stage of .ci/run on a fresh clone of this release its 681 items passed over the three
+corners, 288 delays, 288 slews, 33 pin capacitances, 42 leakage figures and 30 energies. The logic
 check drives the extracted cells through their input vectors against the Verilog and the
 Liberty function, and the liberty check holds each specify delay inside its tables. The output
 limits, which nothing simulates, are the tables' last entries, and tests/test_characterise.py
@@ -342,17 +363,19 @@ the mean over input states, summed over the mapped cells for the kit.
 | Cell | Output | Delay, ps | Kit, ps | Energy, fJ | Kit, fJ | Leakage, pW | Kit, pW |
 |---|---|---|---|---|---|---|---|
 | vc_maj3_x1 | X | 160.5 | 216.0 | 16.21 | 15.35 | 187.7 | 289.1 |
-| vc_ha_x1 | S | 249.8 | 170.9 | 23.55 | 15.21 | 262.4 | 322.4 |
-| | CO | 140.8 | 134.3 | | | | |
+| vc_ha_x1 | S | 195.5 | 170.9 | 34.64 | 15.21 | 278.0 | 322.4 |
+| | CO | 156.5 | 134.3 | | | | |
 | vc_fa_mirror_x1 | S | 260.5 | 326.5 | 36.53 | 29.37 | 416.9 | 665.5 |
 | | CO | 194.8 | 310.7 | | | | |
 | vc_fa_mirror_ts | S | 214.7 | 326.5 | 94.44 | 29.37 | 1250.7 | 665.5 |
 | | CO | 154.9 | 310.7 | | | | |
 
 The mirror adder and the majority cell are faster than their kit equivalents on every output and
-leak about two thirds as much. vc_ha_x1 is slower to S than the kit's xor2, since S waits for CO
-through the NAND gate and the inverter (section 2.6). vc_fa_mirror_ts is 18 % faster to S than
-vc_fa_mirror_x1 at this light load, for 2.6 times the energy and 3.0 times the leakage.
+leak about two thirds as much. vc_ha_x1 is slower than the kit's and2 and xor2 on both outputs,
+since an inverter drives each of them and S settles three stages after its inputs (section 2.6).
+Its energy covers every gate that an input edge moves, where the kit's figure takes only the xor2
+of the slowest path. vc_fa_mirror_ts is 18 % faster to S than vc_fa_mirror_x1 at this light load,
+for 2.6 times the energy and 3.0 times the leakage.
 
 ### 6.5 Run time
 
@@ -360,14 +383,15 @@ Table 7 compares the characterisation with the plan's budget, which counted 11,8
 0.15 s each, 5 minutes on eight cores. The count here is lower, since one transient gives both
 edges and a state that moves no output gets one transient rather than 49, and each costs more, mostly in vc_fa_mirror_ts, whose
 84 devices take about three times as long as the 28 of vc_fa_mirror_x1. The figures are those
-that the characteriser printed in a `make` run on this eight-core machine while this release was
-made, and the worker time is the wall time times eight workers over the transients.
+that the characteriser printed in the build stage of .ci/run on a fresh clone of this release, on
+this eight-core machine, and the worker time is the wall time times eight workers over the
+transients. The whole of that .ci/run took 8 minutes.
 
 | Item | Plan | This release |
 |---|---|---|
-| transients, four cells at three corners | 11,800 | 5,016 |
-| worker time a transient | 0.15 s | 0.58 s |
-| whole characterisation on eight cores | 5 min | 361 s |
+| transients, four cells at three corners | 11,800 | 5,124 |
+| worker time a transient | 0.15 s | 0.54 s |
+| whole characterisation on eight cores | 5 min | 338 s |
 
 ## 7 Sign-off and open items
 
