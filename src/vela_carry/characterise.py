@@ -321,7 +321,6 @@ class Result:
     job:      Job
     arcs:     list
     points:   list
-    seconds:  float
     steps:    int
     nominal:  Point = None
 
@@ -380,7 +379,6 @@ class Worker:
         return Point(slew, load, rise, fall, ramp + settle), attempt + 1
 
     def run(self, job):
-        began = time.perf_counter()
         cell, corner = self.bench(job.cell, job.corner)
         for name, value in job.side:
             set_level(self.session, name, corner.vdd * value)
@@ -391,7 +389,7 @@ class Worker:
             point, tries = self.transient_point(cell, corner, job, slew, load, moved)
             points.append(point)
             steps += tries
-        result = Result(job, moved, points, time.perf_counter() - began, steps)
+        result = Result(job, moved, points, steps)
         result.nominal = nominal_point(points, self.grid)
         return result
 
@@ -422,10 +420,8 @@ WORKER = None
 def run_job(task):
     kind, payload = task
     if kind == "leakage":
-        began = time.perf_counter()
-        powers = WORKER.leakage(*payload)
-        return kind, payload, powers, time.perf_counter() - began
-    return kind, payload, WORKER.run(payload), None
+        return kind, payload, WORKER.leakage(*payload)
+    return kind, payload, WORKER.run(payload)
 
 
 # ----------------------------------------------------------------------------
@@ -631,7 +627,7 @@ def characterise(cell_names, corner_names, out, workers, root=ROOT, spec_path=No
     leakage = {}
     steps = 0
     with context.Pool(workers, start_pool_worker, (folder_queue, cells, corners, grid)) as pool:
-        for kind, payload, answer, _ in pool.imap_unordered(run_job, tasks):
+        for kind, payload, answer in pool.imap_unordered(run_job, tasks):
             if kind == "leakage":
                 leakage[payload] = answer
                 continue

@@ -383,15 +383,15 @@ Table 7 compares the characterisation with the plan's budget, which counted 11,8
 0.15 s each, 5 minutes on eight cores. The count here is lower, since one transient gives both
 edges and a state that moves no output gets one transient rather than 49, and each costs more, mostly in vc_fa_mirror_ts, whose
 84 devices take about three times as long as the 28 of vc_fa_mirror_x1. The figures are those
-that the characteriser printed in the build stage of .ci/run on a fresh clone of this release, on
-this eight-core machine, and the worker time is the wall time times eight workers over the
-transients. The whole of that .ci/run took 8 minutes.
+that the characteriser printed in the build stage of a .ci/run on a fresh clone while this
+release was made, on this eight-core machine, and the worker time is the wall time times eight
+workers over the transients. The whole of that .ci/run took 8.5 minutes.
 
 | Item | Plan | This release |
 |---|---|---|
 | transients, four cells at three corners | 11,800 | 5,124 |
-| worker time a transient | 0.15 s | 0.54 s |
-| whole characterisation on eight cores | 5 min | 338 s |
+| worker time a transient | 0.15 s | 0.58 s |
+| whole characterisation on eight cores | 5 min | 369 s |
 
 ## 7 Sign-off and open items
 
