@@ -2,7 +2,6 @@
 # test_characterise.py    Tests of the ngspice characteriser
 # ============================================================================
 
-import multiprocessing
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +12,8 @@ from vela_carry.characterise import (CharacteriseError, Edge, Job, Point, Worker
                                      arcs, integral, internal_energy, last_crossing,
                                      plan, point_table, read_cell, read_ports)
 from vela_carry.ngspice import NgspiceError
+
+from test_ngspice import run_in_child
 
 ROOT   = Path(__file__).resolve().parents[1]
 SPEC   = spec.load()
@@ -224,13 +225,6 @@ def test_load_just_past_the_grid_edge_fails():
 # ngspice runs
 # ----------------------------------------------------------------------------
 
-def in_child(target, *arguments):
-    """libngspice keeps global state and a session moves into its run folder, so each gets a process"""
-    context = multiprocessing.get_context("fork")
-    with context.Pool(1) as pool:
-        return pool.apply(target, arguments)
-
-
 def nominal_run(folder, netlist):
     majority = read_cell("vc_maj3_x1", netlist, abstract("vc_maj3_x1"))
     worker = Worker(folder, {majority.name: majority}, {TYP.name: TYP}, GRID)
@@ -243,7 +237,7 @@ def nominal_run(folder, netlist):
 
 
 def test_one_point_of_the_majority_cell(tmp_path):
-    result, powers = in_child(nominal_run, str(tmp_path), extracted("vc_maj3_x1"))
+    result, powers = run_in_child(nominal_run, str(tmp_path), extracted("vc_maj3_x1"))
     point = result.nominal
     assert [arc.output for arc in result.arcs] == ["X"]
     for edge in (point.rise, point.fall):
@@ -265,7 +259,7 @@ def test_one_point_of_the_majority_cell(tmp_path):
 
 def test_garbled_netlist_fails_in_ngspice(tmp_path):
     path = edited_netlist(tmp_path, "vc_maj3_x1", " sg13_lv_nmos ", " sg13_lv_nmos_nokit ")
-    message, _ = in_child(nominal_run, str(tmp_path / "worker"), path)
+    message, _ = run_in_child(nominal_run, str(tmp_path / "worker"), path)
     assert isinstance(message, str) and "ngspice could not read the circuit" in message
 
 
@@ -350,7 +344,7 @@ def sum_delay_with_carry_load(folder, carry_load_pf):
 
 
 def test_sum_of_the_half_adder_ignores_the_carry_load(tmp_path):
-    light = in_child(sum_delay_with_carry_load, str(tmp_path / "light"), GRID.nominal_load_pf)
-    heavy = in_child(sum_delay_with_carry_load, str(tmp_path / "heavy"), GRID.loads_pf[-1])
+    light = run_in_child(sum_delay_with_carry_load, str(tmp_path / "light"), GRID.nominal_load_pf)
+    heavy = run_in_child(sum_delay_with_carry_load, str(tmp_path / "heavy"), GRID.loads_pf[-1])
     # An output pin that drove a gate inside the cell moved S by more than four times
     assert heavy == pytest.approx(light, rel=0.05), (light, heavy)

@@ -172,6 +172,22 @@ def test_single_stage_delay_agrees_with_the_tables(tmp_path):
         assert paths[output].arrival == pytest.approx(max(delays), rel=0.01)
 
 
+def kit_leakage_by_text(cell):
+    text = kit.paths().liberty(compare.CORNER).read_text()
+    after = text.split(f"cell ({cell})", 1)[1]
+    return float(after.split("cell_leakage_power :", 1)[1].split(";", 1)[0])
+
+
+def test_kit_leakage_is_the_sum_of_the_mapped_cells(tmp_path):
+    kit_library = compare.open_library(kit.paths().liberty(compare.CORNER))
+    at = compare.conditions(kit_library)
+    _, _, leakage, cells = compare.kit_figures(kit_library, "vc_ha_x1", ["S", "CO"], at,
+                                               tmp_path / "sta", tmp_path)
+    assert cells == "sg13g2_and2_1 + sg13g2_xor2_1"
+    expected = kit_leakage_by_text("sg13g2_and2_1") + kit_leakage_by_text("sg13g2_xor2_1")
+    assert leakage == pytest.approx(expected, rel=1e-9)
+
+
 # ----------------------------------------------------------------------------
 # OpenSTA reports
 # ----------------------------------------------------------------------------

@@ -102,6 +102,17 @@ def test_cell_without_area_fails(tmp_path):
         cells_area({"sg13g2_xor2_1": 1}, liberty)
 
 
+def test_garbled_area_fails(tmp_path):
+    liberty = write_liberty(tmp_path / "garbled.lib", "  cell (sg13g2_and2_1) {\n    area : 9.07x2 ;\n  }\n")
+    with pytest.raises(KitEquivalentError, match=r"garbled\.lib.*area"):
+        cells_area({"sg13g2_and2_1": 1}, liberty)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(KitEquivalentError, match=r"nokit\.lib"):
+        cells_area({"sg13g2_and2_1": 1}, tmp_path / "nokit.lib")
+
+
 def test_garbled_netlist_fails(tmp_path):
     netlist = tmp_path / "netlist.json"
     netlist.write_text('{"creator": "Yosys 0.69", "modules": {"vc_fa_mirror_x1": {"cells": {')

@@ -5,8 +5,6 @@
 import multiprocessing
 from pathlib import Path
 
-import pytest
-
 from vela_carry import ngspice
 from vela_carry.ngspice import NgspiceError, Session
 
@@ -40,7 +38,7 @@ def bench():
 
 
 def run_in_child(target, *arguments):
-    """libngspice keeps global state, so each session gets a process of its own"""
+    """libngspice keeps global state and a session moves into its run folder, so each gets a process"""
     context = multiprocessing.get_context("fork")
     with context.Pool(1) as pool:
         return pool.apply(target, arguments)

@@ -14,6 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from vela_carry import kit
+from vela_carry.liberty import LibertyError, read as read_liberty
 
 ROOT      = Path(__file__).resolve().parents[2]
 VERILOG   = ROOT / "synth" / "kit_equivalent.v"
@@ -41,44 +42,14 @@ class Mapping:
 # Liberty
 # ----------------------------------------------------------------------------
 
-COMMENT      = re.compile(r"/\*.*?\*/", re.S)
-CELL_HEADER  = re.compile(r'\bcell\s*\(\s*"?([^"\s)]+)"?\s*\)\s*\{')
-BRACE        = re.compile(r"[{}]")
-AREA         = re.compile(r'\barea\s*:\s*"?([-+0-9.eE]+)"?\s*;')
-
-
-def read_liberty_areas(liberty):
-    liberty = Path(liberty)
-    if not liberty.is_file():
-        raise KitEquivalentError(f"Liberty file {liberty} is missing")
-    text = COMMENT.sub(" ", liberty.read_text(errors="replace"))
-
-    # Only the cell's own attributes count, so text inside its pin and timing groups is skipped
-    areas = {}
-    position = 0
-    while header := CELL_HEADER.search(text, position):
-        name = header.group(1)
-        depth = 1
-        start = header.end()
-        own_text = []
-        for brace in BRACE.finditer(text, header.end()):
-            if brace.group() == "{":
-                if depth == 1:
-                    own_text.append(text[start:brace.start()])
-                depth += 1
-            else:
-                depth -= 1
-                if depth == 1:
-                    start = brace.end()
-                elif depth == 0:
-                    own_text.append(text[start:brace.start()])
-                    position = brace.end()
-                    break
-        else:
-            raise KitEquivalentError(f"cell {name} in {liberty} is not closed")
-        area = AREA.search("".join(own_text))
-        areas[name] = float(area.group(1)) if area else None
-    return areas
+def read_liberty_areas(path):
+    """Area of each cell of a Liberty file, None where a cell states none"""
+    try:
+        library = read_liberty(path)
+        return {cell.name: cell.number("area") if "area" in cell.attributes else None
+                for cell in library.children("cell")}
+    except LibertyError as error:
+        raise KitEquivalentError(f"{path}: {error}") from None
 
 
 def cells_area(cells, liberty):

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import argparse
-import sys
 from pathlib import Path
 
 from vela_carry import liberty, logic, spec as spec_module
