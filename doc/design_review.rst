@@ -221,8 +221,9 @@ names the pending row that stands until it is.
      - tests/test_liberty.py, test_continuation_inside_quotes and test_kit_inverter_entry
    * - K15
      - A first Liberty took leakage from VDD alone. With every input high, the inputs feed gate
-       leakage of up to 7.5 times that figure at the fast corner, and the arcs check of
-       ``signoff`` passed it all the same.
+       leakage of up to 7.5 times that figure at the fast corner, in the arcs items of a whole
+       ``signoff`` run on that Liberty while this release was made, and the check passed it all
+       the same.
      - medium
      - Leakage counts every source, as the kit's Liberty does.
      - tests/test_characterise.py, test_one_point_of_the_majority_cell; the 'tool:' row
