@@ -25,12 +25,13 @@ LEF       := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIB       := $(CORNERS:%=build/lib/vela_carry_%.lib)
 VERILOG   := $(CELLS:%=build/verilog/%.v)
+BENCHES   := $(CELLS:%=build/benches/yield_%.sp)
 TYPICAL   := build/lib/vela_carry_$(firstword $(CORNERS)).lib
 
 .PHONY: all views check test signoff area compare clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(CDL) $(LEF) area $(LIB) $(VERILOG) compare
+all: $(GDS) $(CDL) $(LEF) area $(LIB) $(VERILOG) $(BENCHES) compare
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -72,6 +73,18 @@ $(LIB) &: $(EXTRACTED) $(LEF) src/vela_carry/characterise.py src/vela_carry/ngsp
 $(VERILOG) &: $(TYPICAL) src/vela_carry/verilog.py src/vela_carry/liberty.py
 	$(VPY) -m vela_carry.verilog $(TYPICAL) $(CELLS) --out build/verilog
 
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+build/benches/yield_%.sp: build/cdl/%.cdl src/vela_carry/yield_bench.py src/vela_carry/sequence.py \
+                          src/vela_carry/templates/yield.sp.j2 spec/vela_carry.toml $(STAMP)
+	$(VPY) -m vela_carry.yield_bench $* --out build/benches
+
+# ----------------------------------------------------------------------------
+# Reports
+# ----------------------------------------------------------------------------
+
 area: $(LEF)
 	$(VPY) -m vela_carry.area $(CELLS)
 
@@ -79,12 +92,13 @@ area: $(LEF)
 compare: $(TYPICAL) area
 	$(VPY) -m vela_carry.compare
 
-views: $(CDL) $(LEF) $(LIB) $(VERILOG)
+views: $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES)
 	cp $(CDL) cdl/
 	cp $(LEF) lef/
-	mkdir -p lib verilog
+	mkdir -p lib verilog benches
 	cp $(LIB) lib/
 	cp $(VERILOG) verilog/
+	cp $(BENCHES) benches/
 
 # ----------------------------------------------------------------------------
 # Checks
@@ -92,10 +106,10 @@ views: $(CDL) $(LEF) $(LIB) $(VERILOG)
 
 check: test signoff
 
-test: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG)
+test: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES)
 	time $(VPY) -m pytest
 
-signoff: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG)
+signoff: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES)
 	time signoff run signoff/vela_carry.toml
 
 clean:

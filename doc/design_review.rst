@@ -14,7 +14,8 @@ nothing; read again here, each holds for the plan as written. K1 to K3 were foun
 release read the kit, ran `signoff` and mapped the kit equivalents, K4 to K8 while the full adders
 and the half adder were drawn, and K9 to K11 by one fresh review of the two full adders, which also
 measured K5 and K7. K12 to K15 were found while the cells were characterised, and K16 to K21 by one
-fresh review of the characteriser, which also measured K16 and K17. A row whose part is not built
+fresh review of the characteriser, which also measured K16 and K17. K22 was found while the yield
+benches were written. A row whose part is not built
 names the pending row that stands until it is.
 
 .. list-table::
@@ -93,8 +94,12 @@ names the pending row that stands until it is.
      - A yield bench that counts 000 to 111 reaches 110 from 101 and misses a carry stage too weak
        to switch from 010.
      - medium
-     - Correct means right after all 56 ordered changes (README section 2.3).
-     - pending row case:yield_ordered_changes
+     - Correct means right after all 56 ordered changes (README section 2.3). The yield benches
+       take that walk. An open series pull-down passes counting order and fails the walk after 000
+       to 110 (README section 7.3).
+     - tests/test_sequence.py; tests/test_yield_bench.py, test_wrong_circuit_fails_the_walk and
+       test_counting_order_passes_the_open_pull_down; the four yield rows of ``signoff``; pending
+       row case:yield_ordered_changes for the Monte Carlo bench
    * - S3
      - A 500-sample result stays on record after the cell changes, so a release could carry a 99 %
        yield of another circuit.
@@ -274,6 +279,13 @@ names the pending row that stands until it is.
      - None. OpenSTA 3.1.0 reads all three libraries without a warning and times with the
        conditional groups, and the ifnone paths of K18 give the Verilog its defaults.
      - ``signoff`` liberty, whose OpenSTA and Yosys items pass
+   * - K22
+     - A copy of the full adder with S and CO swapped in its ``.subckt`` line, given to
+       ``signoff sim`` as the cell's extracted netlist, still printed correct = 1. ``signoff``
+       reads that netlist in the schematic's port order and so undid the swap.
+     - low
+     - The case trades the two nets inside the cell, which no port order undoes.
+     - tests/test_yield_bench.py, test_wrong_circuit_fails_the_walk; README Table 10
 
 2 Not covered yet
 -----------------

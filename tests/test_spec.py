@@ -157,6 +157,7 @@ def test_sweep_must_hold_nominal(tmp_path):
     ("slews_ns",          "characterisation.slews_ns"),
     ("nominal_load_pf",   "characterisation.nominal_load_pf"),
     ("load_count",        "set_bench.load_count"),
+    ("step_ns",           "yield_bench.step_ns"),
     ("seed",              "monte_carlo.seed"),
     ("period_ns",         "block.period_ns"),
 ])
@@ -209,6 +210,9 @@ def test_unknown_group_fails(tmp_path):
     ("bisection_steps",      "0",                        "strike.bisection_steps"),
     ("max_step_ps",          "true",                     "strike.max_step_ps"),
     ("driver_count",         '"2"',                      "set_bench.driver_count"),
+    ("step_ns",              "0",                        "yield_bench.step_ns"),
+    ("band_percent",         "50",                       "yield_bench.band_percent"),
+    ("print_step_ns",        "2.0",                      "yield_bench.print_step_ns"),
     ("samples_ci",           "true",                     "monte_carlo.samples_ci"),
     ("samples_full",         "19",                       "monte_carlo.samples_full"),
     ("seed",                 "-1",                       "monte_carlo.seed"),
@@ -219,6 +223,11 @@ def test_unknown_group_fails(tmp_path):
 ])
 def test_garbled_value_fails(tmp_path, key, value, dotted):
     load_fails(write(tmp_path, edited(REAL_TEXT, key, value)), dotted)
+
+
+def test_print_step_just_below_the_step_loads(tmp_path):
+    loaded = spec.load(write(tmp_path, edited(REAL_TEXT, "print_step_ns", "1.999")))
+    assert loaded.yield_bench.print_step_ns == 1.999
 
 
 def test_garbled_corner_fails(tmp_path):

@@ -53,6 +53,10 @@ class KitPaths:
     def gds(self):
         return self.stdcell / "gds" / "sg13g2_stdcell.gds"
 
+    @property
+    def spice(self):
+        return self.stdcell / "spice" / "sg13g2_stdcell.spice"
+
     def liberty(self, corner):
         return self.stdcell / "lib" / f"sg13g2_stdcell_{corner}.lib"
 

@@ -10,7 +10,8 @@ ROOT          = Path(__file__).resolve().parents[2]
 SPEC_PATH     = Path("spec") / "vela_carry.toml"
 CELLS_LIMITS  = Path("signoff") / "vela_carry.limits.toml"
 BLOCK_LIMITS  = Path("signoff") / "mult8.limits.toml"
-GROUPS        = ("corner", "base", "characterisation", "strike", "set_bench", "monte_carlo", "block")
+GROUPS        = ("corner", "base", "characterisation", "strike", "set_bench", "yield_bench",
+                 "monte_carlo", "block")
 PROCESSES     = ("tt", "ss", "ff", "sf", "fs")
 WAVEFORMS     = ("ramp",)
 
@@ -84,6 +85,13 @@ class SetBench:
 
 
 @dataclass(frozen=True)
+class YieldBench:
+    step_ns:       float
+    band_percent:  float
+    print_step_ns: float
+
+
+@dataclass(frozen=True)
 class MonteCarlo:
     samples_ci:    int
     samples_full:  int
@@ -108,6 +116,7 @@ class Spec:
     characterisation: Characterisation
     strike:           Strike
     set_bench:        SetBench
+    yield_bench:      YieldBench
     monte_carlo:      MonteCarlo
     block:            Block
 
@@ -346,6 +355,19 @@ def read_set_bench(data, path):
     )
 
 
+def read_yield_bench(data, path):
+    table = group(data, "yield_bench", path, YieldBench)
+    step = table.positive("step_ns")
+    print_step = table.positive("print_step_ns")
+    if print_step >= step:
+        table.fail("print_step_ns", f"{print_step:g} ns is not below yield_bench.step_ns ({step:g} ns)")
+    return YieldBench(
+        step_ns       = step,
+        band_percent  = table.fraction("band_percent", 50),
+        print_step_ns = print_step,
+    )
+
+
 def read_monte_carlo(data, path, corners):
     table = group(data, "monte_carlo", path, MonteCarlo)
     known = tuple(corner.name for corner in corners)
@@ -407,6 +429,7 @@ def load(path=None):
         characterisation = read_characterisation(data, path),
         strike           = read_strike(data, path),
         set_bench        = read_set_bench(data, path),
+        yield_bench      = read_yield_bench(data, path),
         monte_carlo      = read_monte_carlo(data, path, corners),
         block            = read_block(data, path),
     )

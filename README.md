@@ -12,10 +12,10 @@ The library holds ten cells in two parts. Table 1 gives their state in this rele
 
 | Part | Cell | Function | State |
 |---|---|---|---|
-| 1 | vc_maj3_x1 | X = MAJ(A,B,C) | drawn and characterised, passes the drawn and model checks of `signoff` |
-| 1 | vc_fa_mirror_x1 | S = A^B^CI, CO = MAJ(A,B,CI) | drawn and characterised, passes the drawn and model checks of `signoff` |
-| 1 | vc_ha_x1 | S = A^B, CO = A&B | drawn and characterised, passes the drawn and model checks of `signoff` |
-| 1 | vc_fa_mirror_ts | as vc_fa_mirror_x1, every device at three times the width | drawn and characterised, passes the drawn and model checks of `signoff` |
+| 1 | vc_maj3_x1 | X = MAJ(A,B,C) | drawn and characterised, passes the drawn and model checks and the yield screen of `signoff` |
+| 1 | vc_fa_mirror_x1 | S = A^B^CI, CO = MAJ(A,B,CI) | drawn and characterised, passes the drawn and model checks and the yield screen of `signoff` |
+| 1 | vc_ha_x1 | S = A^B, CO = A&B | drawn and characterised, passes the drawn and model checks and the yield screen of `signoff` |
+| 1 | vc_fa_mirror_ts | as vc_fa_mirror_x1, every device at three times the width | drawn and characterised, passes the drawn and model checks and the yield screen of `signoff` |
 | 2 | vc_fa_mirror_x2, vc_fa_mirror_dc, vc_fa_hybrid_x1, vc_fa_tga_x1, vc_fa_tfa_x1, vc_xor3_x1 | full adders and a three-input XOR | waits for part 1 to route in mult8 |
 
 ## 2 Cells
@@ -65,7 +65,9 @@ A cell counts as correct in the yield benches and in the Monte Carlo bench only 
 are right after each of the 56 ordered changes between the eight input vectors (the twelve
 changes of four vectors for the half adder). A bench that only counts from 000 to 111 reaches
 vector 110 from 101, where the carry node is already low, and cannot see a carry stage too weak
-to pull it down from 010.
+to pull it down from 010. The yield benches of section 7 take such a walk, and section 7.3 shows
+a carry stage with an open pull-down that counting order passes and the walk does not. The Monte
+Carlo bench is not written yet.
 
 Each 500-sample result of `make mc-full` records digests of the extracted netlist and of the yield
 bench it ran on. CI compares both with the current ones, and a cell whose digests differ gets its
@@ -240,12 +242,13 @@ command `signoff` on the PATH. Two commands do all the rest on a fresh clone.
 
 | Command | Does |
 |---|---|
-| `make` | makes a Python environment in build/venv, then the CDL, GDS, LEF, extracted netlist, Liberty and Verilog of every listed cell, and prints Tables 2 and 6 |
+| `make` | makes a Python environment in build/venv, then the CDL, GDS, LEF, extracted netlist, Liberty, Verilog and yield bench of every listed cell, and prints Tables 2 and 6 |
 | `make check` | runs the tests and `signoff run signoff/vela_carry.toml` whole |
 
 Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending with its reason. `make views` copies the built CDL, LEF,
-Liberty and Verilog into cdl/, lef/, lib/ and verilog/, which are never edited by hand. The
+Liberty, Verilog and yield benches into cdl/, lef/, lib/, verilog/ and benches/, which are never
+edited by hand. The
 characteriser runs `WORKERS` ngspice workers, by default one for each core (`make WORKERS=2`).
 
 ## 5 Views
@@ -262,6 +265,7 @@ Each view is made from the one before it. Table 4 lists them.
 | Extracted netlist | build/extracted/CELL.spice | `signoff extract signoff/vela_carry.toml CELL` | no |
 | Liberty | lib/vela_carry_CORNER.lib | `python -m vela_carry.characterise`, ngspice on the extracted netlists | yes |
 | Verilog | verilog/CELL.v | `python -m vela_carry.verilog` from the typical Liberty | yes |
+| Yield bench | benches/yield_CELL.sp | `python -m vela_carry.yield_bench` from the CDL's pins and the walk | yes |
 
 Without lvs_netlist xschem writes the subcircuit header as a comment, so the CDL would hold no
 subcircuit. tests/test_cdl.py holds each CDL to a real `.subckt` line in the symbol's pin order.
@@ -393,7 +397,83 @@ workers over the transients. The whole of that .ci/run took 8.5 minutes.
 | worker time a transient | 0.15 s | 0.58 s |
 | whole characterisation on eight cores | 5 min | 369 s |
 
-## 7 Sign-off and open items
+## 7 Yield screens
+
+### 7.1 Benches
+
+The locked specification holds each cell to a yield of 0.99 at the slow corner, screened by a
+row of 20 mismatch samples on the bench yield_CELL. benches/yield_CELL.sp is that bench, written by
+`python -m vela_carry.yield_bench CELL` from the template src/vela_carry/templates/yield.sp.j2.
+`signoff` runs it on the extracted cell at slow_1p08V_125C with its own seeds and the kit's
+mismatch sections, and the row takes the mean of the 20 values of `correct`. Table 8 gives what the
+deck holds.
+
+| Part | Held as |
+|---|---|
+| input sequence | a walk from 000 that makes each of the 56 ordered changes between the eight vectors once, 57 vectors in all (the 12 changes of four vectors and 13 vectors for vc_ha_x1) |
+| inputs | a ramp of 0.161 ns, the nominal 0.0966 ns between 20 and 80 %, through two sg13g2_inv_1 in series, as the SET bench drives |
+| loads | the inputs of four sg13g2_inv_1 on each output |
+| step | 2 ns a vector |
+| check | every output within 10 % of VDD of its right rail at the end of every step |
+| figure | `correct = 1` when every check holds, else `correct = 0` |
+
+src/vela_carry/sequence.py finds the walk as an Euler circuit of the complete directed graph on
+the vectors, by Hierholzer's method with each vertex's successors taken in ascending order, and
+refuses any walk that misses an ordered change or makes one twice. Counting order from 000 to 111
+is refused by the same check. `signoff` supplies the sg13g2_inv_1 of the drivers and loads from
+its own extraction of the kit cell. The loads are gates rather than a capacitor, so they follow
+whatever corner the deck is run at.
+
+The step has a margin of two. tests/test_yield_bench.py runs each cell's deck at the slow corner,
+without mismatch and with 1 ns steps, and every cell comes out correct. In a `signoff sim` run of
+the four decks at that corner without mismatch, made when the step was chosen, the slowest output
+(S of vc_fa_mirror_ts, from 001 to 110) came within the 10 % band 0.73 ns after its input ramp
+started.
+
+### 7.2 Results
+
+All four central cells pass their rows at 20 of 20 samples. Table 9 gives the rows as the check
+stage of .ci/run on a fresh clone of this release printed them.
+
+| Row | Changes | Samples correct | Mean | Limit |
+|---|---|---|---|---|
+| yield_vc_maj3_x1 | 56 | 20 of 20 | 1 | at least 0.99 |
+| yield_vc_fa_mirror_x1 | 56 | 20 of 20 | 1 | at least 0.99 |
+| yield_vc_fa_mirror_ts | 56 | 20 of 20 | 1 | at least 0.99 |
+| yield_vc_ha_x1 | 12 | 20 of 20 | 1 | at least 0.99 |
+
+`signoff` runs the four rows, 80 runs in all, in its spec check, which took SPEC_SECONDS s of that stage
+beside its other checks on eight cores. Twenty of 20 shows no more than about 86 % yield at 95 %
+confidence, so these rows screen, and the 99 % figure waits for the 500-sample run of
+`make mc-full` (pending row study:yield_500).
+
+### 7.3 Second source
+
+The bench was run on two wrong circuits, both copies of the extracted vc_fa_mirror_x1 written by
+tests/cases/wrong_circuits.py. In the first, the nets S and CO trade names inside the cell. In
+the second, the A transistor of the series A-B pull-down of carry_n has both terminals on VSS, so
+carry_n floats at vector 110. tests/cases/yield_counting_vc_fa_mirror_x1.sp is the same deck driven
+in counting order. Each was run at the slow corner without mismatch by
+
+    signoff sim tests/cases/yield_wrong_circuits.toml BENCH --corner slow_1p08V_125C --schematic -D fault=FAULT
+
+and the cell as drawn by the same command without --schematic, which simulates the extraction of
+the layout. Table 10 gives what the decks printed.
+
+| Circuit | Walk of 56 changes | Counting order |
+|---|---|---|
+| S and CO swapped | correct = 0, first wrong after 000 to 001 | correct = 0, first wrong after 000 to 001 |
+| series A-B pull-down open | correct = 0, first wrong after 000 to 110 | correct = 1 |
+| the cell as drawn | correct = 1 | correct = 1 |
+
+The open pull-down is the case that the walk is for. From 000 the carry node is high, and at 110
+nothing pulls it down, so CO stays at 0 V and S rises to VDD. Counting order reaches 110 only from
+101, where the node is already low, and it stays low through the 2 ns step at 125 C.
+tests/test_yield_bench.py runs the same decks in ngspice through the project's own runner, with
+the kit's schematic sg13g2_inv_1 in place of `signoff`'s extracted one, and holds the first two
+rows and the counting-order result of the open pull-down.
+
+## 8 Sign-off and open items
 
 signoff/vela_carry.toml includes the locked limits signoff/vela_carry.limits.toml, lists the
 cells and their views, and names the committed views that `signoff` rebuilds. signoff/pending
@@ -415,7 +495,7 @@ test.
 each stage and then signoff/pending, and fails when a test fails or the sign-off run ends in FAIL
 or ERROR.
 
-## 8 Packages
+## 9 Packages
 
 Every Python package that the plan names is served by PyPI and installed by `make` into
 build/venv: klayout, numpy, pytest, matplotlib and jinja2.
