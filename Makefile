@@ -78,7 +78,9 @@ $(VERILOG) &: $(TYPICAL) src/vela_carry/verilog.py src/vela_carry/liberty.py
 # ----------------------------------------------------------------------------
 
 build/benches/yield_%.sp: build/cdl/%.cdl src/vela_carry/yield_bench.py src/vela_carry/sequence.py \
-                          src/vela_carry/templates/yield.sp.j2 spec/vela_carry.toml $(STAMP)
+                          src/vela_carry/templates/yield.sp.j2 src/vela_carry/characterise.py \
+                          src/vela_carry/logic.py src/vela_carry/cdl.py src/vela_carry/spec.py \
+                          src/vela_carry/kit.py spec/vela_carry.toml $(STAMP)
 	$(VPY) -m vela_carry.yield_bench $* --out build/benches
 
 # ----------------------------------------------------------------------------

@@ -15,7 +15,7 @@ release read the kit, ran `signoff` and mapped the kit equivalents, K4 to K8 whi
 and the half adder were drawn, and K9 to K11 by one fresh review of the two full adders, which also
 measured K5 and K7. K12 to K15 were found while the cells were characterised, and K16 to K21 by one
 fresh review of the characteriser, which also measured K16 and K17. K22 was found while the yield
-benches were written. A row whose part is not built
+benches were written, and K23 to K28 by one fresh review of them. A row whose part is not built
 names the pending row that stands until it is.
 
 .. list-table::
@@ -286,6 +286,46 @@ names the pending row that stands until it is.
      - low
      - The case trades the two nets inside the cell, which no port order undoes.
      - tests/test_yield_bench.py, test_wrong_circuit_fails_the_walk; README Table 10
+   * - K23
+     - The plan wants the yield bench written apart from the project's Python, as the second
+       source of the Monte Carlo yield. The decks are generated from the walk and the cell
+       functions that the Monte Carlo bench will share, so an error there would enter both.
+     - medium
+     - A test reads the committed decks with its own parser and checks each step against a truth
+       table written out in the test (README section 7.1).
+     - tests/test_yield_decks.py
+   * - K24
+     - The project's own runner connected a netlist by position, so a good cell whose port line
+       lists S and CO the other way round printed correct = 0, where ``signoff`` reads by name.
+     - low
+     - The runner refuses a netlist whose ports do not meet the deck's nets in order.
+     - tests/test_yield_bench.py, test_netlist_of_another_port_order_fails
+   * - K25
+     - The deck rule did not depend on the cell functions, the logic evaluator or the CDL reader,
+       so a changed function would leave a stale deck that still equals the committed one.
+     - low
+     - The rule depends on every module that the generator reads.
+     - Makefile rule of build/benches/yield_%.sp
+   * - K26
+     - A deck rendered from a walk short of one change was titled as driven in counting order.
+     - low
+     - Such a deck is titled as short of the ordered changes and names the first change it misses.
+       Only walks that pass the check reach benches/.
+     - tests/test_yield_bench.py, test_counting_deck_says_it_is_no_yield_bench
+   * - K27
+     - Nothing showed that an output settling just after the end of a step fails the deck.
+     - low
+     - A stand-in cell settles through an RC just inside and just past the step's end.
+     - tests/test_yield_bench.py, test_output_settling_after_the_step_fails
+   * - K28
+     - Each output is sampled at the end of its step, so a hazard inside a step is not judged
+       (S of vc_fa_mirror_ts dips to 0.55 VDD after 000 to 110 at the slow corner). The decks
+       also claimed a margin for every cell from a test with a fixed list of four.
+     - low
+     - None for the hazard, since mult8 registers its outputs and the Liberty carries the delay.
+       The deck and README say so. The margin test now takes the cells of the sign-off
+       configuration.
+     - README section 7.1; tests/test_yield_bench.py, test_cell_settles_in_half_a_step
 
 2 Not covered yet
 -----------------

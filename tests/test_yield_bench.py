@@ -4,6 +4,7 @@
 
 import dataclasses
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -16,7 +17,7 @@ CASES     = ROOT / "tests" / "cases"
 SPEC      = spec.load()
 SETTINGS  = yield_bench.settings(SPEC)
 SLOW      = SPEC.corner("slow_1p08V_125C")
-CELLS     = ("vc_maj3_x1", "vc_ha_x1", "vc_fa_mirror_x1", "vc_fa_mirror_ts")
+CELLS     = tomllib.loads((ROOT / "signoff" / "vela_carry.toml").read_text())["library"]["cells"]
 FULL      = "vc_fa_mirror_x1"
 
 
@@ -101,7 +102,7 @@ def test_odd_driver_count_inverts_the_ramps():
 
 def test_counting_deck_says_it_is_no_yield_bench():
     text = deck(FULL, walk=sequence.vectors(3) + ["000"])
-    assert "counting order" in text.splitlines()[0]
+    assert "short of the ordered changes" in text.splitlines()[0]
     assert "no yield bench, since the walk never makes 48 of the 56 ordered changes" in text
 
 
@@ -168,6 +169,14 @@ def test_deck_without_figure_fails(tmp_path):
         run(tmp_path, text, [ROOT / "build" / "extracted" / "vc_ha_x1.spice"])
 
 
+def test_netlist_of_another_port_order_fails(tmp_path):
+    netlist = tmp_path / "vc_ha_x1.spice"
+    text = (ROOT / "build" / "extracted" / "vc_ha_x1.spice").read_text()
+    netlist.write_text(text.replace(".subckt vc_ha_x1 A B S CO VDD VSS", ".subckt vc_ha_x1 A B CO S VDD VSS"))
+    with pytest.raises(YieldBenchError, match="ports A B CO S VDD VSS of vc_ha_x1 do not meet"):
+        run(tmp_path, deck("vc_ha_x1"), [netlist])
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(YieldBenchError, match="ngspice failed"):
         run(tmp_path, deck("vc_ha_x1"), [tmp_path / "absent.spice"])
@@ -208,6 +217,31 @@ BCO CO VSS V = {low} + ({high} - {low}) * u(v(A) - 0.5*v(VDD)) * u(v(B) - 0.5*v(
 def test_band_limits(tmp_path, high, low, correct):
     cell = tmp_path / "stand_in.spice"
     cell.write_text(f".param high={high:.6f} low={low:.6f}\n" + STAND_IN)
+    assert run(tmp_path, deck("vc_ha_x1"), [cell])["correct"] == correct
+
+
+# ----------------------------------------------------------------------------
+# Step length
+# ----------------------------------------------------------------------------
+# The stand-in's outputs settle through an RC, within the band 2.303 time
+# constants after its inputs cross, about 0.2 ns into each step.
+
+SLOW_STAND_IN = """.subckt vc_ha_x1 A B S CO VDD VSS
+BS s_ideal VSS V = v(VDD) * (u(v(A) - 0.5*v(VDD)) + u(v(B) - 0.5*v(VDD))
++ - 2 * u(v(A) - 0.5*v(VDD)) * u(v(B) - 0.5*v(VDD)))
+BCO co_ideal VSS V = v(VDD) * u(v(A) - 0.5*v(VDD)) * u(v(B) - 0.5*v(VDD))
+RS s_ideal S 1k
+RCO co_ideal CO 1k
+CS S VSS {tau / 1k}
+CCO CO VSS {tau / 1k}
+.ends
+"""
+
+
+@pytest.mark.parametrize("settle_ns, correct", [(1.75, 1), (1.85, 0)])
+def test_output_settling_after_the_step_fails(tmp_path, settle_ns, correct):
+    cell = tmp_path / "stand_in.spice"
+    cell.write_text(f".param tau={settle_ns / 2.303:.4f}n\n" + SLOW_STAND_IN)
     assert run(tmp_path, deck("vc_ha_x1"), [cell])["correct"] == correct
 
 

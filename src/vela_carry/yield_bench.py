@@ -212,11 +212,12 @@ def simulate(deck, netlists, corner, folder, kit_paths=None):
     `signoff` run gives them their extracted parasitics.
     """
     kit_paths = kit_paths or kit.paths()
+    lines = Path(deck).read_text().splitlines()
+    check_ports(lines, netlists)
     folder = prepare_folder(folder, kit_paths)
     with open(folder / ".spiceinit", "a") as stream:
         stream.write("\nset num_threads=1\n")
 
-    lines = Path(deck).read_text().splitlines()
     header = [
         f".lib cornerMOSlv.lib mos_{corner.process}",
         f".temp {corner.temp:g}",
@@ -244,6 +245,24 @@ def simulate(deck, netlists, corner, folder, kit_paths=None):
     if "correct" not in measures:
         raise YieldBenchError(f"{deck} printed no correct figure; see {folder / 'run.log'}")
     return measures
+
+
+def check_ports(lines, netlists):
+    """Refuse a netlist whose port line would connect the deck's cell out of order
+
+    ngspice connects by position, where `signoff` reads ports by name.
+    """
+    instances = [line.split() for line in lines if line.startswith("Xdut ")]
+    if len(instances) != 1:
+        raise YieldBenchError(f"the deck holds {len(instances)} Xdut lines, not one")
+    nets, cell = instances[0][1:-1], instances[0][-1]
+    for netlist in netlists:
+        path = Path(netlist)
+        if path.is_file() and re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", path.read_text(), re.I | re.M):
+            wanted = [node(port) for port in read_ports(path, cell)]
+            if wanted != nets:
+                raise YieldBenchError(f"{path}: ports {' '.join(read_ports(path, cell))} of {cell} "
+                                      f"do not meet the deck's nets {' '.join(nets)} in order")
 
 
 def first_wrong(measures, walk):

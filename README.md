@@ -425,10 +425,23 @@ its own extraction of the kit cell. The loads are gates rather than a capacitor,
 whatever corner the deck is run at.
 
 The step has a margin of two. tests/test_yield_bench.py runs each cell's deck at the slow corner,
-without mismatch and with 1 ns steps, and every cell comes out correct. In a `signoff sim` run of
-the four decks at that corner without mismatch, made when the step was chosen, the slowest output
-(S of vc_fa_mirror_ts, from 001 to 110) came within the 10 % band 0.73 ns after its input ramp
-started.
+without mismatch and with 1 ns steps, and every cell comes out correct. In `signoff sim` runs of
+the four decks at that corner without mismatch, made when the step was chosen and again by one
+fresh review, the slowest output (S of vc_fa_mirror_ts, from 001 to 110) came within the 10 %
+band 0.74 ns after its input ramp started. A stand-in cell whose outputs settle through an RC
+shows where the step ends. Settling 1.75 ns after the inputs cross passes, and 1.85 ns fails.
+
+Each output is sampled once, at the end of its step, so a hazard inside a step is not judged.
+The outputs of mult8 are registered, and a hazard there matters only as a delay, which the
+Liberty carries. That review saw S of vc_fa_mirror_ts dip to 0.55 VDD and recover after 000 to
+110 at the slow corner.
+
+The plan asks for this bench to be written apart from the project's Python, since it is the
+second source of the Monte Carlo yield. This release generates it instead, as the request for the
+bench asked, from the walk and from the cell functions of the characteriser, which the Monte Carlo
+bench will share. tests/test_yield_decks.py restores the independence of the committed decks. It
+reads each deck with a parser of its own, rebuilds the walk from the ramps and checks every step
+against a truth table written out in the test.
 
 ### 7.2 Results
 
@@ -455,7 +468,7 @@ the second, the A transistor of the series A-B pull-down of carry_n has both ter
 carry_n floats at vector 110. tests/cases/yield_counting_vc_fa_mirror_x1.sp is the same deck driven
 in counting order. Each was run at the slow corner without mismatch by
 
-    signoff sim tests/cases/yield_wrong_circuits.toml BENCH --corner slow_1p08V_125C --schematic -D fault=FAULT
+    signoff sim tests/cases/yield_wrong_circuits.toml BENCH --corner slow_1p08V_125C --samples 0 --schematic -D fault=FAULT
 
 and the cell as drawn by the same command without --schematic, which simulates the extraction of
 the layout. Table 10 gives what the decks printed.
@@ -465,6 +478,9 @@ the layout. Table 10 gives what the decks printed.
 | S and CO swapped | correct = 0, first wrong after 000 to 001 | correct = 0, first wrong after 000 to 001 |
 | series A-B pull-down open | correct = 0, first wrong after 000 to 110 | correct = 1 |
 | the cell as drawn | correct = 1 | correct = 1 |
+
+The fresh review of section 7.1 also ran the walk deck with the row's 20 mismatch samples. Every sample printed
+correct = 0 for both wrong circuits and correct = 1 for the cell as drawn.
 
 The open pull-down is the case that the walk is for. From 000 the carry node is high, and at 110
 nothing pulls it down, so CO stays at 0 V and S rises to VDD. Counting order reaches 110 only from
