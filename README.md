@@ -446,7 +446,7 @@ against a truth table written out in the test.
 ### 7.2 Results
 
 All four central cells pass their rows at 20 of 20 samples. Table 9 gives the rows as the check
-stage of .ci/run on a fresh clone of this release printed them.
+stage of .ci/run on a fresh clone of commit a3cab99 wrote them in report.json.
 
 | Row | Changes | Samples correct | Mean | Limit |
 |---|---|---|---|---|
@@ -455,8 +455,9 @@ stage of .ci/run on a fresh clone of this release printed them.
 | yield_vc_fa_mirror_ts | 56 | 20 of 20 | 1 | at least 0.99 |
 | yield_vc_ha_x1 | 12 | 20 of 20 | 1 | at least 0.99 |
 
-`signoff` runs the four rows, 80 runs in all, in its spec check, which took SPEC_SECONDS s of that stage
-beside its other checks on eight cores. Twenty of 20 shows no more than about 86 % yield at 95 %
+`signoff` runs the four rows, 80 runs in all, in its spec check. In that .ci/run the spec check
+took 80 s, beside the other checks of the same `signoff run` on eight cores, and the whole check
+stage took 163 s. Twenty of 20 shows no more than about 86 % yield at 95 %
 confidence, so these rows screen, and the 99 % figure waits for the 500-sample run of
 `make mc-full` (pending row study:yield_500).
 
