@@ -177,6 +177,12 @@ def test_netlist_of_another_port_order_fails(tmp_path):
         run(tmp_path, deck("vc_ha_x1"), [netlist])
 
 
+def test_deck_without_the_cell_fails(tmp_path):
+    text = re.sub(r"^Xdut .*\n", "", deck("vc_ha_x1"), flags=re.M)
+    with pytest.raises(YieldBenchError, match="the deck holds 0 Xdut lines, not one"):
+        run(tmp_path, text, [ROOT / "build" / "extracted" / "vc_ha_x1.spice"])
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(YieldBenchError, match="ngspice failed"):
         run(tmp_path, deck("vc_ha_x1"), [tmp_path / "absent.spice"])
