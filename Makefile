@@ -48,15 +48,15 @@ $(STAMP): pyproject.toml
 # ----------------------------------------------------------------------------
 
 build/cdl/%.cdl: xschem/%.sch xschem/%.sym $(STAMP)
-	$(VPY) -m vela_carry.netlist $* $@
+	$(VPY) -m vela_carry.views.netlist $* $@
 
 build/gds/%.gds: layout/%.py $(wildcard src/vela_carry/layout/*.py) src/vela_carry/kit.py spec/vela_carry.toml $(STAMP)
 	@mkdir -p $(@D)
 	$(VPY) layout/$*.py $@
 
-build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl src/vela_carry/lef.py src/vela_carry/kit.py
+build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl src/vela_carry/views/lef.py src/vela_carry/kit.py
 	@mkdir -p $(@D)
-	$(VPY) -m vela_carry.lef $* build/gds/$*.gds build/cdl/$*.cdl $@
+	$(VPY) -m vela_carry.views.lef $* build/gds/$*.gds build/cdl/$*.cdl $@
 
 # ----------------------------------------------------------------------------
 # Models
@@ -66,33 +66,33 @@ build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
 	signoff extract signoff/vela_carry.toml $*
 
 # One run writes every corner, so that its workers share the cores
-$(LIB) &: $(EXTRACTED) $(LEF) src/vela_carry/characterise.py src/vela_carry/ngspice.py \
+$(LIB) &: $(EXTRACTED) $(LEF) src/vela_carry/models/characterise.py src/vela_carry/ngspice.py \
           src/vela_carry/logic.py src/vela_carry/templates/liberty.lib.j2 spec/vela_carry.toml
-	$(VPY) -m vela_carry.characterise --workers $(WORKERS) --out build/lib $(CELLS)
+	$(VPY) -m vela_carry.models.characterise --workers $(WORKERS) --out build/lib $(CELLS)
 
-$(VERILOG) &: $(TYPICAL) src/vela_carry/verilog.py src/vela_carry/liberty.py
-	$(VPY) -m vela_carry.verilog $(TYPICAL) $(CELLS) --out build/verilog
+$(VERILOG) &: $(TYPICAL) src/vela_carry/models/verilog.py src/vela_carry/liberty.py
+	$(VPY) -m vela_carry.models.verilog $(TYPICAL) $(CELLS) --out build/verilog
 
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 
-build/benches/yield_%.sp: build/cdl/%.cdl src/vela_carry/yield_bench.py src/vela_carry/sequence.py \
-                          src/vela_carry/templates/yield.sp.j2 src/vela_carry/characterise.py \
-                          src/vela_carry/logic.py src/vela_carry/cdl.py src/vela_carry/spec.py \
+build/benches/yield_%.sp: build/cdl/%.cdl src/vela_carry/studies/yield_bench.py src/vela_carry/studies/sequence.py \
+                          src/vela_carry/templates/yield.sp.j2 src/vela_carry/models/characterise.py \
+                          src/vela_carry/logic.py src/vela_carry/views/cdl.py src/vela_carry/spec.py \
                           src/vela_carry/kit.py spec/vela_carry.toml $(STAMP)
-	$(VPY) -m vela_carry.yield_bench $* --out build/benches
+	$(VPY) -m vela_carry.studies.yield_bench $* --out build/benches
 
 # ----------------------------------------------------------------------------
 # Reports
 # ----------------------------------------------------------------------------
 
 area: $(LEF)
-	$(VPY) -m vela_carry.area $(CELLS)
+	$(VPY) -m vela_carry.views.area $(CELLS)
 
 # Runs after area, since both map the kit equivalents into one folder
 compare: $(TYPICAL) area
-	$(VPY) -m vela_carry.compare
+	$(VPY) -m vela_carry.models.compare
 
 views: $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES)
 	cp $(CDL) cdl/

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from vela_carry import area, netlist
+from vela_carry.views import area, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 

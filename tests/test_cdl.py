@@ -8,8 +8,9 @@ import tomllib
 
 import pytest
 
-from vela_carry import cdl, spec
-from vela_carry.cdl import CdlError
+from vela_carry import spec
+from vela_carry.views import cdl
+from vela_carry.views.cdl import CdlError
 
 ROOT       = spec.ROOT
 CELL       = "vc_maj3_x1"

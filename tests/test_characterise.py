@@ -7,8 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vela_carry import characterise, liberty, spec
-from vela_carry.characterise import (CharacteriseError, Edge, Job, Point, Worker,
+from vela_carry import liberty, spec
+from vela_carry.models import characterise
+from vela_carry.models.characterise import (CharacteriseError, Edge, Job, Point, Worker,
                                      arcs, integral, internal_energy, last_crossing,
                                      plan, point_table, read_cell, read_ports)
 from vela_carry.ngspice import NgspiceError

@@ -4,8 +4,10 @@
 
 import pytest
 
-from vela_carry import compare, kit, kit_equivalent, liberty, spec
-from vela_carry.compare import CompareError, Stage, TimingPath
+from vela_carry import kit, liberty, spec
+from vela_carry.models import compare
+from vela_carry.views import kit_equivalent
+from vela_carry.models.compare import CompareError, Stage, TimingPath
 
 HEADER = """library (hand) {
   time_unit : "1ns";

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from vela_carry import kit_equivalent
-from vela_carry.kit_equivalent import KitEquivalentError, cells_area, map_cell, read_netlist
+from vela_carry.views import kit_equivalent
+from vela_carry.views.kit_equivalent import KitEquivalentError, cells_area, map_cell, read_netlist
 
 CELLS = ["vc_maj3_x1", "vc_ha_x1", "vc_fa_mirror_x1", "vc_xor3_x1"]
 

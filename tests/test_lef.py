@@ -11,8 +11,9 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from vela_carry import kit, lef, spec
-from vela_carry.lef import LefError
+from vela_carry import kit, spec
+from vela_carry.views import lef
+from vela_carry.views.lef import LefError
 
 ROOT       = spec.ROOT
 CELL       = "vc_maj3_x1"
@@ -175,17 +176,17 @@ def test_rect_moved_to_other_pin_fails(tmp_path):
 def test_check_command(tmp_path):
     gds = built_gds(CELL)
     written = tmp_path / f"{CELL}.lef"
-    made = subprocess.run([sys.executable, "-m", "vela_carry.lef", CELL, str(gds), str(committed_cdl()),
+    made = subprocess.run([sys.executable, "-m", "vela_carry.views.lef", CELL, str(gds), str(committed_cdl()),
                            str(written)], env=command_env(), capture_output=True, text=True)
     assert made.returncode == 0, made.stderr
     assert written.is_file()
 
-    passed = subprocess.run([sys.executable, "-m", "vela_carry.lef", "check", CELL, str(gds), str(written)],
+    passed = subprocess.run([sys.executable, "-m", "vela_carry.views.lef", "check", CELL, str(gds), str(written)],
                             env=command_env(), capture_output=True, text=True)
     assert passed.returncode == 0, passed.stdout + passed.stderr
 
     broken = write(tmp_path, "broken.lef", without_obstructions(written.read_text()))
-    failed = subprocess.run([sys.executable, "-m", "vela_carry.lef", "check", CELL, str(gds), str(broken)],
+    failed = subprocess.run([sys.executable, "-m", "vela_carry.views.lef", "check", CELL, str(gds), str(broken)],
                             env=command_env(), capture_output=True, text=True)
     assert failed.returncode == 1
     assert "is under no PIN or OBS rect" in failed.stdout

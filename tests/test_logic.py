@@ -8,7 +8,7 @@ import subprocess
 import pytest
 
 from vela_carry import logic
-from vela_carry.characterise import FUNCTIONS
+from vela_carry.functions import OWN as FUNCTIONS
 from vela_carry.logic import ExpressionError, evaluate, parse, pins, verilog
 
 # ----------------------------------------------------------------------------

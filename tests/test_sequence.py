@@ -6,8 +6,8 @@ import itertools
 
 import pytest
 
-from vela_carry import sequence
-from vela_carry.sequence import SequenceError
+from vela_carry.studies import sequence
+from vela_carry.studies.sequence import SequenceError
 
 
 def changes(walk):

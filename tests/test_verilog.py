@@ -11,8 +11,9 @@ from functools import lru_cache
 import pytest
 
 from test_logic import TRUTH
-from vela_carry import liberty, logic, spec, verilog
-from vela_carry.verilog import VerilogError
+from vela_carry import liberty, logic, spec
+from vela_carry.models import verilog
+from vela_carry.models.verilog import VerilogError
 
 ROOT     = spec.ROOT
 LIBERTY  = ROOT / "lib" / "vela_carry_typ_1p20V_25C.lib"

@@ -9,8 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from vela_carry import kit, sequence, spec, yield_bench
-from vela_carry.yield_bench import YieldBenchError
+from vela_carry import kit, spec
+from vela_carry.studies import sequence, yield_bench
+from vela_carry.studies.yield_bench import YieldBenchError
 
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases"

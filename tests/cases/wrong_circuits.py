@@ -6,7 +6,8 @@ import re
 import sys
 from pathlib import Path
 
-from vela_carry import sequence, spec, yield_bench
+from vela_carry import spec
+from vela_carry.studies import sequence, yield_bench
 
 CELL    = "vc_fa_mirror_x1"
 HEADER  = re.compile(rf"^\.subckt {CELL} A B CI S CO VDD VSS$", re.M)

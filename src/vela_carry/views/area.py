@@ -5,10 +5,11 @@
 import sys
 from pathlib import Path
 
-from vela_carry import kit, kit_equivalent
-from vela_carry.kit_equivalent import KitEquivalentError
+from vela_carry import kit
+from vela_carry.views import kit_equivalent
+from vela_carry.views.kit_equivalent import KitEquivalentError
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[3]
 
 
 class AreaError(Exception):
@@ -45,7 +46,7 @@ def render(table):
 
 def main(cells):
     if not cells:
-        raise SystemExit("usage: python -m vela_carry.area CELL [CELL ...]")
+        raise SystemExit("usage: python -m vela_carry.views.area CELL [CELL ...]")
     try:
         text = render(rows(cells))
     except (AreaError, KitEquivalentError, kit.KitError) as error:

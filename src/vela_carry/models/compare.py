@@ -10,12 +10,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from vela_carry import kit, kit_equivalent, liberty, spec
-from vela_carry.kit_equivalent import KitEquivalentError
+from vela_carry import kit, liberty, spec
+from vela_carry.views import kit_equivalent
+from vela_carry.views.kit_equivalent import KitEquivalentError
 from vela_carry.liberty import LibertyError
 from vela_carry.spec import SpecError
 
-ROOT        = Path(__file__).resolve().parents[2]
+ROOT        = Path(__file__).resolve().parents[3]
 CELLS       = ("vc_maj3_x1", "vc_ha_x1", "vc_fa_mirror_x1", "vc_fa_mirror_ts")
 CORNER      = "typ_1p20V_25C"
 OWN_LIBERTY = ROOT / "build" / "lib" / f"vela_carry_{CORNER}.lib"

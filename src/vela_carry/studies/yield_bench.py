@@ -11,8 +11,10 @@ from pathlib import Path
 
 import jinja2
 
-from vela_carry import cdl, kit, logic, sequence, spec as spec_module
-from vela_carry.characterise import FUNCTIONS, CharacteriseError, read_ports
+from vela_carry import functions, kit, logic, spec as spec_module
+from vela_carry.studies import sequence
+from vela_carry.views import cdl
+from vela_carry.models.characterise import CharacteriseError, read_ports
 from vela_carry.ngspice import prepare_folder
 
 TEMPLATE  = "yield.sp.j2"
@@ -36,14 +38,16 @@ class Pins:
 # ----------------------------------------------------------------------------
 
 def cell_pins(cdl_path, cell):
-    if cell not in FUNCTIONS:
-        raise YieldBenchError(f"{cell} has no function in the characteriser's table")
+    try:
+        outputs_of = functions.of(cell)
+    except functions.FunctionError as error:
+        raise YieldBenchError(str(error)) from None
     subckt = cdl.read_subckt(cdl_path, cell)
     inputs = tuple(pin for pin in subckt.pins if subckt.directions.get(pin) == "I")
     outputs = tuple(pin for pin in subckt.pins if subckt.directions.get(pin) == "O")
-    if set(outputs) != set(FUNCTIONS[cell]):
+    if set(outputs) != set(outputs_of):
         raise YieldBenchError(f"{cdl_path}: outputs {', '.join(outputs) or 'none'} of {cell} are not "
-                              f"the outputs {', '.join(FUNCTIONS[cell])} of its function")
+                              f"the outputs {', '.join(outputs_of)} of its function")
     for supply in SUPPLIES:
         if supply not in subckt.pins:
             raise YieldBenchError(f"{cdl_path}: {cell} has no {supply} pin")
@@ -100,7 +104,7 @@ def step_expression(previous, levels, band):
 
 def render(cell, pins, walk, settings, command, name=None):
     """Deck text of one cell driven through the given walk"""
-    functions = {output: logic.parse(text) for output, text in FUNCTIONS[cell].items()}
+    parsed = {output: logic.parse(text) for output, text in functions.of(cell).items()}
     for vector in walk:
         sequence.levels(vector, pins.inputs)
     step_ns = settings.step_ns
@@ -133,7 +137,7 @@ def render(cell, pins, walk, settings, command, name=None):
     width = len(str(len(walk) - 1))
     for number, vector in enumerate(walk):
         label = f"{number:0{width}d}"
-        values = logic_values(functions, sequence.levels(vector, pins.inputs))
+        values = logic_values(parsed, sequence.levels(vector, pins.inputs))
         levels = [{"name": f"{node(pin)}_{label}", "node": node(pin)} for pin in pins.outputs]
         flag = f"right_{label}"
         expression = step_expression(previous, [(level["name"], values[pin])
@@ -143,7 +147,7 @@ def render(cell, pins, walk, settings, command, name=None):
         previous = flag
 
     environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+        loader=jinja2.FileSystemLoader(Path(__file__).parents[1] / "templates"),
         undefined=jinja2.StrictUndefined, keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
     environment.filters["number"] = lambda value: f"{value:g}"
     template = environment.get_template(TEMPLATE)
@@ -165,8 +169,8 @@ def render(cell, pins, walk, settings, command, name=None):
         stop_ns=len(walk) * step_ns + settings.print_step_ns)
 
 
-def logic_values(functions, levels):
-    return {output: logic.evaluate(function, levels) for output, function in functions.items()}
+def logic_values(parsed, levels):
+    return {output: logic.evaluate(function, levels) for output, function in parsed.items()}
 
 
 # ----------------------------------------------------------------------------
@@ -289,7 +293,7 @@ def write(cell, out, cdl_folder="build/cdl", spec_path=None, kit_paths=None):
         kit_pins(kit_paths, name)
     pins = cell_pins(Path(cdl_folder) / f"{cell}.cdl", cell)
     walk = sequence.walk(len(pins.inputs))
-    text = render(cell, pins, walk, chosen, f"python -m vela_carry.yield_bench {cell}")
+    text = render(cell, pins, walk, chosen, f"python -m vela_carry.studies.yield_bench {cell}")
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"yield_{cell}.sp"

@@ -371,11 +371,11 @@ def main(arguments):
     if len(arguments) == 4 and arguments[0] == "check":
         check(*arguments[1:])
     if len(arguments) != 4:
-        raise SystemExit("usage: python -m vela_carry.lef CELL GDS CDL OUT\n"
-                         "       python -m vela_carry.lef check CELL GDS LEF")
+        raise SystemExit("usage: python -m vela_carry.views.lef CELL GDS CDL OUT\n"
+                         "       python -m vela_carry.views.lef check CELL GDS LEF")
     cell_name, gds_path, cdl_path, out_path = arguments
     cell, scale = abstract(gds_path, cdl_path, cell_name)
-    command = f"python -m vela_carry.lef {cell_name} build/gds/{cell_name}.gds cdl/{cell_name}.cdl"
+    command = f"python -m vela_carry.views.lef {cell_name} build/gds/{cell_name}.gds cdl/{cell_name}.cdl"
     Path(out_path).write_text(render(cell, scale, command))
 
 

@@ -15,21 +15,13 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from vela_carry import kit, logic, spec as spec_module
+from vela_carry import functions, kit, logic, spec as spec_module
 from vela_carry.ngspice import NgspiceError, Session
 
-ROOT      = Path(__file__).resolve().parents[2]
+ROOT      = Path(__file__).resolve().parents[3]
 TEMPLATE  = "liberty.lib.j2"
 LIBRARY   = "vela_carry"
 SUPPLIES  = ("VDD", "VSS")
-
-# Cell functions of the plan's cell table, in Liberty syntax
-FUNCTIONS = {
-    "vc_maj3_x1":      {"X": "(A&B)|(A&C)|(B&C)"},
-    "vc_fa_mirror_x1": {"S": "A^B^CI", "CO": "(A&B)|(A&CI)|(B&CI)"},
-    "vc_fa_mirror_ts": {"S": "A^B^CI", "CO": "(A&B)|(A&CI)|(B&CI)"},
-    "vc_ha_x1":        {"S": "A^B", "CO": "A&B"},
-}
 
 # Transient settings
 START_NS         = 0.05             # first input edge
@@ -83,20 +75,21 @@ def read_ports(netlist, name):
 
 
 def read_cell(name, netlist, lef):
-    if name not in FUNCTIONS:
-        raise CharacteriseError(f"{name} has no function in the characteriser's table")
+    try:
+        texts = functions.of(name)
+    except functions.FunctionError as error:
+        raise CharacteriseError(str(error)) from None
     ports = read_ports(netlist, name)
-    texts = FUNCTIONS[name]
-    functions = {output: logic.parse(text) for output, text in texts.items()}
-    outputs = tuple(output for output in ports if output in functions)
-    inputs = tuple(port for port in ports if port not in functions and port not in SUPPLIES)
+    parsed = {output: logic.parse(text) for output, text in texts.items()}
+    outputs = tuple(output for output in ports if output in parsed)
+    inputs = tuple(port for port in ports if port not in parsed and port not in SUPPLIES)
     for supply in SUPPLIES:
         if supply not in ports:
             raise CharacteriseError(f"{netlist}: {name} has no {supply} port")
-    if set(outputs) != set(functions):
-        missing = ", ".join(sorted(set(functions) - set(outputs)))
+    if set(outputs) != set(parsed):
+        missing = ", ".join(sorted(set(parsed) - set(outputs)))
         raise CharacteriseError(f"{netlist}: {name} has no output port {missing}")
-    for output, node in functions.items():
+    for output, node in parsed.items():
         unknown = logic.pins(node) - set(inputs)
         if unknown:
             raise CharacteriseError(f"function of {name}/{output} names {', '.join(sorted(unknown))}, "
@@ -112,7 +105,7 @@ def read_cell(name, netlist, lef):
     devices = len(re.findall(r"^\s*[xm]\S*\s.*\bsg13_\w+", Path(netlist).read_text(), re.I | re.M))
     if devices == 0:
         raise CharacteriseError(f"{netlist}: {name} holds no sg13 device")
-    return Cell(name, Path(netlist).resolve(), ports, inputs, outputs, functions,
+    return Cell(name, Path(netlist).resolve(), ports, inputs, outputs, parsed,
                 round(macro.width * macro.height, 6), dict(texts), devices)
 
 
@@ -554,7 +547,7 @@ def cell_entry(cell, corner, grid, results, leakage):
 
 def render(corner, grid, entries, command):
     environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+        loader=jinja2.FileSystemLoader(Path(__file__).parents[1] / "templates"),
         undefined=jinja2.StrictUndefined, keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
     environment.filters["number"] = lambda value: f"{value:.6g}"
     environment.filters["row"] = lambda values: ", ".join(f"{value:.6g}" for value in values)
@@ -639,7 +632,7 @@ def characterise(cell_names, corner_names, out, workers, root=ROOT, spec_path=No
     # Libraries
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    command = "python -m vela_carry.characterise"
+    command = "python -m vela_carry.models.characterise"
     written = []
     for corner in corners.values():
         entries = []
@@ -663,7 +656,7 @@ def characterise(cell_names, corner_names, out, workers, root=ROOT, spec_path=No
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m vela_carry.characterise")
+    parser = argparse.ArgumentParser(prog="python -m vela_carry.models.characterise")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--corner", action="append", dest="corners")
     parser.add_argument("--workers", type=int, default=os.cpu_count())

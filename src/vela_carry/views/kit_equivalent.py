@@ -16,7 +16,7 @@ from pathlib import Path
 from vela_carry import kit
 from vela_carry.liberty import LibertyError, read as read_liberty
 
-ROOT      = Path(__file__).resolve().parents[2]
+ROOT      = Path(__file__).resolve().parents[3]
 VERILOG   = ROOT / "synth" / "kit_equivalent.v"
 RECIPE    = ROOT / "synth" / "kit_equivalent.tcl"
 BUILD     = ROOT / "build" / "kit_equivalent"
@@ -145,7 +145,7 @@ def map_cell(name, liberty=None, build=None):
 # ----------------------------------------------------------------------------
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m vela_carry.kit_equivalent",
+    parser = argparse.ArgumentParser(prog="python -m vela_carry.views.kit_equivalent",
                                      description="Map cell functions onto sg13g2_stdcell with Yosys.")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     options = parser.parse_args(arguments)

@@ -258,14 +258,14 @@ Each view is made from the one before it. Table 4 lists them.
 | View | Path | Made by | Committed |
 |---|---|---|---|
 | Schematic and symbol | xschem/CELL.sch, xschem/CELL.sym | drawn in xschem | yes |
-| CDL | cdl/CELL.cdl | `python -m vela_carry.netlist`, xschem in batch with `set lvs_netlist 1` | yes |
+| CDL | cdl/CELL.cdl | `python -m vela_carry.views.netlist`, xschem in batch with `set lvs_netlist 1` | yes |
 | Layout script | layout/CELL.py | written on the layout library src/vela_carry/layout | yes |
 | GDS | build/gds/CELL.gds | the layout script | no |
-| LEF | lef/CELL.lef | `python -m vela_carry.lef` from the GDS and CDL | yes |
+| LEF | lef/CELL.lef | `python -m vela_carry.views.lef` from the GDS and CDL | yes |
 | Extracted netlist | build/extracted/CELL.spice | `signoff extract signoff/vela_carry.toml CELL` | no |
-| Liberty | lib/vela_carry_CORNER.lib | `python -m vela_carry.characterise`, ngspice on the extracted netlists | yes |
-| Verilog | verilog/CELL.v | `python -m vela_carry.verilog` from the typical Liberty | yes |
-| Yield bench | benches/yield_CELL.sp | `python -m vela_carry.yield_bench` from the CDL's pins and the walk | yes |
+| Liberty | lib/vela_carry_CORNER.lib | `python -m vela_carry.models.characterise`, ngspice on the extracted netlists | yes |
+| Verilog | verilog/CELL.v | `python -m vela_carry.models.verilog` from the typical Liberty | yes |
+| Yield bench | benches/yield_CELL.sp | `python -m vela_carry.studies.yield_bench` from the CDL's pins and the walk | yes |
 
 Without lvs_netlist xschem writes the subcircuit header as a comment, so the CDL would hold no
 subcircuit. tests/test_cdl.py holds each CDL to a real `.subckt` line in the symbol's pin order.
@@ -280,7 +280,7 @@ under a PIN or OBS rectangle.
 
 ### 6.1 Characterisation
 
-src/vela_carry/characterise.py writes one NLDM Liberty for each locked corner,
+src/vela_carry/models/characterise.py writes one NLDM Liberty for each locked corner,
 lib/vela_carry_typ_1p20V_25C.lib, lib/vela_carry_slow_1p08V_125C.lib and
 lib/vela_carry_fast_1p32V_m40C.lib, through the jinja2 template
 src/vela_carry/templates/liberty.lib.j2. Its ngspice runs use the kit's models at the corner and
@@ -331,7 +331,7 @@ and to do for each cell and corner.
 
 ### 6.2 Verilog
 
-src/vela_carry/verilog.py reads the typical Liberty and writes verilog/CELL.v. Each output is a
+src/vela_carry/models/verilog.py reads the typical Liberty and writes verilog/CELL.v. Each output is a
 continuous assignment of its Liberty function, and the specify block holds one path for each
 timing group, under the group's sdf_cond text and with the polarity of its sense. The condition
 is written as the sdf_cond, since a simulator that annotates SDF matches each COND against it as
@@ -357,7 +357,7 @@ holds them there.
 
 Table 6 gives each cell at the typical corner, at the nominal slew of 96.6 ps and a load of four
 sg13g2_inv_1 inputs (11.47 fF), beside its kit equivalent of Table 2. `make` prints it through
-src/vela_carry/compare.py, and the figures are those that it printed in the build stage of
+src/vela_carry/models/compare.py, and the figures are those that it printed in the build stage of
 .ci/run on a fresh clone of this release. OpenSTA times the worst arc to each output, on a netlist
 of one instance for the cell and on the Yosys mapping for the kit equivalent. The cell's energy is the largest rise plus fall internal energy of one input edge
 pair, summed over its outputs. The kit equivalent's energy is the sum along the stages of its
@@ -403,7 +403,7 @@ workers over the transients. The whole of that .ci/run took 8.5 minutes.
 
 The locked specification holds each cell to a yield of 0.99 at the slow corner, screened by a
 row of 20 mismatch samples on the bench yield_CELL. benches/yield_CELL.sp is that bench, written by
-`python -m vela_carry.yield_bench CELL` from the template src/vela_carry/templates/yield.sp.j2.
+`python -m vela_carry.studies.yield_bench CELL` from the template src/vela_carry/templates/yield.sp.j2.
 `signoff` runs it on the extracted cell at slow_1p08V_125C with its own seeds and the kit's
 mismatch sections, and the row takes the mean of the 20 values of `correct`. Table 8 gives what the
 deck holds.
@@ -417,7 +417,7 @@ deck holds.
 | check | every output within 10 % of VDD of its right rail at the end of every step |
 | figure | `correct = 1` when every check holds, else `correct = 0` |
 
-src/vela_carry/sequence.py finds the walk as an Euler circuit of the complete directed graph on
+src/vela_carry/studies/sequence.py finds the walk as an Euler circuit of the complete directed graph on
 the vectors, by Hierholzer's method with each vertex's successors taken in ascending order, and
 refuses any walk that misses an ordered change or makes one twice. Counting order from 000 to 111
 is refused by the same check. `signoff` supplies the sg13g2_inv_1 of the drivers and loads from
