@@ -27,11 +27,14 @@ LIB       := $(CORNERS:%=build/lib/vela_carry_%.lib)
 VERILOG   := $(CELLS:%=build/verilog/%.v)
 BENCHES   := $(CELLS:%=build/benches/yield_%.sp)
 TYPICAL   := build/lib/vela_carry_$(firstword $(CORNERS)).lib
+EDGE      := signoff/input_edge.toml
+KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1
+REFERENCE := build/reference/kit_reference_typ_1p20V_25C.lib build/reference/kit_reference_slow_1p08V_125C.lib
 
-.PHONY: all views check test signoff area compare clean
+.PHONY: all views check test signoff reference-check area compare edge clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(CDL) $(LEF) area $(LIB) $(VERILOG) $(BENCHES) compare
+all: $(GDS) $(CDL) $(LEF) area $(LIB) $(VERILOG) $(BENCHES) $(REFERENCE) compare
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -65,10 +68,30 @@ build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl src/vela_carry/views/lef.py src
 build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
 	signoff extract signoff/vela_carry.toml $*
 
+build/kit/extracted/%.spice:
+	signoff extract signoff/vela_carry.toml $* --to build/kit/extracted --out build/kit/extract_log/$*
+
+# The stored edge is remade only on demand, since its run is the one that the
+# Liberty and the sign-off configurations name
+edge: build/kit/extracted/sg13g2_buf_1.spice
+	$(VPY) -m vela_carry.models.buffer_edge --workers 2
+
+CHARACTERISER := src/vela_carry/models/characterise.py src/vela_carry/models/edge.py \
+                 src/vela_carry/ngspice.py src/vela_carry/logic.py src/vela_carry/functions.py \
+                 src/vela_carry/templates/liberty.lib.j2 spec/vela_carry.toml $(EDGE)
+
 # One run writes every corner, so that its workers share the cores
-$(LIB) &: $(EXTRACTED) $(LEF) src/vela_carry/models/characterise.py src/vela_carry/ngspice.py \
-          src/vela_carry/logic.py src/vela_carry/templates/liberty.lib.j2 spec/vela_carry.toml
+$(LIB) &: $(EXTRACTED) $(LEF) $(CHARACTERISER)
 	$(VPY) -m vela_carry.models.characterise --workers $(WORKERS) --out build/lib $(CELLS)
+
+# Kit cells characterised by the same code, for signoff's reference check.
+# sg13g2_nand2_1 stays out of the slow library, listed in signoff/pending.
+REFERENCE_CELLS_typ_1p20V_25C   := sg13g2_inv_1 sg13g2_nand2_1
+REFERENCE_CELLS_slow_1p08V_125C := sg13g2_inv_1
+
+build/reference/kit_reference_%.lib: $(KIT_CELLS:%=build/kit/extracted/%.spice) $(CHARACTERISER)
+	$(VPY) -m vela_carry.models.characterise --workers $(WORKERS) --out build/reference \
+	    --library kit_reference --extracted build/kit/extracted --corner $* $(REFERENCE_CELLS_$*)
 
 $(VERILOG) &: $(TYPICAL) src/vela_carry/models/verilog.py src/vela_carry/liberty.py
 	$(VPY) -m vela_carry.models.verilog $(TYPICAL) $(CELLS) --out build/verilog
@@ -106,13 +129,16 @@ views: $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES)
 # Checks
 # ----------------------------------------------------------------------------
 
-check: test signoff
+check: test signoff reference-check
 
-test: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES)
+test: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES) $(REFERENCE) build/kit/extracted/sg13g2_buf_1.spice
 	time $(VPY) -m pytest
 
 signoff: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES)
 	time signoff run signoff/vela_carry.toml
+
+reference-check: $(REFERENCE)
+	time signoff run signoff/kit_reference.toml
 
 clean:
 	rm -rf build

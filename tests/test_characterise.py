@@ -2,6 +2,7 @@
 # test_characterise.py    Tests of the ngspice characteriser
 # ============================================================================
 
+import itertools
 from pathlib import Path
 
 import numpy as np
@@ -9,10 +10,11 @@ import pytest
 
 from vela_carry import liberty, spec
 from vela_carry.models import characterise
-from vela_carry.models.characterise import (CharacteriseError, Edge, Job, Point, Worker,
-                                     arcs, integral, internal_energy, last_crossing,
-                                     plan, point_table, read_cell, read_ports)
-from vela_carry.ngspice import NgspiceError
+from vela_carry.models.characterise import (CharacteriseError, Edge, Job, Leakage, Point, Result, Worker,
+                                            arcs, integral, internal_energy, last_crossing, pin_capacitance,
+                                            plan, point_table, quiet_capacitance, read_cell, read_ports,
+                                            state_leakage)
+from vela_carry.ngspice import NgspiceError, Session
 
 from test_ngspice import run_in_child
 
@@ -21,10 +23,16 @@ SPEC   = spec.load()
 GRID   = SPEC.characterisation
 TYP    = SPEC.corner("typ_1p20V_25C")
 CELLS  = ("vc_maj3_x1", "vc_ha_x1", "vc_fa_mirror_x1", "vc_fa_mirror_ts")
+SHAPE  = characterise.input_shape(GRID.input_waveform, GRID)
+RAMP   = characterise.input_shape("ramp", GRID)
 
 
 def extracted(name):
     return ROOT / "build" / "extracted" / f"{name}.spice"
+
+
+def kit_extracted(name):
+    return ROOT / "build" / "kit" / "extracted" / f"{name}.spice"
 
 
 def abstract(name):
@@ -166,32 +174,96 @@ def test_integral_interpolates_its_ends():
     assert integral(time, wave, 0.5, 1.5) == pytest.approx(1.75)
 
 
-def test_internal_energy_subtracts_leakage_and_charged_loads():
+def test_internal_energy_takes_the_mean_of_both_supplies():
     point = Point(0.1, 0.02, None, None, 2e-9)
-    edge = Edge(True, raised={"X": 1.2, "Y": 0.0}, energy=100e-15)
-    # 100 fJ less 1 nW for 2 ns less one load of 20 fF charged to 1.2 V
-    expected = 100e-15 - 1e-9 * 2e-9 - 20e-15 * 1.44
+    edge = Edge(True, moved={"X": 1.2, "Y": 0.0}, supply_energy=100e-15, ground_energy=40e-15)
+    # Mean of 100 and 40 fJ, less 1 nW for 2 ns, less half of 20 fF swung by 1.2 V from 1.2 V
+    expected = 70e-15 - 1e-9 * 2e-9 - 20e-15 * 1.2 * 1.2 / 2
     assert internal_energy(point, edge, TYP, 1e-9, 2e-9) == pytest.approx(expected)
-    edge = Edge(False, raised={"X": 0.0, "Y": 1.2}, energy=100e-15)
+
+    # A falling load takes the same half, from the other supply
+    edge = Edge(False, moved={"X": 0.0, "Y": 1.2}, supply_energy=40e-15, ground_energy=100e-15)
     assert internal_energy(point, edge, TYP, 1e-9, 2e-9) == pytest.approx(expected)
 
 
-def test_internal_energy_takes_the_rise_of_a_load_short_of_its_rail():
+def test_internal_energy_takes_the_swing_of_a_load_short_of_its_rail():
     point = Point(0.1, 0.3, None, None, 2e-9)
-    edge = Edge(True, raised={"X": 1.18}, energy=500e-15)
-    # 300 fF raised by 1.18 V from a 1.2 V supply, not the whole CV^2
-    assert internal_energy(point, edge, TYP, 0.0, 2e-9) == pytest.approx(500e-15 - 300e-15 * 1.2 * 1.18)
+    edge = Edge(True, moved={"X": 1.18}, supply_energy=500e-15, ground_energy=100e-15)
+    # 300 fF swung by 1.18 V from a 1.2 V supply, not the whole CV^2
+    expected = 300e-15 - 300e-15 * 1.2 * 1.18 / 2
+    assert internal_energy(point, edge, TYP, 0.0, 2e-9) == pytest.approx(expected)
 
 
-def test_raised_counts_from_the_start_up_to_vdd():
+def test_swing_counts_towards_the_new_rail():
     time = np.arange(6.0)
     # Dips below its start, then rises past VDD
     wave = np.array([0.1, -0.1, 0.6, 1.1, 1.3, 1.2])
-    assert characterise.raised(time, wave, 0.0, 5.0, 1.2) == pytest.approx(1.1)
+    assert characterise.swing(time, wave, 0.0, 5.0, 1.2, True) == pytest.approx(1.1)
     # From 2.5 (0.85 V) to a window end short of the rail
-    assert characterise.raised(time, wave, 2.5, 3.0, 1.2) == pytest.approx(0.25)
-    # A falling load raises nothing
-    assert characterise.raised(time, wave[::-1], 0.0, 5.0, 1.2) == 0.0
+    assert characterise.swing(time, wave, 2.5, 3.0, 1.2, True) == pytest.approx(0.25)
+    # A falling load swings nothing upwards
+    assert characterise.swing(time, wave[::-1], 0.0, 5.0, 1.2, True) == 0.0
+
+    # The falling load counts down to zero, not to its dip below it
+    assert characterise.swing(time, wave[::-1], 0.0, 5.0, 1.2, False) == pytest.approx(1.2)
+    assert characterise.swing(time, wave[::-1], 2.5, 3.0, 1.2, False) == pytest.approx(0.25)
+    assert characterise.swing(time, wave, 0.0, 5.0, 1.2, False) == pytest.approx(0.1)
+
+
+def test_state_leakage_is_the_mean_of_both_supplies_over_both_states():
+    majority = cell("vc_maj3_x1")
+    leakage = {state: Leakage(total=0.0, supply=0.0) for state in itertools.product((0, 1), repeat=3)}
+    leakage[(0, 1, 0)] = Leakage(total=30e-12, supply=10e-12)
+    leakage[(1, 1, 0)] = Leakage(total=70e-12, supply=50e-12)
+    # A moves from 0 to 1 with B high and C low: (10 + 30 + 50 + 70) / 4 pW
+    assert state_leakage(majority, leakage, (("B", 1), ("C", 0)), "A") == pytest.approx(40e-12)
+
+
+# ----------------------------------------------------------------------------
+# Pin capacitance
+# ----------------------------------------------------------------------------
+
+def charge_result(pin, side, moving, nominal_ff, others_ff=()):
+    """A result whose rise and fall take nominal_ff at the nominal point and others_ff elsewhere"""
+    vdd = TYP.vdd
+    points = [Point(GRID.nominal_slew_ns, GRID.nominal_load_pf,
+                    Edge(True, input_charge=nominal_ff * 1e-15 * vdd),
+                    Edge(False, input_charge=-nominal_ff * 1e-15 * vdd), 1e-9)]
+    for index, value in enumerate(others_ff):
+        points.append(Point(GRID.slews_ns[index], GRID.loads_pf[-1],
+                            Edge(True, input_charge=value * 1e-15 * vdd),
+                            Edge(False, input_charge=-value * 1e-15 * vdd), 1e-9))
+    found = [characterise.Arc(pin, side, "X", "positive_unate")] if moving else []
+    job = Job("vc_maj3_x1", TYP.name, pin, side, tuple((point.slew, point.load) for point in points))
+    return Result(job, found, points, len(points), points[0])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_capacitance_takes_the_states_that_move_an_output(reverse):
+    results = [charge_result("A", (("B", 0), ("C", 1)), True, 2.0, (1.5, 2.5)),
+               charge_result("A", (("B", 1), ("C", 0)), True, 4.0, (3.0, 4.5)),
+               charge_result("A", (("B", 0), ("C", 0)), False, 1.0, (0.5,)),
+               charge_result("B", (("A", 0), ("C", 1)), True, 9.0)]
+    if reverse:
+        results.reverse()
+    entry = pin_capacitance(results, "A", TYP.vdd)
+
+    # Mean of 2 and 4 fF; the quiet 1 fF and pin B stay out
+    assert entry["capacitance"] == pytest.approx(0.003)
+    assert entry["rise_capacitance"] == pytest.approx(0.003)
+    assert entry["fall_capacitance"] == pytest.approx(0.003)
+
+    # Ranges over every grid point of the moving states
+    assert entry["rise_range"] == pytest.approx((0.0015, 0.0045))
+    assert entry["fall_range"] == pytest.approx((0.0015, 0.0045))
+    assert quiet_capacitance(results, "A", TYP.vdd) == pytest.approx(0.001)
+
+
+def test_pin_that_moves_no_output_has_no_capacitance():
+    results = [charge_result("A", (("B", 0), ("C", 0)), False, 1.0)]
+    with pytest.raises(CharacteriseError, match="input A moves no output"):
+        pin_capacitance(results, "A", TYP.vdd)
+    assert quiet_capacitance([charge_result("A", (("B", 0), ("C", 1)), True, 2.0)], "A", TYP.vdd) is None
 
 
 # ----------------------------------------------------------------------------
@@ -228,7 +300,7 @@ def test_load_just_past_the_grid_edge_fails():
 
 def nominal_run(folder, netlist):
     majority = read_cell("vc_maj3_x1", netlist, abstract("vc_maj3_x1"))
-    worker = Worker(folder, {majority.name: majority}, {TYP.name: TYP}, GRID)
+    worker = Worker(folder, {majority.name: majority}, {TYP.name: TYP}, GRID, SHAPE)
     job = Job("vc_maj3_x1", TYP.name, "A", (("B", 1), ("C", 0)),
               ((GRID.nominal_slew_ns, GRID.nominal_load_pf),))
     try:
@@ -330,7 +402,7 @@ def test_template_writes_a_readable_library():
 def sum_delay_with_carry_load(folder, carry_load_pf):
     """Delay of A rising to S falling in vc_ha_x1, B high, with its own load on CO"""
     half = read_cell("vc_ha_x1", extracted("vc_ha_x1"), abstract("vc_ha_x1"))
-    worker = Worker(folder, {half.name: half}, {TYP.name: TYP}, GRID)
+    worker = Worker(folder, {half.name: half}, {TYP.name: TYP}, GRID, SHAPE)
     worker.bench(half.name, TYP.name)
     session = worker.session
     characterise.set_level(session, "B", TYP.vdd)
@@ -349,3 +421,93 @@ def test_sum_of_the_half_adder_ignores_the_carry_load(tmp_path):
     heavy = run_in_child(sum_delay_with_carry_load, str(tmp_path / "heavy"), GRID.loads_pf[-1])
     # An output pin that drove a gate inside the cell moved S by more than four times
     assert heavy == pytest.approx(light, rel=0.05), (light, heavy)
+
+
+# ----------------------------------------------------------------------------
+# Kit cells
+# ----------------------------------------------------------------------------
+
+def kit_cell(name):
+    return read_cell(name, kit_extracted(name), characterise.abstract(name))
+
+
+def test_kit_cells_take_function_and_size_from_the_kit():
+    inverter = kit_cell("sg13g2_inv_1")
+    assert (inverter.inputs, inverter.outputs) == (("A",), ("Y",))
+    assert inverter.output_values({"A": 0}) == {"Y": True}
+    assert inverter.area == pytest.approx(1.44 * 3.78)
+    nand = kit_cell("sg13g2_nand2_1")
+    assert nand.output_values({"A": 1, "B": 1}) == {"Y": False}
+    assert nand.output_values({"A": 0, "B": 1}) == {"Y": True}
+
+
+def test_kit_cell_missing_from_the_kit_fails():
+    with pytest.raises(CharacteriseError, match="no cell sg13g2_inv_nokit"):
+        read_cell("sg13g2_inv_nokit", kit_extracted("sg13g2_inv_1"), characterise.abstract("sg13g2_inv_1"))
+
+
+def inverter_point(folder, shape):
+    inverter = kit_cell("sg13g2_inv_1")
+    worker = Worker(folder, {inverter.name: inverter}, {TYP.name: TYP}, GRID, shape)
+    job = Job(inverter.name, TYP.name, "A", (), ((GRID.nominal_slew_ns, GRID.nominal_load_pf),))
+    return worker.run(job), worker.leakage(inverter.name, TYP.name)
+
+
+def inverter_energies(result, leakage):
+    point = result.nominal
+    leak = state_leakage(kit_cell("sg13g2_inv_1"), leakage, (), "A")
+    return (internal_energy(point, point.rise, TYP, leak, point.window),
+            internal_energy(point, point.fall, TYP, leak, point.window))
+
+
+def test_inverter_shares_its_energy_between_both_edges(tmp_path):
+    result, leakage = run_in_child(inverter_point, str(tmp_path), SHAPE)
+    rise, fall = inverter_energies(result, leakage)
+    assert rise > 0 and fall > 0
+    assert abs(rise - fall) <= 0.3 * max(rise, fall), (rise, fall)
+
+    # The first release took each edge's energy from VDD alone, less VDD's leakage and
+    # the charge that VDD put on the load, which only the falling input raises
+    point = result.nominal
+    supply = (leakage[(0,)].supply + leakage[(1,)].supply) / 2
+    first = (point.rise.supply_energy + point.fall.supply_energy - 2 * supply * point.window
+             - point.load * 1e-12 * TYP.vdd * point.fall.moved["Y"])
+    assert rise + fall == pytest.approx(first, rel=0.05)
+
+
+def hand_energies(folder):
+    """Rise and fall energy of the inverter from its two supply currents, in a deck of its own"""
+    session = Session(folder)
+    ramp = GRID.nominal_slew_ns * 1e-9 * 100 / (GRID.slew_upper_percent - GRID.slew_lower_percent)
+    load = GRID.nominal_load_pf * 1e-12
+    session.load([
+        "* inverter energy by hand",
+        ".lib cornerMOSlv.lib mos_tt",
+        f".include {kit_extracted('sg13g2_inv_1')}",
+        ".option temp=25 reltol=1e-6",
+        "vvdd vdd 0 1.2",
+        "vvss vss 0 0",
+        f"va a 0 pwl(0 0 1n 0 {1e-9 + ramp:.6g} 1.2 4n 1.2 {4e-9 + ramp:.6g} 0)",
+        f"cy y 0 {load:.6g}",
+        "xdut y a vdd vss sg13g2_inv_1",
+        ".end",
+    ])
+    waves = session.transient(7e-9, ["vvdd#branch", "vvss#branch"], max_step=0.01e-9)
+    energies = []
+    for start, stop in ((1e-9, 4e-9), (4e-9, 7e-9)):
+        inside = (waves["time"] >= start) & (waves["time"] <= stop)
+        time = waves["time"][inside]
+        supply = -1.2 * np.trapezoid(waves["vvdd#branch"][inside], time)
+        ground = 1.2 * np.trapezoid(waves["vvss#branch"][inside], time)
+        energies.append((supply + ground) / 2 - load * 1.2 * 1.2 / 2)
+    return energies
+
+
+def test_inverter_energy_against_a_hand_calculation(tmp_path):
+    result, leakage = run_in_child(inverter_point, str(tmp_path / "characterise"), RAMP)
+    rise, fall = inverter_energies(result, leakage)
+
+    # Leakage over 3 ns is below an attojoule here, so the hand sum leaves it in
+    hand_rise, hand_fall = run_in_child(hand_energies, str(tmp_path / "hand"))
+    assert rise == pytest.approx(hand_rise, rel=0.05)
+    assert fall == pytest.approx(hand_fall, rel=0.05)

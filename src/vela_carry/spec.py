@@ -13,7 +13,7 @@ BLOCK_LIMITS  = Path("signoff") / "mult8.limits.toml"
 GROUPS        = ("corner", "base", "characterisation", "strike", "set_bench", "yield_bench",
                  "monte_carlo", "block")
 PROCESSES     = ("tt", "ss", "ff", "sf", "fs")
-WAVEFORMS     = ("ramp",)
+WAVEFORMS     = ("ramp", "buf_1")
 
 
 class SpecError(Exception):

@@ -16,6 +16,7 @@ import jinja2
 import numpy as np
 
 from vela_carry import functions, kit, logic, spec as spec_module
+from vela_carry.models import edge as input_edge
 from vela_carry.ngspice import NgspiceError, Session
 
 ROOT      = Path(__file__).resolve().parents[3]
@@ -188,7 +189,7 @@ def deck(cell, corner):
         lines.append(f"c{node(output)} {node(output)} 0 1f")
     connections = " ".join("vdd" if port == "VDD" else "vss" if port == "VSS" else node(port)
                            for port in cell.ports)
-    saved = [f"v({node(output)})" for output in cell.outputs] + ["i(vvdd)"]
+    saved = [f"v({node(output)})" for output in cell.outputs] + ["i(vvdd)", "i(vvss)"]
     saved += [f"i(v{node(pin)})" for pin in cell.inputs]
     lines += [f"xdut {connections} {cell.name}", ".save " + " ".join(saved), ".end"]
     return lines
@@ -233,34 +234,36 @@ def integral(time, wave, start, stop):
     return float(np.trapezoid(v, t))
 
 
-def raised(time, wave, start, stop, ceiling):
-    """How far a load rose over [start, stop] from where it began, counted up to the ceiling
+def swing(time, wave, start, stop, ceiling, rising):
+    """How far a load swung over [start, stop] from where it began, towards its new rail
 
-    Only charge from VDD counts, so a dip below the start or a bump above VDD, which
-    the input couples in through the gates, adds nothing.
+    A rising load counts up to the ceiling and a falling one down to zero, so a dip
+    against the edge or a bump past the rail, which the input couples in through the
+    gates, adds nothing.
     """
     inside = (time > start) & (time < stop)
     first = float(np.interp(start, time, wave))
-    highest = max([first, float(np.interp(stop, time, wave))] + list(wave[inside]))
-    return max(0.0, min(highest, ceiling) - first)
+    values = [first, float(np.interp(stop, time, wave))] + list(wave[inside])
+    if rising:
+        return max(0.0, min(max(values), ceiling) - first)
+    return max(0.0, first - max(min(values), 0.0))
 
 
 @dataclass
 class Edge:
     """What one input edge did, for every output that it moved"""
-    rising:       bool
-    delay:        dict = field(default_factory=dict)      # output to s
-    transition:   dict = field(default_factory=dict)      # output to s
-    raised:       dict = field(default_factory=dict)      # output to V that VDD raised it by
-    energy:       float = 0.0                             # J from VDD over the edge's window
-    input_charge: float = 0.0                             # C into the input pin
+    rising:        bool
+    delay:         dict = field(default_factory=dict)     # output to s
+    transition:    dict = field(default_factory=dict)     # output to s
+    moved:         dict = field(default_factory=dict)     # output to V that it moved towards its rail
+    supply_energy: float = 0.0                            # J, VDD times the charge from VDD
+    ground_energy: float = 0.0                            # J, VDD times the charge into VSS
+    input_charge:  float = 0.0                            # C into the input pin
 
 
-def measure_edge(waves, pin, corner, grid, arcs_moved, rising, start, ramp, stop):
+def measure_edge(waves, pin, corner, grid, arcs_moved, rising, start, middle, stop):
     vdd = corner.vdd
     edge = Edge(rising)
-    share = grid.delay_percent / 100
-    middle = start + ramp * (share if rising else 1 - share)
     lower = vdd * grid.slew_lower_percent / 100
     upper = vdd * grid.slew_upper_percent / 100
     for arc in arcs_moved:
@@ -273,8 +276,10 @@ def measure_edge(waves, pin, corner, grid, arcs_moved, rising, start, ramp, stop
         high_time = last_crossing(waves["time"], wave, upper, output_rising, start, stop)
         edge.transition[arc.output] = abs(high_time - low_time)
     for arc in arcs_moved:
-        edge.raised[arc.output] = raised(waves["time"], waves[node(arc.output)], start, stop, vdd)
-    edge.energy = -vdd * integral(waves["time"], waves["vvdd#branch"], start, stop)
+        output_rising = rising == (arc.sense == "positive_unate")
+        edge.moved[arc.output] = swing(waves["time"], waves[node(arc.output)], start, stop, vdd, output_rising)
+    edge.supply_energy = -vdd * integral(waves["time"], waves["vvdd#branch"], start, stop)
+    edge.ground_energy = vdd * integral(waves["time"], waves["vvss#branch"], start, stop)
     edge.input_charge = -integral(waves["time"], waves[f"v{node(pin)}#branch"], start, stop)
     return edge
 
@@ -321,11 +326,12 @@ class Result:
 class Worker:
     """One ngspice session, which keeps the last cell's bench loaded"""
 
-    def __init__(self, folder, cells, corners, grid):
+    def __init__(self, folder, cells, corners, grid, shape):
         self.session = Session(folder)
         self.cells = cells
         self.corners = corners
         self.grid = grid
+        self.shape = shape
         self.loaded = None
 
     def bench(self, cell_name, corner_name):
@@ -339,18 +345,27 @@ class Worker:
     def transient_point(self, cell, corner, job, slew, load, moved):
         """Rise then fall of the job's pin, the other inputs held at the side state"""
         vdd = corner.vdd
-        ramp = slew * 1e-9 * 100 / (self.grid.slew_upper_percent - self.grid.slew_lower_percent)
-        settle = (SETTLE_NS + SETTLE_NS_PER_PF * load) * 1e-9 + 2 * ramp
-        names = [node(output) for output in cell.outputs] + ["vvdd#branch", f"v{node(job.pin)}#branch"]
+        lower = self.grid.slew_lower_percent / 100
+        upper = self.grid.slew_upper_percent / 100
+        share = self.grid.delay_percent / 100
+        points = [(time * 1e-9, level) for time, level in input_edge.scaled(self.shape, slew, lower, upper)]
+        length = points[-1][0]
+        rise_middle = input_edge.crossing(points, share)
+        fall_middle = input_edge.crossing(points, 1 - share)
+        settle = (SETTLE_NS + SETTLE_NS_PER_PF * load) * 1e-9 + 2 * length
+        names = [node(output) for output in cell.outputs]
+        names += ["vvdd#branch", "vvss#branch", f"v{node(job.pin)}#branch"]
         for output in cell.outputs:
             self.session.command(f"alter c{node(output)} = {load * 1e-12:.6g}")
 
+        # The fall mirrors the rise, as signoff's arcs check drives it
         for attempt in range(SETTLE_TRIES):
             start = START_NS * 1e-9
-            fall_start = start + ramp + settle
-            stop = fall_start + ramp + settle
-            self.session.command(f"alter @v{node(job.pin)}[pwl] = " + pwl((
-                (0, 0), (start, 0), (start + ramp, vdd), (fall_start, vdd), (fall_start + ramp, 0), (stop, 0))))
+            fall_start = start + length + settle
+            stop = fall_start + length + settle
+            wave = [(0, 0)] + [(start + time, vdd * level) for time, level in points]
+            wave += [(fall_start + time, vdd * (1 - level)) for time, level in points] + [(stop, 0)]
+            self.session.command(f"alter @v{node(job.pin)}[pwl] = " + pwl(wave))
             waves = self.session.transient(stop, names, max_step=MAX_STEP_NS * 1e-9)
             high_state = dict(job.side, **{job.pin: 1})
             low_state = dict(job.side, **{job.pin: 0})
@@ -367,9 +382,10 @@ class Worker:
                 f"(slew {slew} ns, load {load} pF), after {SETTLE_TRIES} tries; "
                 "the cell does not settle to its function")
 
-        rise = measure_edge(waves, job.pin, corner, self.grid, moved, True, start, ramp, fall_start)
-        fall = measure_edge(waves, job.pin, corner, self.grid, moved, False, fall_start, ramp, stop)
-        return Point(slew, load, rise, fall, ramp + settle), attempt + 1
+        rise = measure_edge(waves, job.pin, corner, self.grid, moved, True, start, start + rise_middle, fall_start)
+        fall = measure_edge(waves, job.pin, corner, self.grid, moved, False, fall_start,
+                            fall_start + fall_middle, stop)
+        return Point(slew, load, rise, fall, length + settle), attempt + 1
 
     def run(self, job):
         cell, corner = self.bench(job.cell, job.corner)
@@ -444,21 +460,57 @@ def nominal_point(points, grid):
 
 
 def internal_energy(point, edge, corner, leakage_watts, window):
-    """Energy of one edge from VDD, less leakage and the charge that VDD put on the loads, in J
+    """Energy of one edge as the kit books it, in J
 
-    A heavy load is still a little short of its rail when the window ends and finishes in
-    the next one, so each window takes off what the outputs that the pin moves rose in it,
-    not CV^2. A glitch on an output that does not move stays in, as no tool counts it.
+    Each edge takes the mean of the energy through the VDD and the VSS source, so that
+    an inverting arc shares its energy between rise and fall, less leakage and half of
+    what the moved loads took. A heavy load is still a little short of its rail when the
+    window ends, so the loads count by how far they moved in the window, not by CV^2. A
+    glitch on an output that does not move stays in, as no tool counts it.
     """
-    raised = sum(edge.raised.values())
-    return edge.energy - leakage_watts * window - point.load * 1e-12 * corner.vdd * raised
+    mean = (edge.supply_energy + edge.ground_energy) / 2
+    loads = point.load * 1e-12 * corner.vdd * sum(edge.moved.values()) / 2
+    return mean - leakage_watts * window - loads
 
 
 def state_leakage(cell, leakage, side, pin):
-    """VDD leakage between the two states of one change, as its energy is taken from VDD"""
+    """Leakage between the two states of one change, as the mean of both supplies takes it
+
+    VDD carries the supply's share, and VSS the whole, inputs held high included.
+    """
     low = leakage[tuple(int(dict(side, **{pin: 0})[name]) for name in cell.inputs)]
     high = leakage[tuple(int(dict(side, **{pin: 1})[name]) for name in cell.inputs)]
-    return (low.supply + high.supply) / 2
+    return (low.supply + low.total + high.supply + high.total) / 4
+
+
+def pin_capacitance(results, pin, vdd):
+    """Capacitance of an input over the states in which it moves an output, in pF
+
+    The value is the mean at the nominal point and the ranges span every grid point of
+    those states, as the kit's ranges do. States that move no output see no Miller
+    charge and are left out.
+    """
+    moving = [result for result in results if result.job.pin == pin and result.arcs]
+    if not moving:
+        raise CharacteriseError(f"input {pin} moves no output in any state, so it has no capacitance")
+    rises = [result.nominal.rise.input_charge / vdd * 1e12 for result in moving]
+    falls = [-result.nominal.fall.input_charge / vdd * 1e12 for result in moving]
+    every_rise = [point.rise.input_charge / vdd * 1e12 for result in moving for point in result.points]
+    every_fall = [-point.fall.input_charge / vdd * 1e12 for result in moving for point in result.points]
+    rise, fall = sum(rises) / len(rises), sum(falls) / len(falls)
+    return {"name": pin, "capacitance": (rise + fall) / 2,
+            "rise_capacitance": rise, "fall_capacitance": fall,
+            "rise_range": (min(every_rise), max(every_rise)),
+            "fall_range": (min(every_fall), max(every_fall))}
+
+
+def quiet_capacitance(results, pin, vdd):
+    """Mean capacitance at the nominal point over the states that move no output, in pF"""
+    quiet = [result for result in results if result.job.pin == pin and not result.arcs]
+    if not quiet:
+        return None
+    charges = [(result.nominal.rise.input_charge - result.nominal.fall.input_charge) / 2 for result in quiet]
+    return sum(charges) / len(charges) / vdd * 1e12
 
 
 def cell_entry(cell, corner, grid, results, leakage):
@@ -472,35 +524,31 @@ def cell_entry(cell, corner, grid, results, leakage):
 
     inputs = []
     for pin in cell.inputs:
-        rises, falls, powers = [], [], []
+        powers = []
         for result in results:
-            if result.job.pin != pin:
+            if result.job.pin != pin or result.arcs:
                 continue
-            point = result.nominal
-            rises.append(point.rise.input_charge / vdd * 1e12)
-            falls.append(-point.fall.input_charge / vdd * 1e12)
 
             # Energy of a change that moves no output
-            if not result.arcs:
-                leak = state_leakage(cell, leakage, result.job.side, pin)
-                by_slew = sorted(result.points, key=lambda point: point.slew)
-                if [point.slew for point in by_slew] != list(grid.slews_ns):
-                    raise CharacteriseError(f"{cell.name}/{pin} at {corner.name}: the quiet runs "
-                                            "do not cover the slew grid")
-                powers.append({
-                    "when":       logic.state_condition(dict(result.job.side)),
-                    "rise_power": [internal_energy(point, point.rise, corner, leak, point.window) * 1e12
-                                   for point in by_slew],
-                    "fall_power": [internal_energy(point, point.fall, corner, leak, point.window) * 1e12
-                                   for point in by_slew],
-                })
-        if not rises:
-            raise CharacteriseError(f"{cell.name}/{pin} at {corner.name} has no capacitance run")
-        rise, fall = sum(rises) / len(rises), sum(falls) / len(falls)
-        inputs.append({"name": pin, "capacitance": (rise + fall) / 2,
-                       "rise_capacitance": rise, "fall_capacitance": fall,
-                       "rise_range": (min(rises), max(rises)), "fall_range": (min(falls), max(falls)),
-                       "powers": powers})
+            leak = state_leakage(cell, leakage, result.job.side, pin)
+            by_slew = sorted(result.points, key=lambda point: point.slew)
+            if [point.slew for point in by_slew] != list(grid.slews_ns):
+                raise CharacteriseError(f"{cell.name}/{pin} at {corner.name}: the quiet runs "
+                                        "do not cover the slew grid")
+            powers.append({
+                "when":       logic.state_condition(dict(result.job.side)),
+                "rise_power": [internal_energy(point, point.rise, corner, leak, point.window) * 1e12
+                               for point in by_slew],
+                "fall_power": [internal_energy(point, point.fall, corner, leak, point.window) * 1e12
+                               for point in by_slew],
+            })
+        try:
+            entry = pin_capacitance(results, pin, vdd)
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{cell.name} at {corner.name}: {error}") from None
+        entry["powers"] = powers
+        entry["quiet_capacitance"] = quiet_capacitance(results, pin, vdd)
+        inputs.append(entry)
 
     outputs = []
     for output in cell.outputs:
@@ -545,24 +593,50 @@ def cell_entry(cell, corner, grid, results, leakage):
             "inputs": inputs, "outputs": outputs}
 
 
-def render(corner, grid, entries, command):
+def render(corner, grid, entries, command, library=LIBRARY, waveform="ramp"):
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(Path(__file__).parents[1] / "templates"),
         undefined=jinja2.StrictUndefined, keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
     environment.filters["number"] = lambda value: f"{value:.6g}"
     environment.filters["row"] = lambda values: ", ".join(f"{value:.6g}" for value in values)
     template = environment.get_template(TEMPLATE)
-    return template.render(library=f"{LIBRARY}_{corner.name}", corner=corner, grid=grid,
-                           cells=entries, command=command)
+    return template.render(library=f"{library}_{corner.name}", corner=corner, grid=grid,
+                           cells=entries, command=command, waveform=waveform)
 
 
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
 
-def start_pool_worker(folder_queue, cells, corners, grid):
+def start_pool_worker(folder_queue, cells, corners, grid, shape):
     global WORKER
-    WORKER = Worker(folder_queue.get(), cells, corners, grid)
+    WORKER = Worker(folder_queue.get(), cells, corners, grid, shape)
+
+
+def input_shape(waveform, grid, root=ROOT):
+    """Input edge in units of its lower to upper threshold time, as (time, share) points"""
+    if waveform == "ramp":
+        return ((0.0, 0.0), (100 / (grid.slew_upper_percent - grid.slew_lower_percent), 1.0))
+    if waveform == "buf_1":
+        return input_edge.read(root / input_edge.EDGE_PATH)
+    raise CharacteriseError(f"input waveform '{waveform}' is neither ramp nor buf_1")
+
+
+def abstract(name, root=ROOT):
+    """LEF of a cell: the kit's for a kit cell, else the one that make builds"""
+    if functions.is_kit_cell(name):
+        return kit.paths().lef
+    return root / "build" / "lef" / f"{name}.lef"
+
+
+def capacitance_report(entries):
+    lines = ["cell              pin  moving states, pF  other states, pF"]
+    for entry in entries:
+        for pin in entry["inputs"]:
+            quiet = pin["quiet_capacitance"]
+            other = f"{quiet:.5f}" if quiet is not None else "none"
+            lines.append(f"{entry['name']:<17} {pin['name']:<4} {pin['capacitance']:<18.5f} {other}")
+    return "\n".join(lines) + "\n"
 
 
 class Progress:
@@ -584,9 +658,13 @@ class Progress:
               file=self.stream, flush=True)
 
 
-def characterise(cell_names, corner_names, out, workers, root=ROOT, spec_path=None, stream=sys.stdout):
+def characterise(cell_names, corner_names, out, workers, root=ROOT, spec_path=None, stream=sys.stdout,
+                 library=LIBRARY, extracted=None, waveform=None):
     spec = spec_module.load(spec_path)
     grid = spec.characterisation
+    waveform = waveform or grid.input_waveform
+    shape = input_shape(waveform, grid, root)
+    extracted = Path(extracted) if extracted is not None else root / "build" / "extracted"
     corners = {}
     for name in corner_names:
         try:
@@ -595,8 +673,7 @@ def characterise(cell_names, corner_names, out, workers, root=ROOT, spec_path=No
             raise CharacteriseError(f"corner {name} is not a [[corner]] of {spec.path}") from None
     cells = {}
     for name in cell_names:
-        cells[name] = read_cell(name, root / "build" / "extracted" / f"{name}.spice",
-                                root / "build" / "lef" / f"{name}.lef")
+        cells[name] = read_cell(name, extracted / f"{name}.spice", abstract(name, root))
     if workers < 1:
         raise CharacteriseError(f"{workers} workers: at least one is needed")
 
@@ -608,7 +685,7 @@ def characterise(cell_names, corner_names, out, workers, root=ROOT, spec_path=No
     progress = Progress(jobs, stream)
 
     # One run folder for each worker
-    base = root / "build" / "characterise"
+    base = root / "build" / "characterise" / library
     folders = [base / f"worker_{index}" for index in range(workers)]
     context = multiprocessing.get_context("fork")
     folder_queue = context.Queue()
@@ -619,7 +696,7 @@ def characterise(cell_names, corner_names, out, workers, root=ROOT, spec_path=No
     results = {}
     leakage = {}
     steps = 0
-    with context.Pool(workers, start_pool_worker, (folder_queue, cells, corners, grid)) as pool:
+    with context.Pool(workers, start_pool_worker, (folder_queue, cells, corners, grid, shape)) as pool:
         for kind, payload, answer in pool.imap_unordered(run_job, tasks):
             if kind == "leakage":
                 leakage[payload] = answer
@@ -633,25 +710,30 @@ def characterise(cell_names, corner_names, out, workers, root=ROOT, spec_path=No
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     command = "python -m vela_carry.models.characterise"
+    if library != LIBRARY:
+        command += f" --library {library}"
     written = []
+    capacitances = []
     for corner in corners.values():
         entries = []
         for cell in cells.values():
             found = sorted(results[(cell.name, corner.name)],
                            key=lambda result: (cell.inputs.index(result.job.pin), result.job.side))
             entries.append(cell_entry(cell, corner, grid, found, leakage[(cell.name, corner.name)]))
-        path = out / f"{LIBRARY}_{corner.name}.lib"
-        path.write_text(render(corner, grid, entries, command))
+        path = out / f"{library}_{corner.name}.lib"
+        path.write_text(render(corner, grid, entries, command, library, waveform))
         written.append(path)
+        capacitances.append(f"{corner.name}\n" + capacitance_report(entries))
 
     # Budget figures
     transients = sum(len(job.points) for job in jobs)
     summary = (f"characterise: {transients} transients ({steps} runs with settling retries) "
-               f"for {len(cells)} cells at {len(corners)} corners in {seconds:.0f} s on {workers} workers\n")
+               f"for {len(cells)} cells at {len(corners)} corners in {seconds:.0f} s on {workers} workers, "
+               f"{seconds * workers / transients:.3f} s of a worker a transient, {waveform} input edge\n")
     stream.write(summary)
-    report = root / "build" / "reports" / "characterise.txt"
+    report = root / "build" / "reports" / f"characterise_{library}.txt"
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(summary)
+    report.write_text(summary + "\nPin capacitance at the nominal point\n" + "\n".join(capacitances))
     return written
 
 
@@ -661,13 +743,19 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", dest="corners")
     parser.add_argument("--workers", type=int, default=os.cpu_count())
     parser.add_argument("--out", default=str(ROOT / "build" / "lib"))
+    parser.add_argument("--library", default=LIBRARY)
+    parser.add_argument("--extracted", help="folder of the extracted netlists (default build/extracted)")
+    parser.add_argument("--waveform", choices=spec_module.WAVEFORMS,
+                        help="input edge in place of the specification's")
     arguments = parser.parse_args(argv)
-    corners = arguments.corners or [corner.name for corner in spec_module.load().corners]
     try:
-        characterise(arguments.cells, corners, arguments.out, arguments.workers)
+        corners = arguments.corners or [corner.name for corner in spec_module.load().corners]
+        characterise(arguments.cells, corners, arguments.out, arguments.workers, library=arguments.library,
+                     extracted=arguments.extracted, waveform=arguments.waveform)
     except (CharacteriseError, NgspiceError, spec_module.SpecError, kit.KitError,
-            logic.ExpressionError) as error:
-        raise SystemExit(f"characterise: {error}")
+            logic.ExpressionError, input_edge.EdgeError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        raise SystemExit(2)
 
 
 if __name__ == "__main__":

@@ -242,14 +242,15 @@ command `signoff` on the PATH. Two commands do all the rest on a fresh clone.
 
 | Command | Does |
 |---|---|
-| `make` | makes a Python environment in build/venv, then the CDL, GDS, LEF, extracted netlist, Liberty, Verilog and yield bench of every listed cell, and prints Tables 2 and 6 |
-| `make check` | runs the tests and `signoff run signoff/vela_carry.toml` whole |
+| `make` | makes a Python environment in build/venv, then the CDL, GDS, LEF, extracted netlist, Liberty, Verilog and yield bench of every listed cell and the reference Liberty of two kit cells, and prints Tables 2 and 6 |
+| `make check` | runs the tests, `signoff run signoff/vela_carry.toml` and `signoff run signoff/kit_reference.toml`, each whole |
 
 Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending with its reason. `make views` copies the built CDL, LEF,
 Liberty, Verilog and yield benches into cdl/, lef/, lib/, verilog/ and benches/, which are never
-edited by hand. The
-characteriser runs `WORKERS` ngspice workers, by default one for each core (`make WORKERS=2`).
+edited by hand. The characteriser runs `WORKERS` ngspice workers, by default one for each core
+(`make WORKERS=2`). `make edge` measures the input edge of section 6.2 again and rewrites
+signoff/input_edge.toml, which only a change of the kit or of that method calls for.
 
 ## 5 Views
 
@@ -263,6 +264,7 @@ Each view is made from the one before it. Table 4 lists them.
 | GDS | build/gds/CELL.gds | the layout script | no |
 | LEF | lef/CELL.lef | `python -m vela_carry.views.lef` from the GDS and CDL | yes |
 | Extracted netlist | build/extracted/CELL.spice | `signoff extract signoff/vela_carry.toml CELL` | no |
+| Input edge | signoff/input_edge.toml | `python -m vela_carry.models.buffer_edge` (`make edge`), ngspice on the extracted sg13g2_buf_1 | yes |
 | Liberty | lib/vela_carry_CORNER.lib | `python -m vela_carry.models.characterise`, ngspice on the extracted netlists | yes |
 | Verilog | verilog/CELL.v | `python -m vela_carry.models.verilog` from the typical Liberty | yes |
 | Yield bench | benches/yield_CELL.sp | `python -m vela_carry.studies.yield_bench` from the CDL's pins and the walk | yes |
@@ -288,24 +290,50 @@ the very netlist that `signoff extract signoff/vela_carry.toml CELL` writes, whi
 simulates. Units, thresholds and the 7x7 index grid are those of sg13g2_stdcell, as
 spec/vela_carry.toml holds them.
 
-For each input pin and each state of the other inputs, one transient for each table point ramps
+For each input pin and each state of the other inputs, one transient for each table point drives
 the pin up and back down while the other inputs hold, with the point's capacitor on every output.
-The ramp is straight, and its 20 to 80 % time is the table's slew. A state in which the pin moves
-no output gets one transient for each slew at the nominal load of spec/vela_carry.toml
-(0.0234 pF), for the pin's own energy. Capacitance is read at the nominal point (0.0966 ns,
-0.0234 pF). Table 5 gives how each Liberty item is taken from these runs.
+The input edge is the output edge of the kit's sg13g2_buf_1 of section 6.2, scaled so that its 20
+to 80 % time is the table's slew, and the falling edge is its mirror. A state in which the pin
+moves no output gets one transient for each slew at the nominal load of spec/vela_carry.toml
+(0.0234 pF), for the pin's own energy. Table 5 gives how each Liberty item is taken from these
+runs.
 
 | Liberty item | Taken as |
 |---|---|
-| cell_rise, cell_fall | from the 50 % point of the input ramp to the output's last 50 % crossing |
+| cell_rise, cell_fall | from the 50 % point of the input edge to the output's last 50 % crossing |
 | rise_transition, fall_transition | between the output's last 20 % and 80 % crossings |
 | timing groups | one for each input, output and side state, with its `when` and sdf_cond, and the sense that the function gives in that state |
-| rise_power, fall_power of an output | energy from VDD over the edge's window, less VDD's leakage over the same time and the charge that VDD put on the loads (C times VDD times how far each load rose from its start in the window, up to VDD), shared evenly between the outputs that the edge moved |
+| rise_power, fall_power of an output | the mean of VDD times the charge through the VDD source and VDD times the charge through the VSS source over the edge's window, less the mean leakage of both over the same time and half of C times VDD times how far each moved load swung towards its new rail in the window, shared evenly between the outputs that the edge moved |
 | rise_power, fall_power of an input | the same energy for a change that moves no output, with its `when`, at each slew of the grid |
-| capacitance | charge from the input's source over the swing at the nominal point, the mean over side states, with the least and greatest as its ranges |
+| capacitance | charge from the input's source over the swing, the mean at the nominal point (0.0966 ns, 0.0234 pF) over the states in which the pin moves an output, with the least and greatest over every grid point of those states as its ranges |
 | leakage_power | power from VDD and from the inputs held high, at the operating point in each input state, and cell_leakage_power as their mean |
 | max_capacitance, max_transition | the last load and slew of the tables, 0.3 pF and 2.5074 ns |
 | cell_footprint | the cell's own name, so that the flow never swaps one adder for another |
+
+Each edge takes the mean of the energy through both supplies, as the kit books it, so an
+inverting arc shares its internal energy between rise_power and fall_power. Booked on the edge
+where VDD supplies it, as the first release did, sg13g2_inv_1 at the nominal point gave -0.36 fJ
+on the rising input and 3.94 fJ on the falling one. The mean of both supplies gives 1.87 and
+1.72 fJ, and the sum moves by 0.1 %, in tests/test_characterise.py on this release's extraction
+of the kit cell. The kit's Liberty gives 1.75 and 1.71 fJ for the same two edges. The same test runs the
+inverter again in a deck of its own with a straight ramp and sums both supply currents by hand,
+1.851 and 1.698 fJ, against 1.851 and 1.698 fJ from the characteriser.
+
+A pin that moves no output in a state sees no Miller charge through the cell, so such states
+would pull the capacitance down. The states that move no output therefore stay out of the
+capacitance and its ranges, as the kit's ranges span its grid. Table 5a gives both at the typical
+corner, as `make` wrote them into build/reports/characterise_vela_carry.txt for this release.
+Every input of the full adders and of vc_ha_x1 moves S in every state, so only vc_maj3_x1 has
+states of the second kind.
+
+| Cell | Pin | States that move an output, fF | Other states, fF |
+|---|---|---|---|
+| vc_maj3_x1 | A | 5.62 | 4.75 |
+| vc_maj3_x1 | B | 5.56 | 4.22 |
+| vc_maj3_x1 | C | 2.88 | 1.96 |
+| vc_fa_mirror_x1 | A, B, CI | 11.51, 10.71, 8.47 | none |
+| vc_fa_mirror_ts | A, B, CI | 32.24, 30.16, 23.51 | none |
+| vc_ha_x1 | A, B | 4.76, 5.11 | none |
 
 Inputs held high feed the gate leakage of their devices, which at the fast corner can be several
 times the current from VDD. Leakage therefore counts the power of every source, as the kit's
@@ -329,7 +357,68 @@ rail before the next edge doubles the window, at most three times, and a cell th
 settled stops the run with its state. The characteriser prints the transients done
 and to do for each cell and corner.
 
-### 6.2 Verilog
+### 6.2 Input edge
+
+The release notes of sg13g2_stdcell say at Rev0.1.0 that the kit's cells were characterised with
+a buf_1 driver on every input pin. Rev0.1.3 and Rev0.1.4 characterised them again and name no
+driver. The characteriser therefore drives its inputs with the output edge of sg13g2_buf_1, and
+the reference run of section 6.4 chose between that edge and a straight ramp by measurement.
+
+src/vela_carry/models/buffer_edge.py measures the edge on the netlist that `signoff extract`
+writes for sg13g2_buf_1. Its input is a straight ramp of the nominal slew, and a capacitor on its
+output, found by a bounded search, sets the output's 20 to 80 % time to each index slew, since a
+slower input ramp leaves buf_1's output below about 80 ps. Each edge is cut where it leaves and
+where it reaches a band of 0.005 of the swing at its rails, and its time is counted in units of
+its own 20 to 80 % time. The stored edge is the rising output at the typical corner and the
+nominal slew, reduced to ten PWL points by adding at each step the sample farthest from the line
+so far. It lies within 0.0050 of the swing of the measured edge. tests/test_buffer_edge.py runs
+buf_1 again and holds the stored file within 0.006, the stated error and 0.001 for the load
+search. signoff/input_edge.toml holds the points as the [models] waveform of `signoff`, and both
+sign-off configurations include it, so the arcs check simulates the tables with the edge they
+were made with.
+
+`signoff` takes one shape for both edges and every corner. Table 5b gives how far, in share of
+the swing, each measured edge lies from the stored one when the two are aligned at 50 %. The
+figures are those of build/reports/edge.txt from the `make edge` run of this release, 276
+transients in 19 s on two workers.
+
+| Corner | Output edge | At 0.0966 ns | Largest from 0.174 to 2.5074 ns |
+|---|---|---|---|
+| typ_1p20V_25C | rise | 0.0057 | 0.0251 |
+| typ_1p20V_25C | fall | 0.0313 | 0.0231 |
+| slow_1p08V_125C | rise | 0.0075 | 0.0195 |
+| slow_1p08V_125C | fall | 0.0379 | 0.0277 |
+| fast_1p32V_m40C | rise | 0.0082 | 0.0292 |
+| fast_1p32V_m40C | fall | 0.0221 | 0.0139, 2.5074 ns not reached |
+
+The corners differ less than the two edges. At the nominal slew the rising edges of all three
+corners lie within 0.0082 of the stored edge, and the falling edges, which are shorter (2.5 to 2.8
+units against 2.8 to 3.0), lie 0.022 to 0.038 from it. Under a heavy capacitor the shape follows
+the load more than the cell. The fastest index slew, 0.0186 ns, asks buf_1 for an edge five times
+faster than its input and gives a shape 0.077 to 0.098 from the stored one, and at the slow
+corner buf_1 does not reach it even with 0.1 fF. From 1.263 ns up the capacitor exceeds buf_1's
+max_capacitance of 0.3 pF.
+
+The edge is held once against a second simulation. tests/test_buffer_edge.py drives
+sg13g2_inv_1 at the typical corner from a real extracted buf_1, whose output node carries the
+capacitor that gives 0.6408 ns at the inverter's input, with 0.3 pF on Y, and compares the
+inverter with the characteriser's entries at (0.6408 ns, 0.3 pF) in the reference Liberty of
+section 6.4. Table 5c gives what it measured while this release was made.
+
+| buf_1 output | Table | ngspice, ns | Entry, ns | Off |
+|---|---|---|---|---|
+| rise | cell_fall | 1.0747 | 1.0717 | +0.29 % |
+| rise | fall_transition | 0.9634 | 0.9596 | +0.40 % |
+| fall | cell_rise | 1.1974 | 1.2285 | -2.53 % |
+| fall | rise_transition | 1.2390 | 1.2555 | -1.32 % |
+
+The falling input misses the 2 % bound. buf_1 falls faster than the mirror of its rising edge,
+so the tables take that edge about 2.5 % slow. The miss stands as case:falling_input_edge in
+signoff/pending, and the test fails if another figure misses or if this one meets the bound while
+the row stands. A straight ramp at the same point was 10.6 % and 9.2 % below the two delays, in a
+probe that the project does not keep.
+
+### 6.3 Verilog
 
 src/vela_carry/models/verilog.py reads the typical Liberty and writes verilog/CELL.v. Each output is a
 continuous assignment of its Liberty function, and the specify block holds one path for each
@@ -342,7 +431,7 @@ no condition true, and the output would then follow with no delay. tests/test_ve
 both files apart from the generator, holds each path to the entries that it names and simulates
 A and B of vc_ha_x1 falling together.
 
-### 6.3 Second sources
+### 6.4 Second sources
 
 `signoff`'s arcs check simulates the Liberty again, with benches and solver settings of its own,
 and stands as the second source of its delays, slews, pin capacitance, leakage and energy. In
@@ -353,7 +442,7 @@ Liberty function, and the liberty check holds each specify delay inside its tabl
 limits, which nothing simulates, are the tables' last entries, and tests/test_characterise.py
 holds them there.
 
-### 6.4 Results against the kit
+### 6.5 Results against the kit
 
 Table 6 gives each cell at the typical corner, at the nominal slew of 96.6 ps and a load of four
 sg13g2_inv_1 inputs (11.47 fF), beside its kit equivalent of Table 2. `make` prints it through
@@ -381,7 +470,7 @@ Its energy covers every gate that an input edge moves, where the kit's figure ta
 of the slowest path. vc_fa_mirror_ts is 18 % faster to S than vc_fa_mirror_x1 at this light load,
 for 2.6 times the energy and 3.0 times the leakage.
 
-### 6.5 Run time
+### 6.6 Run time
 
 Table 7 compares the characterisation with the plan's budget, which counted 11,800 transients at
 0.15 s each, 5 minutes on eight cores. The count here is lower, since one transient gives both
