@@ -15,8 +15,11 @@ release read the kit, ran `signoff` and mapped the kit equivalents, K4 to K8 whi
 and the half adder were drawn, and K9 to K11 by one fresh review of the two full adders, which also
 measured K5 and K7. K12 to K15 were found while the cells were characterised, and K16 to K21 by one
 fresh review of the characteriser, which also measured K16 and K17. K22 was found while the yield
-benches were written, and K23 to K28 by one fresh review of them. A row whose part is not built
-names the pending row that stands until it is.
+benches were written, and K23 to K28 by one fresh review of them. C1 to C5 are the findings of the
+review of the characterisation conventions in section 4 of the plan's design review, answered
+here. K29 to K34 were found while the characteriser took the kit's conventions, and K35 and K36
+by one fresh review of that change, which also ran the probes that they quote. A row whose part
+is not built names the pending row that stands until it is.
 
 .. list-table::
    :header-rows: 1
@@ -249,8 +252,8 @@ names the pending row that stands until it is.
      - medium
      - Each window takes off the charge that VDD put on the loads in it, C times VDD times the
        rise that each made from its start, up to VDD.
-     - tests/test_characterise.py, test_internal_energy_takes_the_rise_of_a_load_short_of_its_rail
-       and test_raised_counts_from_the_start_up_to_vdd; ``signoff`` arcs energy items
+     - tests/test_characterise.py, test_internal_energy_takes_the_swing_of_a_load_short_of_its_rail
+       and test_swing_counts_towards_the_new_rail; ``signoff`` arcs energy items
    * - K18
      - The Verilog held only conditional paths, so a change that left no condition true, such as
        A and B of vc_ha_x1 falling together, reached CO with no delay in Icarus.
@@ -326,6 +329,117 @@ names the pending row that stands until it is.
        The deck and README say so. The margin test now takes the cells of the sign-off
        configuration.
      - README section 7.1; tests/test_yield_bench.py, test_cell_settles_in_half_a_step
+
+   * - C1
+     - The reference run on kit cells misses its median at one corner, and a miss of kind models
+       cannot stand as a pending row, so every landing stops.
+     - high
+     - The medians were 0.73 % at both corners with the buf_1 edge. A probe of the arcs check
+       between grid points missed instead (K33), and it took the miss path that ``signoff help
+       models`` gives, a part left out and listed.
+     - ``signoff run signoff/kit_reference.toml`` in ``make check``; pending row
+       kit_reference:liberty:sg13g2_nand2_1/slow_1p08V_125C/present
+   * - C2
+     - A slow ramp into buf_1 cannot reach the larger index slews, so a second simulation made
+       that way fails for the wrong reason or checks nothing.
+     - medium
+     - buf_1 takes the nominal ramp and a capacitor at the driven pin sets the index slew, at
+       0.6408 ns and 0.3 pF, as the stored edge is made.
+     - tests/test_buffer_edge.py, test_inverter_behind_buf_1_meets_its_entries
+   * - C3
+     - Every PWL corner is a solver breakpoint, so a long stored edge slows every transient.
+     - medium
+     - The stored edge has ten points. The cost a transient is measured in CI and the budget
+       table of the README is redone from it.
+     - README section 6.6; the characteriser's printed cost in the build stage of .ci/run
+   * - C4
+     - Capacitance ranges taken over side states at one point give an inverter a single value,
+       where the kit's range spans its grid.
+     - low
+     - The capacitance is the mean over the states that move an output, and its ranges span every
+       grid point of those states (K31), with the charge taken while the input edge lasts (K36).
+     - tests/test_characterise.py, test_capacitance_takes_the_states_that_move_an_output and
+       test_inverter_capacitance_spreads_over_the_grid
+   * - C5
+     - The plan credited the buf_1 driver to every revision of the kit's Liberty, where only
+       Rev0.1.0's notes name it.
+     - low
+     - The README cites what each revision says, and the reference run was made with both edges.
+     - README sections 6.2 and 6.4, with the medians of both runs
+   * - K29
+     - The characteriser drove its inputs with a straight ramp. Against the kit's tables the
+       reference run gave medians of 4.37 % at the typical and 3.41 % at the slow corner with the
+       ramp, and 0.73 % at both with the output edge of sg13g2_buf_1.
+     - medium
+     - Every input takes the stored buf_1 edge of signoff/input_edge.toml, which both sign-off
+       configurations include, so the arcs check simulates the same edge.
+     - tests/test_edge.py; tests/test_buffer_edge.py, test_stored_edge_holds_to_buf_1; ``signoff``
+       reference on the kit cells and arcs on the library
+   * - K30
+     - The characteriser booked the energy from VDD on the edge where VDD supplied it, so an
+       inverting arc had a fall_power near zero or below, -0.36 fJ and 3.94 fJ for the two
+       input edges of sg13g2_inv_1 at the nominal point, against the kit's 1.75 and 1.71 fJ.
+     - medium
+     - Each edge takes the mean of the energy through the VDD and the VSS source, less the mean
+       leakage of both and half of what the moved loads took, 1.87 and 1.72 fJ.
+     - tests/test_characterise.py, test_inverter_shares_its_energy_between_both_edges,
+       test_inverter_energy_against_a_hand_calculation and
+       test_internal_energy_takes_the_mean_of_both_supplies; ``signoff`` arcs energy items
+   * - K31
+     - The capacitance took every side state, including states in which the pin moves no
+       output and sees no Miller charge, so vc_maj3_x1 read 5.19 fF on A where the states that
+       move X give 5.57 fF and the others 4.74 fF.
+     - low
+     - Capacitance and its ranges take only the states that move an output. The README gives the
+       other states beside them.
+     - tests/test_characterise.py, test_capacitance_takes_the_states_that_move_an_output and
+       test_pin_that_moves_no_output_has_no_capacitance
+   * - K32
+     - The cell functions lived in the characteriser, and the yield bench reached into it for
+       them, so a kit cell had no function to characterise.
+     - low
+     - One table in src/vela_carry/functions.py serves the project, and a kit cell's function
+       comes from the kit's Liberty.
+     - tests/test_logic.py, the truth-table tests; tests/test_characterise.py,
+       test_kit_cells_take_function_and_size_from_the_kit and
+       test_kit_cell_missing_from_the_kit_fails
+   * - K33
+     - With sg13g2_nand2_1 in the slow reference library, the arcs check's probe between grid
+       points (A to Y with B high, 1.885 ns, 12.2 fF) gave 467.9 ps in ngspice where the table
+       gives 411.1 ps, 12.1 % off, between the kit's index slews of 1.263 and 2.5074 ns. The
+       straight ramp missed at the same probe by 12.8 %.
+     - low
+     - None in the method, which is not tuned to these cells. The cell stays out of the slow
+       reference library and is listed, as ``signoff help models`` gives for kind models.
+     - pending row kit_reference:liberty:sg13g2_nand2_1/slow_1p08V_125C/present
+   * - K34
+     - One shape serves both edges in ``signoff``, but buf_1 falls faster than the mirror of its
+       rising output. Behind a real buf_1, sg13g2_inv_1 at 0.6408 ns and 0.3 pF gave cell_rise
+       2.53 % below the characteriser's entry, past the 2 % bound, and cell_fall 0.29 % above it.
+     - low
+     - None while ``signoff`` takes one waveform. The miss is listed, and the test fails if it
+       goes or another figure misses while the row stands.
+     - tests/test_buffer_edge.py, test_inverter_behind_buf_1_meets_its_entries and
+       test_listed_miss_follows_its_pending_row; pending row case:falling_input_edge
+
+   * - K35
+     - The kit's slew index jumps from 1.263 to 2.5074 ns, and the slow corner's tables bend
+       between them. The fresh review's probe at 1.885 ns and 12.2 fF, not kept in the project,
+       found cell_rise of vc_ha_x1 A to CO 5.42 %, vc_maj3_x1 C to X 5.38 % and vc_fa_mirror_x1
+       CI to CO 5.34 % below ngspice, past the 5 % that ``signoff`` allows. Its arcs check of kind
+       cells probes grid points only, so nothing in CI sees it.
+     - low
+     - None in this release. The grid stays the kit's, so that the tables compare with
+       sg13g2_stdcell entry by entry, and the case is listed.
+     - pending row case:slow_grid_between_points; K33 for the kit cell
+   * - K36
+     - The input charge was taken over the whole window, so every grid point gave the same
+       charge and the capacitance ranges stayed one value, sg13g2_inv_1 reading 3.09 to 3.10 fF
+       where the kit gives 2.58 to 3.27 fF, and C4 stood in effect.
+     - low
+     - The charge is taken while the input edge lasts, as the Miller charge of a fast edge into
+       a heavy load flows after it. sg13g2_inv_1 then reads 2.24 to 3.10 fF.
+     - tests/test_characterise.py, test_inverter_capacitance_spreads_over_the_grid
 
 2 Not covered yet
 -----------------

@@ -511,3 +511,23 @@ def test_inverter_energy_against_a_hand_calculation(tmp_path):
     hand_rise, hand_fall = run_in_child(hand_energies, str(tmp_path / "hand"))
     assert rise == pytest.approx(hand_rise, rel=0.05)
     assert fall == pytest.approx(hand_fall, rel=0.05)
+
+
+def inverter_charges(folder):
+    """Input charge of the inverter over its rising edge, at the grid's two extremes, in C"""
+    inverter = kit_cell("sg13g2_inv_1")
+    worker = Worker(folder, {inverter.name: inverter}, {TYP.name: TYP}, GRID, SHAPE)
+    job = Job(inverter.name, TYP.name, "A", (), ((GRID.slews_ns[0], GRID.loads_pf[-1]),
+                                                 (GRID.slews_ns[-1], GRID.loads_pf[0])))
+    cell, corner = worker.bench(job.cell, job.corner)
+    found = arcs(cell, "A", ())
+    return [worker.transient_point(cell, corner, job, slew, load, found)[0].rise.input_charge
+            for slew, load in job.points]
+
+
+def test_inverter_capacitance_spreads_over_the_grid(tmp_path):
+    # A fast edge into a heavy load ends before Y moves, so less Miller charge flows during it.
+    # The kit's range for this pin spans 21 %, and a charge taken over the whole window, as
+    # the first release took it, spread by 0.2 %.
+    fast_heavy, slow_light = run_in_child(inverter_charges, str(tmp_path))
+    assert fast_heavy < 0.9 * slow_light, (fast_heavy, slow_light)

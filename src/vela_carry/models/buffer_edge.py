@@ -4,7 +4,6 @@
 
 import argparse
 import multiprocessing
-import re
 import sys
 import time
 from dataclasses import dataclass
@@ -14,6 +13,7 @@ import numpy as np
 
 from vela_carry import kit, liberty, spec as spec_module
 from vela_carry.liberty import LibertyError
+from vela_carry.models import characterise
 from vela_carry.models.edge import COMMAND, EDGE_PATH, EdgeError, check, crossing, read
 from vela_carry.ngspice import NgspiceError, Session
 
@@ -104,11 +104,10 @@ def read_ports(netlist):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise EdgeError(f"{netlist} is missing; run `{EXTRACT}`")
-    text = netlist.read_text(errors="replace")
-    match = re.search(rf"^[ \t]*\.subckt[ \t]+{CELL}((?:[ \t]+\S+)*)[ \t]*$", text, re.I | re.M)
-    if not match:
-        raise EdgeError(f"{netlist}: no .subckt {CELL} line")
-    ports = tuple(match.group(1).split())
+    try:
+        ports = characterise.read_ports(netlist, CELL)
+    except characterise.CharacteriseError as error:
+        raise EdgeError(str(error)) from None
     if sorted(port.upper() for port in ports) != ["A", "VDD", "VSS", "X"]:
         raise EdgeError(f"{netlist}: {CELL} has ports {' '.join(ports)}, not A X VDD VSS")
     return ports

@@ -261,7 +261,7 @@ class Edge:
     input_charge:  float = 0.0                            # C into the input pin
 
 
-def measure_edge(waves, pin, corner, grid, arcs_moved, rising, start, middle, stop):
+def measure_edge(waves, pin, corner, grid, arcs_moved, rising, start, middle, stop, length):
     vdd = corner.vdd
     edge = Edge(rising)
     lower = vdd * grid.slew_lower_percent / 100
@@ -280,7 +280,7 @@ def measure_edge(waves, pin, corner, grid, arcs_moved, rising, start, middle, st
         edge.moved[arc.output] = swing(waves["time"], waves[node(arc.output)], start, stop, vdd, output_rising)
     edge.supply_energy = -vdd * integral(waves["time"], waves["vvdd#branch"], start, stop)
     edge.ground_energy = vdd * integral(waves["time"], waves["vvss#branch"], start, stop)
-    edge.input_charge = -integral(waves["time"], waves[f"v{node(pin)}#branch"], start, stop)
+    edge.input_charge = -integral(waves["time"], waves[f"v{node(pin)}#branch"], start, start + length)
     return edge
 
 
@@ -382,9 +382,10 @@ class Worker:
                 f"(slew {slew} ns, load {load} pF), after {SETTLE_TRIES} tries; "
                 "the cell does not settle to its function")
 
-        rise = measure_edge(waves, job.pin, corner, self.grid, moved, True, start, start + rise_middle, fall_start)
+        rise = measure_edge(waves, job.pin, corner, self.grid, moved, True, start, start + rise_middle,
+                            fall_start, length)
         fall = measure_edge(waves, job.pin, corner, self.grid, moved, False, fall_start,
-                            fall_start + fall_middle, stop)
+                            fall_start + fall_middle, stop, length)
         return Point(slew, load, rise, fall, length + settle), attempt + 1
 
     def run(self, job):

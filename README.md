@@ -305,7 +305,7 @@ runs.
 | timing groups | one for each input, output and side state, with its `when` and sdf_cond, and the sense that the function gives in that state |
 | rise_power, fall_power of an output | the mean of VDD times the charge through the VDD source and VDD times the charge through the VSS source over the edge's window, less the mean leakage of both over the same time and half of C times VDD times how far each moved load swung towards its new rail in the window, shared evenly between the outputs that the edge moved |
 | rise_power, fall_power of an input | the same energy for a change that moves no output, with its `when`, at each slew of the grid |
-| capacitance | charge from the input's source over the swing, the mean at the nominal point (0.0966 ns, 0.0234 pF) over the states in which the pin moves an output, with the least and greatest over every grid point of those states as its ranges |
+| capacitance | charge from the input's source while its edge lasts, over the swing, the mean at the nominal point (0.0966 ns, 0.0234 pF) over the states in which the pin moves an output, with the least and greatest over every grid point of those states as its ranges |
 | leakage_power | power from VDD and from the inputs held high, at the operating point in each input state, and cell_leakage_power as their mean |
 | max_capacitance, max_transition | the last load and slew of the tables, 0.3 pF and 2.5074 ns |
 | cell_footprint | the cell's own name, so that the flow never swaps one adder for another |
@@ -321,19 +321,23 @@ inverter again in a deck of its own with a straight ramp and sums both supply cu
 
 A pin that moves no output in a state sees no Miller charge through the cell, so such states
 would pull the capacitance down. The states that move no output therefore stay out of the
-capacitance and its ranges, as the kit's ranges span its grid. Table 5a gives both at the typical
+capacitance and its ranges. The charge is taken while the input edge lasts, so a fast edge into a
+heavy load, which ends before the output moves, carries less Miller charge than a slow one, and
+the ranges span the grid as the kit's do. Taken over the whole window, sg13g2_inv_1 read 3.09 to
+3.10 fF, where the kit gives 2.58 to 3.27 fF. Taken while the edge lasts, it reads 2.24 to
+3.10 fF, with 3.01 fF at the nominal point against the kit's 2.87 fF. Table 5a gives both at the typical
 corner, as `make` wrote them into build/reports/characterise_vela_carry.txt for this release.
 Every input of the full adders and of vc_ha_x1 moves S in every state, so only vc_maj3_x1 has
 states of the second kind.
 
 | Cell | Pin | States that move an output, fF | Other states, fF |
 |---|---|---|---|
-| vc_maj3_x1 | A | 5.62 | 4.75 |
-| vc_maj3_x1 | B | 5.56 | 4.22 |
-| vc_maj3_x1 | C | 2.88 | 1.96 |
-| vc_fa_mirror_x1 | A, B, CI | 11.51, 10.71, 8.47 | none |
-| vc_fa_mirror_ts | A, B, CI | 32.24, 30.16, 23.51 | none |
-| vc_ha_x1 | A, B | 4.76, 5.11 | none |
+| vc_maj3_x1 | A | 5.57 | 4.74 |
+| vc_maj3_x1 | B | 5.50 | 4.22 |
+| vc_maj3_x1 | C | 2.86 | 1.97 |
+| vc_fa_mirror_x1 | A, B, CI | 11.48, 10.70, 8.48 | none |
+| vc_fa_mirror_ts | A, B, CI | 32.08, 30.06, 23.51 | none |
+| vc_ha_x1 | A, B | 4.77, 5.09 | none |
 
 Inputs held high feed the gate leakage of their devices, which at the fast corner can be several
 times the current from VDD. Leakage therefore counts the power of every source, as the kit's
@@ -396,8 +400,9 @@ corners lie within 0.0082 of the stored edge, and the falling edges, which are s
 units against 2.8 to 3.0), lie 0.022 to 0.038 from it. Under a heavy capacitor the shape follows
 the load more than the cell. The fastest index slew, 0.0186 ns, asks buf_1 for an edge five times
 faster than its input and gives a shape 0.077 to 0.098 from the stored one, and at the slow
-corner buf_1 does not reach it even with 0.1 fF. From 1.263 ns up the capacitor exceeds buf_1's
-max_capacitance of 0.3 pF.
+corner buf_1 does not reach it even with 0.1 fF. The capacitor exceeds buf_1's max_capacitance of
+0.3 pF from 1.263 ns up at the typical corner, at 2.5074 ns at the slow corner, and from 1.263 ns
+up at the fast corner, where the falling edge needs 0.31 pF at 0.6408 ns already.
 
 The edge is held once against a second simulation. tests/test_buffer_edge.py drives
 sg13g2_inv_1 at the typical corner from a real extracted buf_1, whose output node carries the
@@ -415,8 +420,8 @@ section 6.4. Table 5c gives what it measured while this release was made.
 The falling input misses the 2 % bound. buf_1 falls faster than the mirror of its rising edge,
 so the tables take that edge about 2.5 % slow. The miss stands as case:falling_input_edge in
 signoff/pending, and the test fails if another figure misses or if this one meets the bound while
-the row stands. A straight ramp at the same point was 10.6 % and 9.2 % below the two delays, in a
-probe that the project does not keep.
+the row stands. The straight ramp's reference library of section 6.4 gives 0.9583 and 1.1154 ns at
+the same point, 10.8 % and 6.9 % below the two delays behind buf_1.
 
 ### 6.3 Verilog
 
@@ -433,14 +438,46 @@ A and B of vc_ha_x1 falling together.
 
 ### 6.4 Second sources
 
-`signoff`'s arcs check simulates the Liberty again, with benches and solver settings of its own,
-and stands as the second source of its delays, slews, pin capacitance, leakage and energy. In
-the check stage of .ci/run on a fresh clone of this release its 681 items passed over the three
-corners, 288 delays, 288 slews, 33 pin capacitances, 42 leakage figures and 30 energies. The logic
-check drives the extracted cells through their input vectors against the Verilog and the
-Liberty function, and the liberty check holds each specify delay inside its tables. The output
-limits, which nothing simulates, are the tables' last entries, and tests/test_characterise.py
-holds them there.
+`signoff`'s arcs check simulates the Liberty again, with benches and solver settings of its own
+and the stored input edge, and stands as the second source of its delays, slews, pin
+capacitance, leakage and energy. In the check stage of .ci/run on a fresh clone of this release
+its ARCS_ITEMS items passed over the three corners. The logic check drives the extracted cells
+through their input vectors against the Verilog and the Liberty function, and the liberty check
+holds each specify delay inside its tables. The output limits, which nothing simulates, are the
+tables' last entries, and tests/test_characterise.py holds them there.
+
+The characteriser itself is judged on two kit cells. `make` characterises sg13g2_inv_1 and
+sg13g2_nand2_1 from the netlists that `signoff extract` writes for them, with the code, edge and
+grid of the library, into build/reference, and `make check` runs signoff/kit_reference.toml, a
+configuration of kind models whose reference check takes the median error of every delay and
+slew against the kit's own tables. Table 5d gives the medians with the stored buf_1 edge, from the
+check stage of the .ci/run named above, and with a straight ramp, from one run made while this
+release was made by
+
+    python -m vela_carry.models.characterise --waveform ramp --library kit_reference \
+        --extracted build/kit/extracted --out build/reference_ramp \
+        --corner typ_1p20V_25C --corner slow_1p08V_125C sg13g2_inv_1 sg13g2_nand2_1
+
+and a copy of the configuration without signoff/input_edge.toml, which the project does not keep.
+
+| Corner | Input edge | Cells | Entries | Median error | Limit |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | buf_1 | inv_1, nand2_1 | 588 | REF_TYP % | 10 % |
+| slow_1p08V_125C | buf_1 | inv_1 | 196 | REF_SLOW % | 10 % |
+| typ_1p20V_25C | straight ramp | inv_1, nand2_1 | 588 | 4.37 % | 10 % |
+| slow_1p08V_125C | straight ramp | inv_1, nand2_1 | 588 | 3.41 % | 10 % |
+
+The buf_1 edge is the closer at both corners, by a factor of five, so the library keeps it. Both
+runs pass the check's limit, which therefore does not decide between them on its own.
+
+sg13g2_nand2_1 stays out of the slow reference library. With it, the median there was 0.73 % over
+588 entries, but the arcs check's probe between grid points, A to Y with B high at 1.885 ns and
+12.2 fF, gave 467.9 ps in ngspice against 411.1 ps from the table, 12.1 % off. The straight ramp
+missed at the same probe by 12.8 %, so the cause is the kit's slew index, which jumps from 1.263 to
+2.5074 ns there, and not the edge. A miss of kind models cannot stand as a pending row, so the
+cell is left out as `signoff help models` gives and listed in signoff/pending. The library's own
+cells share the grid and bend there too (design review K35), which the arcs check of kind cells
+does not probe.
 
 ### 6.5 Results against the kit
 
@@ -448,43 +485,54 @@ Table 6 gives each cell at the typical corner, at the nominal slew of 96.6 ps an
 sg13g2_inv_1 inputs (11.47 fF), beside its kit equivalent of Table 2. `make` prints it through
 src/vela_carry/models/compare.py, and the figures are those that it printed in the build stage of
 .ci/run on a fresh clone of this release. OpenSTA times the worst arc to each output, on a netlist
-of one instance for the cell and on the Yosys mapping for the kit equivalent. The cell's energy is the largest rise plus fall internal energy of one input edge
-pair, summed over its outputs. The kit equivalent's energy is the sum along the stages of its
-slowest path, so the mapped cells off that path are left out and the figure is low. Leakage is
-the mean over input states, summed over the mapped cells for the kit.
+of one instance for the cell and on the Yosys mapping for the kit equivalent. The cell's energy
+is the largest rise plus fall internal energy of one input edge pair, summed over its outputs.
+The kit equivalent's energy is the sum along the stages of its slowest path, so the mapped cells
+off that path are left out and the figure is low. Leakage is the mean over input states, summed
+over the mapped cells for the kit. The columns marked first give the figures of the first
+release, whose characteriser drove a straight ramp.
 
-| Cell | Output | Delay, ps | Kit, ps | Energy, fJ | Kit, fJ | Leakage, pW | Kit, pW |
-|---|---|---|---|---|---|---|---|
-| vc_maj3_x1 | X | 160.5 | 216.0 | 16.21 | 15.35 | 187.7 | 289.1 |
-| vc_ha_x1 | S | 195.5 | 170.9 | 34.64 | 15.21 | 278.0 | 322.4 |
-| | CO | 156.5 | 134.3 | | | | |
-| vc_fa_mirror_x1 | S | 260.5 | 326.5 | 36.53 | 29.37 | 416.9 | 665.5 |
-| | CO | 194.8 | 310.7 | | | | |
-| vc_fa_mirror_ts | S | 214.7 | 326.5 | 94.44 | 29.37 | 1250.7 | 665.5 |
-| | CO | 154.9 | 310.7 | | | | |
+| Cell | Output | Delay, ps | First, ps | Kit, ps | Energy, fJ | First, fJ | Kit, fJ | Leakage, pW | Kit, pW |
+|---|---|---|---|---|---|---|---|---|---|
+| vc_maj3_x1 | X | 170.8 | 160.5 | 216.0 | 16.48 | 16.21 | 15.35 | 187.7 | 289.1 |
+| vc_ha_x1 | S | 204.9 | 195.5 | 170.9 | 34.44 | 34.64 | 15.21 | 278.0 | 322.4 |
+| | CO | 162.8 | 156.5 | 134.3 | | | | | |
+| vc_fa_mirror_x1 | S | 272.2 | 260.5 | 326.5 | 36.62 | 36.53 | 29.37 | 416.9 | 665.5 |
+| | CO | 207.3 | 194.8 | 310.7 | | | | | |
+| vc_fa_mirror_ts | S | 224.4 | 214.7 | 326.5 | 94.06 | 94.44 | 29.37 | 1250.7 | 665.5 |
+| | CO | 166.4 | 154.9 | 310.7 | | | | | |
 
-The mirror adder and the majority cell are faster than their kit equivalents on every output and
-leak about two thirds as much. vc_ha_x1 is slower than the kit's and2 and xor2 on both outputs,
-since an inverter drives each of them and S settles three stages after its inputs (section 2.6).
-Its energy covers every gate that an input edge moves, where the kit's figure takes only the xor2
-of the slowest path. vc_fa_mirror_ts is 18 % faster to S than vc_fa_mirror_x1 at this light load,
-for 2.6 times the energy and 3.0 times the leakage.
+The buf_1 edge made every delay 4.0 to 7.4 % longer than the straight ramp did, since its
+rounded tail reaches the far threshold later than a ramp of the same slew. The energies moved by
+less than 2 %, as the mean of both supplies shares each edge's energy without changing the sum,
+and the leakage, taken at the operating point, did not move. The mirror adder and the majority
+cell stay faster than their kit equivalents on every output and leak about two thirds as much.
+vc_ha_x1 is slower than the kit's and2 and xor2 on both outputs, since an inverter drives each of
+them and S settles three stages after its inputs (section 2.6). Its energy covers every gate that
+an input edge moves, where the kit's figure takes only the xor2 of the slowest path.
+vc_fa_mirror_ts is 18 % faster to S than vc_fa_mirror_x1 at this light load, for 2.6 times the
+energy and 3.0 times the leakage.
 
 ### 6.6 Run time
 
 Table 7 compares the characterisation with the plan's budget, which counted 11,800 transients at
 0.15 s each, 5 minutes on eight cores. The count here is lower, since one transient gives both
-edges and a state that moves no output gets one transient rather than 49, and each costs more, mostly in vc_fa_mirror_ts, whose
-84 devices take about three times as long as the 28 of vc_fa_mirror_x1. The figures are those
-that the characteriser printed in the build stage of a .ci/run on a fresh clone while this
-release was made, on this eight-core machine, and the worker time is the wall time times eight
-workers over the transients. The whole of that .ci/run took 8.5 minutes.
+edges and a state that moves no output gets one transient rather than 49, and each costs more,
+mostly in vc_fa_mirror_ts, whose 84 devices take about three times as long as the 28 of
+vc_fa_mirror_x1. Each input edge now has ten PWL corners where the ramp had two. The figures of
+this release are those that the build and check stages of .ci/run printed on a fresh clone of
+this release on this eight-core machine, and the first release's come from its README. The
+worker time is the wall time times eight workers over the transients.
 
-| Item | Plan | This release |
-|---|---|---|
-| transients, four cells at three corners | 11,800 | 5,124 |
-| worker time a transient | 0.15 s | 0.58 s |
-| whole characterisation on eight cores | 5 min | 369 s |
+| Item | Plan | First release, ramp | This release, buf_1 edge |
+|---|---|---|---|
+| transients, four cells at three corners | 11,800 | 5,124 | 5,124 |
+| worker time a transient | 0.15 s | 0.58 s | CI_COST s |
+| whole characterisation on eight cores | 5 min | 369 s | CI_CHAR s |
+| reference Liberty, two kit cells at two corners | | | 210 transients, CI_REF s |
+| `signoff run signoff/kit_reference.toml` | | | CI_REFCHECK s |
+| `make edge`, run on demand | | | 276 transients, 19 s on two workers, the run of section 6.2 |
+| whole .ci/run | | 8.5 min | CI_WHOLE min |
 
 ## 7 Yield screens
 
@@ -581,11 +629,12 @@ rows and the counting-order result of the open pull-down.
 
 ## 8 Sign-off and open items
 
-signoff/vela_carry.toml includes the locked limits signoff/vela_carry.limits.toml, lists the
-cells and their views, and names the committed views that `signoff` rebuilds. signoff/pending
-holds a row, with its reason, for every figure not met and every cell, row, fault and study of
-the specification not built yet. Rows under vela_carry are judged by `signoff`, and the others are
-the project's own. A row whose reason starts with 'tool:' marks a fault of `signoff` itself and
+signoff/vela_carry.toml includes the locked limits signoff/vela_carry.limits.toml and the input
+edge signoff/input_edge.toml, lists the cells and their views, and names the committed views that
+`signoff` rebuilds. signoff/kit_reference.toml, of kind models, judges the characteriser on two
+kit cells (section 6.4). signoff/pending holds a row, with its reason, for every figure not met
+and every cell, row, fault and study of the specification not built yet. Rows under vela_carry
+and kit_reference are judged by `signoff`, and the others are the project's own. A row whose reason starts with 'tool:' marks a fault of `signoff` itself and
 names the project's check that stands in. No release is cut while the list holds a row.
 
 Each fault that the specification names is planted by a patch in tests/faults, applied by
@@ -598,8 +647,8 @@ the committed Verilog and Liberty. The faults of the soft-error study wait for t
 test.
 
 .ci/run installs what it uses, runs `make` and `make check` with an empty HOME, prints the time of
-each stage and then signoff/pending, and fails when a test fails or the sign-off run ends in FAIL
-or ERROR.
+each stage and then signoff/pending, and fails when a test fails or either sign-off run ends in
+FAIL or ERROR.
 
 ## 9 Packages
 
