@@ -288,7 +288,7 @@ is not built names the pending row that stands until it is.
        reads that netlist in the schematic's port order and so undid the swap.
      - low
      - The case trades the two nets inside the cell, which no port order undoes.
-     - tests/test_yield_bench.py, test_wrong_circuit_fails_the_walk; README Table 10
+     - tests/test_yield_bench.py, test_wrong_circuit_fails_the_walk; README Table 14
    * - K23
      - The plan wants the yield bench written apart from the project's Python, as the second
        source of the Monte Carlo yield. The decks are generated from the walk and the cell

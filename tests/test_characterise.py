@@ -466,7 +466,7 @@ def test_inverter_shares_its_energy_between_both_edges(tmp_path):
     assert rise > 0 and fall > 0
     assert abs(rise - fall) <= 0.3 * max(rise, fall), (rise, fall)
 
-    # The first release took each edge's energy from VDD alone, less VDD's leakage and
+    # Commit 74c4bf9 took each edge's energy from VDD alone, less VDD's leakage and
     # the charge that VDD put on the load, which only the falling input raises
     point = result.nominal
     supply = (leakage[(0,)].supply + leakage[(1,)].supply) / 2
@@ -528,6 +528,6 @@ def inverter_charges(folder):
 def test_inverter_capacitance_spreads_over_the_grid(tmp_path):
     # A fast edge into a heavy load ends before Y moves, so less Miller charge flows during it.
     # The kit's range for this pin spans 21 %, and a charge taken over the whole window, as
-    # the first release took it, spread by 0.2 %.
+    # commit 74c4bf9 took it, spread by 0.2 %.
     fast_heavy, slow_light = run_in_child(inverter_charges, str(tmp_path))
     assert fast_heavy < 0.9 * slow_light, (fast_heavy, slow_light)

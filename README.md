@@ -242,7 +242,7 @@ command `signoff` on the PATH. Two commands do all the rest on a fresh clone.
 
 | Command | Does |
 |---|---|
-| `make` | makes a Python environment in build/venv, then the CDL, GDS, LEF, extracted netlist, Liberty, Verilog and yield bench of every listed cell and the reference Liberty of two kit cells, and prints Tables 2 and 6 |
+| `make` | makes a Python environment in build/venv, then the CDL, GDS, LEF, extracted netlist, Liberty, Verilog and yield bench of every listed cell and the reference Liberty of two kit cells, and prints Tables 2 and 10 |
 | `make check` | runs the tests, `signoff run signoff/vela_carry.toml` and `signoff run signoff/kit_reference.toml`, each whole |
 
 Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything
@@ -312,23 +312,25 @@ runs.
 
 Each edge takes the mean of the energy through both supplies, as the kit books it, so an
 inverting arc shares its internal energy between rise_power and fall_power. Booked on the edge
-where VDD supplies it, as the first release did, sg13g2_inv_1 at the nominal point gave -0.36 fJ
+where VDD supplies it, as commit 74c4bf9 did, sg13g2_inv_1 at the nominal point gave -0.36 fJ
 on the rising input and 3.94 fJ on the falling one. The mean of both supplies gives 1.87 and
-1.72 fJ, and the sum moves by 0.1 %, in tests/test_characterise.py on this release's extraction
-of the kit cell. The kit's Liberty gives 1.75 and 1.71 fJ for the same two edges. The same test runs the
-inverter again in a deck of its own with a straight ramp and sums both supply currents by hand,
-1.851 and 1.698 fJ, against 1.851 and 1.698 fJ from the characteriser.
+1.72 fJ, and the sum moves by 0.1 %. The kit's Liberty gives 1.75 and 1.71 fJ for the same two
+edges. The inverter was also run in a deck of its own with a straight ramp, and both supply
+currents were summed by hand, giving 1.851 and 1.698 fJ against 1.851 and 1.698 fJ from the
+characteriser. These figures come from the helpers of tests/test_characterise.py, run on this
+release's extraction of the kit cell while it was made, and the tests hold the same bounds.
 
 A pin that moves no output in a state sees no Miller charge through the cell, so such states
 would pull the capacitance down. The states that move no output therefore stay out of the
 capacitance and its ranges. The charge is taken while the input edge lasts, so a fast edge into a
 heavy load, which ends before the output moves, carries less Miller charge than a slow one, and
-the ranges span the grid as the kit's do. Taken over the whole window, sg13g2_inv_1 read 3.09 to
-3.10 fF, where the kit gives 2.58 to 3.27 fF. Taken while the edge lasts, it reads 2.24 to
-3.10 fF, with 3.01 fF at the nominal point against the kit's 2.87 fF. Table 5a gives both at the typical
-corner, as `make` wrote them into build/reports/characterise_vela_carry.txt for this release.
-Every input of the full adders and of vc_ha_x1 moves S in every state, so only vc_maj3_x1 has
-states of the second kind.
+the ranges span the grid as the kit's do. In the typical reference Liberty of section 6.4,
+sg13g2_inv_1 read 3.09 to 3.10 fF with the charge of the whole window, where the kit gives 2.58
+to 3.27 fF, and reads 2.24 to 3.10 fF with the charge of the edge, 3.01 fF at the nominal point
+against the kit's 2.87 fF. Table 6 gives both kinds of state at the typical corner, as `make`
+wrote them into build/reports/characterise_vela_carry.txt for this release. Every input of the
+full adders and of vc_ha_x1 moves S in every state, so only vc_maj3_x1 has states of the second
+kind.
 
 | Cell | Pin | States that move an output, fF | Other states, fF |
 |---|---|---|---|
@@ -381,7 +383,7 @@ search. signoff/input_edge.toml holds the points as the [models] waveform of `si
 sign-off configurations include it, so the arcs check simulates the tables with the edge they
 were made with.
 
-`signoff` takes one shape for both edges and every corner. Table 5b gives how far, in share of
+`signoff` takes one shape for both edges and every corner. Table 7 gives how far, in share of
 the swing, each measured edge lies from the stored one when the two are aligned at 50 %. The
 figures are those of build/reports/edge.txt from the `make edge` run of this release, 276
 transients in 19 s on two workers.
@@ -408,7 +410,7 @@ The edge is held once against a second simulation. tests/test_buffer_edge.py dri
 sg13g2_inv_1 at the typical corner from a real extracted buf_1, whose output node carries the
 capacitor that gives 0.6408 ns at the inverter's input, with 0.3 pF on Y, and compares the
 inverter with the characteriser's entries at (0.6408 ns, 0.3 pF) in the reference Liberty of
-section 6.4. Table 5c gives what it measured while this release was made.
+section 6.4. Table 8 gives what it measured while this release was made.
 
 | buf_1 output | Table | ngspice, ns | Entry, ns | Off |
 |---|---|---|---|---|
@@ -425,23 +427,24 @@ the same point, 10.8 % and 6.9 % below the two delays behind buf_1.
 
 ### 6.3 Verilog
 
-src/vela_carry/models/verilog.py reads the typical Liberty and writes verilog/CELL.v. Each output is a
-continuous assignment of its Liberty function, and the specify block holds one path for each
-timing group, under the group's sdf_cond text and with the polarity of its sense. The condition
-is written as the sdf_cond, since a simulator that annotates SDF matches each COND against it as
-text. The two delays of a path are its group's cell_rise and cell_fall entries at the nominal
-point, so every Verilog delay comes from Liberty and lies inside its table. Each pin pair also has
-an ifnone path at the largest of its entries, because two inputs that change together can leave
-no condition true, and the output would then follow with no delay. tests/test_verilog.py reads
-both files apart from the generator, holds each path to the entries that it names and simulates
-A and B of vc_ha_x1 falling together.
+src/vela_carry/models/verilog.py reads the typical Liberty and writes verilog/CELL.v. Each output
+is a continuous assignment of its Liberty function, and the specify block holds one path for each
+timing group, under the group's sdf_cond text and with the polarity of its sense. The condition is
+written as the sdf_cond, since a simulator that annotates SDF matches each COND against it as text.
+The two delays of a path are its group's cell_rise and cell_fall entries at the nominal point, so
+every Verilog delay comes from Liberty and lies inside its table. Each pin pair also has an ifnone
+path at the largest of its entries, because two inputs that change together can leave no condition
+true, and the output would then follow with no delay. tests/test_verilog.py reads both files apart
+from the generator, holds each path to the entries that it names and simulates A and B of vc_ha_x1
+falling together.
 
 ### 6.4 Second sources
 
 `signoff`'s arcs check simulates the Liberty again, with benches and solver settings of its own
 and the stored input edge, and stands as the second source of its delays, slews, pin
-capacitance, leakage and energy. In the check stage of .ci/run on a fresh clone of this release
-its ARCS_ITEMS items passed over the three corners. The logic check drives the extracted cells
+capacitance, leakage and energy. In the check stage of .ci/run on a fresh clone of commit 22e39ee
+its 681 items passed over the three corners, 288 delays, 288 slews, 33 pin capacitances, 42
+leakage figures and 30 energies. The logic check drives the extracted cells
 through their input vectors against the Verilog and the Liberty function, and the liberty check
 holds each specify delay inside its tables. The output limits, which nothing simulates, are the
 tables' last entries, and tests/test_characterise.py holds them there.
@@ -450,7 +453,7 @@ The characteriser itself is judged on two kit cells. `make` characterises sg13g2
 sg13g2_nand2_1 from the netlists that `signoff extract` writes for them, with the code, edge and
 grid of the library, into build/reference, and `make check` runs signoff/kit_reference.toml, a
 configuration of kind models whose reference check takes the median error of every delay and
-slew against the kit's own tables. Table 5d gives the medians with the stored buf_1 edge, from the
+slew against the kit's own tables. Table 9 gives the medians with the stored buf_1 edge, from the
 check stage of the .ci/run named above, and with a straight ramp, from one run made while this
 release was made by
 
@@ -462,8 +465,8 @@ and a copy of the configuration without signoff/input_edge.toml, which the proje
 
 | Corner | Input edge | Cells | Entries | Median error | Limit |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | buf_1 | inv_1, nand2_1 | 588 | REF_TYP % | 10 % |
-| slow_1p08V_125C | buf_1 | inv_1 | 196 | REF_SLOW % | 10 % |
+| typ_1p20V_25C | buf_1 | inv_1, nand2_1 | 588 | 0.73 % | 10 % |
+| slow_1p08V_125C | buf_1 | inv_1 | 196 | 0.65 % | 10 % |
 | typ_1p20V_25C | straight ramp | inv_1, nand2_1 | 588 | 4.37 % | 10 % |
 | slow_1p08V_125C | straight ramp | inv_1, nand2_1 | 588 | 3.41 % | 10 % |
 
@@ -481,18 +484,18 @@ does not probe.
 
 ### 6.5 Results against the kit
 
-Table 6 gives each cell at the typical corner, at the nominal slew of 96.6 ps and a load of four
+Table 10 gives each cell at the typical corner, at the nominal slew of 96.6 ps and a load of four
 sg13g2_inv_1 inputs (11.47 fF), beside its kit equivalent of Table 2. `make` prints it through
 src/vela_carry/models/compare.py, and the figures are those that it printed in the build stage of
-.ci/run on a fresh clone of this release. OpenSTA times the worst arc to each output, on a netlist
+.ci/run on a fresh clone of commit 22e39ee. OpenSTA times the worst arc to each output, on a netlist
 of one instance for the cell and on the Yosys mapping for the kit equivalent. The cell's energy
 is the largest rise plus fall internal energy of one input edge pair, summed over its outputs.
 The kit equivalent's energy is the sum along the stages of its slowest path, so the mapped cells
 off that path are left out and the figure is low. Leakage is the mean over input states, summed
-over the mapped cells for the kit. The columns marked first give the figures of the first
-release, whose characteriser drove a straight ramp.
+over the mapped cells for the kit. The columns marked ramp give the figures of commit 74c4bf9,
+whose characteriser drove a straight ramp.
 
-| Cell | Output | Delay, ps | First, ps | Kit, ps | Energy, fJ | First, fJ | Kit, fJ | Leakage, pW | Kit, pW |
+| Cell | Output | Delay, ps | Ramp, ps | Kit, ps | Energy, fJ | Ramp, fJ | Kit, fJ | Leakage, pW | Kit, pW |
 |---|---|---|---|---|---|---|---|---|---|
 | vc_maj3_x1 | X | 170.8 | 160.5 | 216.0 | 16.48 | 16.21 | 15.35 | 187.7 | 289.1 |
 | vc_ha_x1 | S | 204.9 | 195.5 | 170.9 | 34.44 | 34.64 | 15.21 | 278.0 | 322.4 |
@@ -515,35 +518,41 @@ energy and 3.0 times the leakage.
 
 ### 6.6 Run time
 
-Table 7 compares the characterisation with the plan's budget, which counted 11,800 transients at
+Table 11 compares the characterisation with the plan's budget, which counted 11,800 transients at
 0.15 s each, 5 minutes on eight cores. The count here is lower, since one transient gives both
 edges and a state that moves no output gets one transient rather than 49, and each costs more,
 mostly in vc_fa_mirror_ts, whose 84 devices take about three times as long as the 28 of
-vc_fa_mirror_x1. Each input edge now has ten PWL corners where the ramp had two. The figures of
-this release are those that the build and check stages of .ci/run printed on a fresh clone of
-this release on this eight-core machine, and the first release's come from its README. The
-worker time is the wall time times eight workers over the transients.
+vc_fa_mirror_x1. Each input edge now has ten PWL corners where the ramp had two, which made a
+transient 24 % dearer, more than the 17 % that the plan expected. The figures of this release are
+those that the build and check stages of .ci/run printed on a fresh clone of commit 22e39ee on this
+eight-core machine, and those of the ramp come from the README of commit 74c4bf9. The worker time
+is the wall time times eight workers over the transients.
 
-| Item | Plan | First release, ramp | This release, buf_1 edge |
+| Item | Plan | Commit 74c4bf9, ramp | This release, buf_1 edge |
 |---|---|---|---|
 | transients, four cells at three corners | 11,800 | 5,124 | 5,124 |
-| worker time a transient | 0.15 s | 0.58 s | CI_COST s |
-| whole characterisation on eight cores | 5 min | 369 s | CI_CHAR s |
-| reference Liberty, two kit cells at two corners | | | 210 transients, CI_REF s |
-| `signoff run signoff/kit_reference.toml` | | | CI_REFCHECK s |
+| worker time a transient | 0.15 s | 0.58 s | 0.72 s |
+| whole characterisation on eight cores | 5 min | 369 s | 459 s |
+| reference Liberty, two kit cells at two corners | | | 210 transients, 3 s |
+| `signoff run signoff/kit_reference.toml` | | | 5 s |
 | `make edge`, run on demand | | | 276 transients, 19 s on two workers, the run of section 6.2 |
-| whole .ci/run | | 8.5 min | CI_WHOLE min |
+| build stage of .ci/run | | | 528 s |
+| check stage of .ci/run, tests and both sign-off runs | | | 205 s |
+| whole .ci/run | | 8.5 min | 12.2 min |
+
+Scaled by the plan's count of part 2 transients against part 1's, 33,000 against 11,800, the
+characterisation of part 2 would take about 21 minutes on eight cores at this cost.
 
 ## 7 Yield screens
 
 ### 7.1 Benches
 
-The locked specification holds each cell to a yield of 0.99 at the slow corner, screened by a
-row of 20 mismatch samples on the bench yield_CELL. benches/yield_CELL.sp is that bench, written by
-`python -m vela_carry.studies.yield_bench CELL` from the template src/vela_carry/templates/yield.sp.j2.
-`signoff` runs it on the extracted cell at slow_1p08V_125C with its own seeds and the kit's
-mismatch sections, and the row takes the mean of the 20 values of `correct`. Table 8 gives what the
-deck holds.
+The locked specification holds each cell to a yield of 0.99 at the slow corner, screened by a row
+of 20 mismatch samples on the bench yield_CELL. benches/yield_CELL.sp is that bench, written by
+`python -m vela_carry.studies.yield_bench CELL` from the template
+src/vela_carry/templates/yield.sp.j2. `signoff` runs it on the extracted cell at slow_1p08V_125C
+with its own seeds and the kit's mismatch sections, and the row takes the mean of the 20 values of
+`correct`. Table 12 gives what the deck holds.
 
 | Part | Held as |
 |---|---|
@@ -554,12 +563,12 @@ deck holds.
 | check | every output within 10 % of VDD of its right rail at the end of every step |
 | figure | `correct = 1` when every check holds, else `correct = 0` |
 
-src/vela_carry/studies/sequence.py finds the walk as an Euler circuit of the complete directed graph on
-the vectors, by Hierholzer's method with each vertex's successors taken in ascending order, and
-refuses any walk that misses an ordered change or makes one twice. Counting order from 000 to 111
-is refused by the same check. `signoff` supplies the sg13g2_inv_1 of the drivers and loads from
-its own extraction of the kit cell. The loads are gates rather than a capacitor, so they follow
-whatever corner the deck is run at.
+src/vela_carry/studies/sequence.py finds the walk as an Euler circuit of the complete directed
+graph on the vectors, by Hierholzer's method with each vertex's successors taken in ascending
+order, and refuses any walk that misses an ordered change or makes one twice. Counting order from
+000 to 111 is refused by the same check. `signoff` supplies the sg13g2_inv_1 of the drivers and
+loads from its own extraction of the kit cell. The loads are gates rather than a capacitor, so they
+follow whatever corner the deck is run at.
 
 The step has a margin of two. tests/test_yield_bench.py runs each cell's deck at the slow corner,
 without mismatch and with 1 ns steps, and every cell comes out correct. In `signoff sim` runs of
@@ -582,7 +591,7 @@ against a truth table written out in the test.
 
 ### 7.2 Results
 
-All four central cells pass their rows at 20 of 20 samples. Table 9 gives the rows as the check
+All four central cells pass their rows at 20 of 20 samples. Table 13 gives the rows as the check
 stage of .ci/run on a fresh clone of commit a3cab99 wrote them in report.json.
 
 | Row | Changes | Samples correct | Mean | Limit |
@@ -609,7 +618,7 @@ in counting order. Each was run at the slow corner without mismatch by
     signoff sim tests/cases/yield_wrong_circuits.toml BENCH --corner slow_1p08V_125C --samples 0 --schematic -D fault=FAULT
 
 and the cell as drawn by the same command without --schematic, which simulates the extraction of
-the layout. Table 10 gives what the decks printed.
+the layout. Table 14 gives what the decks printed.
 
 | Circuit | Walk of 56 changes | Counting order |
 |---|---|---|
