@@ -102,6 +102,7 @@ $(VERILOG) &: $(TYPICAL) src/vela_carry/models/verilog.py src/vela_carry/liberty
 
 build/benches/yield_%.sp: build/cdl/%.cdl src/vela_carry/studies/yield_bench.py src/vela_carry/studies/sequence.py \
                           src/vela_carry/templates/yield.sp.j2 src/vela_carry/models/characterise.py \
+                          src/vela_carry/models/edge.py src/vela_carry/functions.py src/vela_carry/liberty.py \
                           src/vela_carry/logic.py src/vela_carry/views/cdl.py src/vela_carry/spec.py \
                           src/vela_carry/kit.py spec/vela_carry.toml $(STAMP)
 	$(VPY) -m vela_carry.studies.yield_bench $* --out build/benches

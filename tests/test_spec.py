@@ -84,6 +84,15 @@ def test_corners_equal_locked_limits():
            [dataclasses.astuple(corner) for corner in locked.corners]
 
 
+def test_reference_corners_equal_the_specification():
+    loaded = spec.load()
+    reference = spec.read_corners(spec.read_toml(spec.ROOT / "signoff" / "kit_reference.toml"),
+                                  "kit_reference.toml", strict=False)
+    assert reference
+    for corner in reference:
+        assert corner == loaded.corner(corner.name)
+
+
 def test_period_and_derates_equal_locked_limits():
     block = spec.load().block
     locked = spec.locked_limits()
