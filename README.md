@@ -522,26 +522,27 @@ Table 11 compares the characterisation with the plan's budget, which counted 11,
 0.15 s each, 5 minutes on eight cores. The count here is lower, since one transient gives both
 edges and a state that moves no output gets one transient rather than 49, and each costs more,
 mostly in vc_fa_mirror_ts, whose 84 devices take about three times as long as the 28 of
-vc_fa_mirror_x1. Each input edge now has ten PWL corners where the ramp had two, which made a
-transient 24 % dearer, more than the 17 % that the plan expected. The figures of this release are
-those that the build and check stages of .ci/run printed on a fresh clone of commit 22e39ee on this
-eight-core machine, and those of the ramp come from the README of commit 74c4bf9. The worker time
-is the wall time times eight workers over the transients.
+vc_fa_mirror_x1. Each input edge now has ten PWL corners where the ramp had two. The figures of
+this release are those that the build and check stages of .ci/run printed on fresh clones of
+commits 22e39ee and f8cde6a on this eight-core machine, which made the same Liberty, and those of
+the ramp come from the README of commit 74c4bf9. The two runs put a transient 24 % and 5 % dearer
+than the ramp's, against the 17 % that the plan expected, so a run on this machine varies by about
+a sixth. The worker time is the wall time times eight workers over the transients.
 
 | Item | Plan | Commit 74c4bf9, ramp | This release, buf_1 edge |
 |---|---|---|---|
 | transients, four cells at three corners | 11,800 | 5,124 | 5,124 |
-| worker time a transient | 0.15 s | 0.58 s | 0.72 s |
-| whole characterisation on eight cores | 5 min | 369 s | 459 s |
-| reference Liberty, two kit cells at two corners | | | 210 transients, 3 s |
-| `signoff run signoff/kit_reference.toml` | | | 5 s |
+| worker time a transient | 0.15 s | 0.58 s | 0.72 s and 0.61 s |
+| whole characterisation on eight cores | 5 min | 369 s | 459 s and 390 s |
+| reference Liberty, two kit cells at two corners | | | 210 transients, 3 s and 3 s |
+| `signoff run signoff/kit_reference.toml` | | | 5 s and 3 s |
 | `make edge`, run on demand | | | 276 transients, 19 s on two workers, the run of section 6.2 |
-| build stage of .ci/run | | | 528 s |
-| check stage of .ci/run, tests and both sign-off runs | | | 205 s |
-| whole .ci/run | | 8.5 min | 12.2 min |
+| build stage of .ci/run | | | 528 s and 448 s |
+| check stage of .ci/run, tests and both sign-off runs | | | 205 s and 188 s |
+| whole .ci/run | | 8.5 min | 12.2 min and 10.6 min |
 
 Scaled by the plan's count of part 2 transients against part 1's, 33,000 against 11,800, the
-characterisation of part 2 would take about 21 minutes on eight cores at this cost.
+characterisation of part 2 would take about 18 to 21 minutes on eight cores at these costs.
 
 ## 7 Yield screens
 
