@@ -126,6 +126,16 @@ def test_cell_without_function_fails():
         read_cell("vc_fa_mirror_x3", extracted("vc_fa_mirror_x1"), abstract("vc_fa_mirror_x1"))
 
 
+def test_ramp_shape_spans_one_unit_from_twenty_to_eighty():
+    # 20 to 80 % is 0.6 of the swing, so the whole ramp is 1 / 0.6 of its slew
+    assert RAMP == ((0.0, 0.0), (pytest.approx(1 / 0.6), 1.0))
+
+
+def test_unknown_input_waveform_fails():
+    with pytest.raises(CharacteriseError, match="'nokit' is neither ramp nor buf_1"):
+        characterise.input_shape("nokit", GRID)
+
+
 def test_missing_corner_fails(tmp_path):
     with pytest.raises(CharacteriseError, match="corner typ_1p20V_30C is not a"):
         characterise.characterise(["vc_maj3_x1"], ["typ_1p20V_30C"], tmp_path, 1)

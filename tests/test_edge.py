@@ -7,13 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vela_carry import spec
 from vela_carry.models import edge
 from vela_carry.models.edge import EdgeError
 
 ROOT   = Path(__file__).resolve().parents[1]
 STORED = ROOT / edge.EDGE_PATH
-GRID   = spec.load().characterisation
 
 GOOD = [[0, 0], [0.5, 0.3], [1.5, 0.9], [2.5, 1]]
 
