@@ -31,10 +31,10 @@ EDGE      := signoff/input_edge.toml
 KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1
 REFERENCE := build/reference/kit_reference_typ_1p20V_25C.lib build/reference/kit_reference_slow_1p08V_125C.lib
 
-.PHONY: all views check test signoff reference-check area compare edge clean
+.PHONY: all views check test signoff reference-check area access compare edge clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(CDL) $(LEF) area $(LIB) $(VERILOG) $(BENCHES) $(REFERENCE) compare
+all: $(GDS) $(CDL) $(LEF) area access $(LIB) $(VERILOG) $(BENCHES) $(REFERENCE) compare
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -113,6 +113,9 @@ build/benches/yield_%.sp: build/cdl/%.cdl src/vela_carry/studies/yield_bench.py 
 
 area: $(LEF)
 	$(VPY) -m vela_carry.views.area $(CELLS)
+
+access: $(LEF)
+	$(VPY) -m vela_carry.views.pin_access $(CELLS)
 
 # Runs after area, since both map the kit equivalents into one folder
 compare: $(TYPICAL) area

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import json
+import math
 import os
 import re
 from dataclasses import dataclass, field
@@ -293,6 +294,92 @@ def read_via_landing(tech_lef, via="Via1_XX", layer="Metal1"):
         raise KitError(f"via {via} in {tech_lef} has no {layer} rectangle")
     x1, y1, x2, y2 = map(float, metal.groups())
     return tuple(sorted((round(x2 - x1, 4), round(y2 - y1, 4)), reverse=True))
+
+
+@dataclass(frozen=True)
+class ViaPad:
+    name:    str
+    half_x:  float      # half width of the pad along x, um
+    half_y:  float
+
+
+def read_via_pads(tech_lef, cut="Via1", metal="Metal1"):
+    # Single-cut vias of one cut layer, one for each size of pad on the lower metal
+    text = read_text(tech_lef)
+    pads = []
+    for found in re.finditer(r"^\s*VIA\s+(\S+)[^\n]*$(.*?)^\s*END\s+\1\s*$", text, re.M | re.S | re.I):
+        name, body = found.group(1), found.group(2)
+        layers = re.findall(r"LAYER\s+(\S+)\s*;\s*((?:RECT[^;]*;\s*)+)", body)
+        cuts = [rects for layer, rects in layers if layer == cut]
+        metals = [rects for layer, rects in layers if layer == metal]
+        if len(cuts) != 1 or len(RECT_LINE.findall(cuts[0])) != 1:
+            continue
+        if len(metals) != 1 or len(RECT_LINE.findall(metals[0])) != 1:
+            raise KitError(f"via {name} in {tech_lef} has no single {metal} pad")
+        x1, y1, x2, y2 = map(float, RECT_LINE.findall(metals[0])[0])
+        if abs(x1 + x2) > 1e-9 or abs(y1 + y2) > 1e-9:
+            raise KitError(f"via {name} in {tech_lef} has a pad off its centre")
+        pad = ViaPad(name, round(x2, 4), round(y2, 4))
+        if all((other.half_x, other.half_y) != (pad.half_x, pad.half_y) for other in pads):
+            pads.append(pad)
+    if not pads:
+        raise KitError(f"{tech_lef} defines no single-cut {cut} via")
+    return pads
+
+
+def macro_names(lef_path):
+    return re.findall(r"^\s*MACRO\s+(\S+)\s*$", read_text(lef_path), re.M)
+
+
+@lru_cache(maxsize=8)
+def edge_reach(lef_path, names=None):
+    # Least distance from a side of the cell of any Metal1 but the full-width rails
+    least = None
+    for name in names or macro_names(lef_path):
+        macro = read_macro(lef_path, name)
+        shapes = [rect for pin in macro.pins.values() for rect in pin.rects.get("Metal1", [])]
+        shapes += macro.obstructions.get("Metal1", [])
+        for rect in shapes:
+            if rect.x1 <= 1e-6 and rect.x2 >= macro.width - 1e-6:
+                continue
+            distance = min(rect.x1, macro.width - rect.x2)
+            if least is None or distance < least:
+                least = distance
+    if least is None:
+        raise KitError(f"{lef_path} has no Metal1 shape off the rails")
+    return round(least, 4)
+
+
+def pin_clearance(kit_paths, reach=None):
+    # Least distance of pin metal from the cell side, so that any Via1 pad centred on the
+    # pin keeps M1.b from the nearest metal that an abutting kit cell draws
+    reach = edge_reach(kit_paths.lef) if reach is None else reach
+    widest = max(pad.half_x for pad in read_via_pads(kit_paths.tech_lef))
+    return round(widest + rules(kit_paths.root)["M1.b"] - reach, 4)
+
+
+def platform_tracks(flow_home=None):
+    flow_home = flow_home or os.environ.get("FLOW_HOME")
+    if not flow_home:
+        raise KitError("FLOW_HOME is not set, so the platform's make_tracks.tcl cannot be read")
+    return Path(flow_home) / "platforms" / KIT_NAME / "make_tracks.tcl"
+
+
+def read_track_pitch(make_tracks, layer="Metal2", axis="x"):
+    # Pitch and offset of the tracks that the ORFS platform lays on one layer
+    text = read_text(make_tracks)
+    line = re.search(rf"^\s*make_tracks\s+{re.escape(layer)}\s+(.*)$", text, re.M)
+    if not line:
+        raise KitError(f"{make_tracks} lays no {layer} tracks")
+    options = dict(re.findall(rf"-({axis}_pitch|{axis}_offset)\s+({NUMBER})", line.group(1)))
+    if set(options) != {f"{axis}_pitch", f"{axis}_offset"}:
+        raise KitError(f"{make_tracks}: cannot read the {axis} pitch and offset of {layer}")
+    return float(options[f"{axis}_pitch"]), float(options[f"{axis}_offset"])
+
+
+def phase_step(pitch, site_width):
+    # Step between the offsets that a track grid takes against cells on the site grid
+    return round(math.gcd(round(pitch * DBU_PER_UM), round(site_width * DBU_PER_UM)) / DBU_PER_UM, 4)
 
 
 # ----------------------------------------------------------------------------
