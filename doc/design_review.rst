@@ -151,7 +151,7 @@ is not built names the pending row that stands until it is.
        against 350 ps, because the PMOS node between the two devices rested near 0.18 V.
      - medium
      - ``carry_n`` now sits next to ``sum_n`` in both full adders (K4 gives the layout). The same
-       probe, run again on this release's extracted vc_fa_mirror_x1, gave 341, 346 and 318 ps
+       probe, run again on the extracted vc_fa_mirror_x1 of commit 10065ad, gave 341, 346 and 318 ps
        from A, B and CI to S, against 395, 397 and 369 ps for the first drawing.
      - the probe run named here; ``signoff`` arcs on the Liberty of both full adders
    * - K6
@@ -163,7 +163,7 @@ is not built names the pending row that stands until it is.
      - ``signoff`` lvs on vc_fa_mirror_ts (84 fingers against 28 devices) and drc; tests/test_lef.py
    * - K7
      - Metal2 inside the full adders takes vertical Metal2 tracks from the router. The fresh
-       review's track probe, run again on this release's LEFs and not kept in the project, found
+       review's track probe, run again on the LEFs of commit 10065ad and not kept in the project, found
        that 12 or 13 of 21 tracks cannot cross vc_fa_mirror_x1 and 49 or 50 of 56 cannot cross
        vc_fa_mirror_ts, so routes over those cells must take Metal4, and mult8 may route worse
        than with Metal1-only cells.
@@ -194,7 +194,7 @@ is not built names the pending row that stands until it is.
    * - K10
      - The series nodes of vc_fa_mirror_ts are contacted and joined on Metal1, where the x1 cell
        leaves them as uncontacted gaps, so they carry 4.5 to 6.8 times the x1 capacitance in the
-       fresh review's extraction probe, run again on this release and not kept in the project,
+       fresh review's extraction probe, run again on commit 10065ad and not kept in the project,
        not three times. The soft-error study would credit the sizing with charge that comes from
        the wiring.
      - medium

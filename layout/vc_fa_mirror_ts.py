@@ -54,10 +54,11 @@ def build(path, kit_paths=None):
 
     # Outputs, two walls each, tied on level 1
     level_1 = stack.level_1
-    s_walls = [series.wall(0), series.wall(2)]
-    co_walls = [carrying.wall(16), carrying.wall(18)]
-    s_tie = series.wire(s_walls[0][0], level_1[0], s_walls[1][2], level_1[1])
-    co_tie = carrying.wire(co_walls[0][0], level_1[0], co_walls[1][2], level_1[1])
+    clearance, _ = mirror.side_margin(canvas, stack)
+    s_walls = [series.wall(0, side=clearance), series.wall(2)]
+    co_walls = [carrying.wall(16), carrying.wall(18, side=frame.width - clearance)]
+    s_tie = series.wire(s_walls[0][0][0], level_1[0], s_walls[1][0][2], level_1[1])
+    co_tie = carrying.wire(co_walls[0][0][0], level_1[0], co_walls[1][0][2], level_1[1])
 
     # Inverter gates tied by a poly plate on level 3, contacted over the rail region between fingers
     level_3 = stack.level_3
@@ -99,13 +100,18 @@ def build(path, kit_paths=None):
     # B lands at its first contact, clear of the Metal2 riser of the carry node
     b_pin = mirror.landing(series, min(bars["B"][0]), stack.level_3)
 
+    # Input landings along the middle level
+    sides = (clearance, frame.width - clearance)
+    a_wide = mirror.widen(canvas, a_pin, stack.level_2, sides)
+    b_wide = mirror.widen(canvas, b_pin, stack.level_2, sides)
+
     # Pins
     row.rail_pins(canvas, frame)
-    row.pin(canvas, "A", [bars["A"][1], a_pin], label_at=centre(a_pin))
-    row.pin(canvas, "B", [bars["B"][1], b_pin], label_at=centre(b_pin))
+    row.pin(canvas, "A", [bars["A"][1], a_pin, a_wide], label_at=centre(a_pin))
+    row.pin(canvas, "B", [bars["B"][1], b_pin, b_wide], label_at=centre(b_pin))
     row.pin(canvas, "CI", [bars["CI"][1]])
-    row.pin(canvas, "S", s_walls + [s_tie], label_at=centre(s_walls[0]))
-    row.pin(canvas, "CO", co_walls + [co_tie], label_at=centre(co_walls[1]))
+    row.pin(canvas, "S", s_walls[0] + s_walls[1] + [s_tie], label_at=centre(s_walls[0][0]))
+    row.pin(canvas, "CO", co_walls[0] + co_walls[1] + [co_tie], label_at=centre(co_walls[1][0]))
     canvas.write(path)
     return frame
 

@@ -52,7 +52,9 @@ def build(path, kit_paths=None):
 
     # Carry node from its own region on Metal2 along the rail-side NMOS row, over the parallel
     # strip to the carry_n gate's contact in the first break
-    carry_out = mirror.output_inverter(carrying, {"riser_left": a_bar[2] + space}, gate=5, region=6)
+    clearance, _ = mirror.side_margin(canvas, stack)
+    carry_out = mirror.output_inverter(carrying, {"riser_left": a_bar[2] + space}, gate=5, region=6,
+                                       side=frame.width - clearance)
     pad_x = mirror.snap((series.strip.right + parallel.strip.left) / 2)
     mirror.gate_to_break(series, 4, pad_x, stack.level_2, stack.n_low)
     tap_x = series.strip.regions[5]
@@ -62,19 +64,24 @@ def build(path, kit_paths=None):
     mirror.metal2_link(canvas, rules, stack.n_low, tap_x, carrying.strip.regions[3])
 
     # Sum node from the series strip to the riser at the sum inverter
-    sum_out, riser_left = mirror.output_inverter_left(series, gate=0, region=0)
+    sum_out, riser_left = mirror.output_inverter_left(series, gate=0, region=0, side=clearance)
     riser_right = a_pin[0] - space
     series.wire(riser_left, stack.n_high[0], riser_right, stack.p_low[1])
     for inner in (stack.n_high, stack.p_low):
         series.diffusion_contact(4, inner)
         series.wire(riser_left, inner[0], series.strip.regions[4] + series.half_contact + series.endcap, inner[1])
 
+    # Input landings along the middle level
+    sides = (clearance, frame.width - clearance)
+    a_wide = mirror.widen(canvas, a_pin, stack.level_2, sides)
+    b_wide = mirror.widen(canvas, b_pin, stack.level_2, sides)
+
     # Pins
     row.rail_pins(canvas, frame)
-    row.pin(canvas, "A", [a_bar, a_pin], label_at=((a_pin[0] + a_pin[2]) / 2, (a_pin[1] + a_pin[3]) / 2))
-    row.pin(canvas, "B", [b_bar, b_pin], label_at=((b_pin[0] + b_pin[2]) / 2, (b_pin[1] + b_pin[3]) / 2))
+    row.pin(canvas, "A", [a_bar, a_pin, a_wide], label_at=((a_pin[0] + a_pin[2]) / 2, (a_pin[1] + a_pin[3]) / 2))
+    row.pin(canvas, "B", [b_bar, b_pin, b_wide], label_at=((b_pin[0] + b_pin[2]) / 2, (b_pin[1] + b_pin[3]) / 2))
     row.pin(canvas, "CI", [c_bar])
-    row.pin(canvas, "S", [sum_out])
+    row.pin(canvas, "S", sum_out)
     row.pin(canvas, "CO", carry_out["X"])
     canvas.write(path)
     return frame

@@ -33,7 +33,8 @@ def build(path, kit_paths=None):
     # Sum strip, Activ space, carry strip, centred in the fewest sites
     gap = rules["Act.b"]
     length = mirror.strip_length(rules, half.SUM_GAPS) + gap + mirror.strip_length(rules, half.CARRY_GAPS)
-    sites = math.ceil((length + 2 * half.side(rules, template)) / template.site.width - 1e-9)
+    clearance, margin = mirror.side_margin(canvas, stack)
+    sites = math.ceil((length + 2 * max(half.side(rules, template), margin)) / template.site.width - 1e-9)
     frame = row.frame(canvas, sites)
     sum_strip = mirror.strip(rules, mirror.snap((frame.width - length) / 2), half.SUM_GAPS)
     carry_strip = mirror.strip(rules, mirror.snap(sum_strip.right + gap), half.CARRY_GAPS)
@@ -43,10 +44,10 @@ def build(path, kit_paths=None):
     carrying.devices()
 
     # Stages
-    sums = half.sum_stage(summing)
+    sums = half.sum_stage(summing, clearance)
 
     # The nand_out riser contact leans towards the B pad on the highest level, so it takes the lowest
-    carries = half.carry_stage(carrying, stack.level_1)
+    carries = half.carry_stage(carrying, stack.level_1, frame.width - clearance)
 
     # Inputs across the Activ space, A on the lowest level and B on the highest
     _, a_bar = mirror.input_net([(summing, 2), (carrying, 0)], stack.level_1)
@@ -57,10 +58,15 @@ def build(path, kit_paths=None):
     # nand_out along the middle level from its riser to the sum strip
     summing.wire(sums["nand_out"][0], stack.level_2[0], carries["nand_out"][2], stack.level_2[1])
 
+    # Input landings along their own rows
+    sides = (clearance, frame.width - clearance)
+    a_wide = mirror.widen(canvas, a_pin, (a_pin[1], a_pin[3]), sides)
+    b_wide = mirror.widen(canvas, b_pin, (b_pin[1], b_pin[3]), sides)
+
     # Pins
     row.rail_pins(canvas, frame)
-    row.pin(canvas, "A", [a_pin, a_bar])
-    row.pin(canvas, "B", [b_pin, b_bar])
+    row.pin(canvas, "A", [a_wide, a_pin, a_bar])
+    row.pin(canvas, "B", [b_wide, b_pin, b_bar])
     row.pin(canvas, "S", sums["S"])
     row.pin(canvas, "CO", carries["CO"])
     canvas.write(path)

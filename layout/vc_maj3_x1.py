@@ -27,7 +27,13 @@ def build(path, kit_paths=None):
     drawer = mirror.Drawer(canvas, stack, strip)
     drawer.devices()
     carry = mirror.carry_stage(drawer)
-    output = mirror.output_inverter(drawer, carry, gate=5, region=6)
+    clearance, _ = mirror.side_margin(canvas, stack)
+    output = mirror.output_inverter(drawer, carry, gate=5, region=6, side=frame.width - clearance)
+
+    # Input landings along the middle level, B first since it lies between the others
+    sides = (clearance, frame.width - clearance)
+    for name in ("B", "A", "C"):
+        carry[name].append(mirror.widen(canvas, carry[name][-1], stack.level_2, sides))
 
     # Pins
     row.rail_pins(canvas, frame)

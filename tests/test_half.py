@@ -67,14 +67,15 @@ def test_riser_offset_limits(space, problem):
 # ----------------------------------------------------------------------------
 
 def test_half_adder_width_by_hand():
-    # Strips of four and three gates with every region contacted, Act.b between them and both sides
+    # Strips of four and three gates with every region contacted, Act.b between them, and at
+    # both sides the margin of an output wall (0.22 + 0.21 + 0.06 - 0.07 - 0.16 um)
     end = 0.07 + 0.16 + 0.11
     contacted = 0.11 + 0.16 + 0.11
     sum_strip = 2 * end + 4 * 0.13 + 3 * contacted
     carry_strip = 2 * end + 3 * 0.13 + 2 * contacted
-    total = sum_strip + 0.21 + carry_strip + 2 * 0.11
-    assert 9 * 0.48 < total <= 10 * 0.48
-    assert kit.read_macro(built_lef(), CELL).width == pytest.approx(10 * 0.48)
+    total = sum_strip + 0.21 + carry_strip + 2 * 0.26
+    assert 10 * 0.48 < total <= 11 * 0.48
+    assert kit.read_macro(built_lef(), CELL).width == pytest.approx(11 * 0.48)
 
 
 def test_no_plan_fits_nine_sites():

@@ -11,6 +11,7 @@ import pytest
 
 from vela_carry import kit, spec
 from vela_carry.layout import mirror
+from vela_carry.layout.canvas import Canvas
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = tomllib.loads((ROOT / "signoff" / "vela_carry.toml").read_text())["library"]["cells"]
@@ -196,19 +197,32 @@ def test_break_width_takes_the_largest_bound():
     assert mirror.break_width(Edited(Act_b=0.90)) == pytest.approx(0.90)
 
 
+# Activ margin at a side with an output wall: the pin clearance of 0.22 um, a 0.21 um landing and
+# one 0.06 um phase step of the Metal2 tracks, less the contact and its Activ enclosure
+WALL_MARGIN = 0.22 + 0.21 + 0.06 - 0.07 - 0.16
+
+
+def test_side_margin_by_hand():
+    canvas = Canvas("margin")
+    _, stack = mirror.base_stack(canvas)
+    clearance, margin = mirror.side_margin(canvas, stack)
+    assert clearance == pytest.approx(0.145 + 0.18 - 0.105)
+    assert margin == pytest.approx(WALL_MARGIN)
+
+
 def test_full_adder_width_by_hand():
     # Series strip of 5 gates, parallel strip of 3, carry strip of 6, the contact's break, the
-    # plain break, and half of Act.b at each side
+    # plain break, and the wall margin at each side
     end = 0.07 + 0.16 + 0.11
     contacted = 0.11 + 0.16 + 0.11
     series = 2 * end + 5 * 0.13 + 2 * contacted + 0.265 + 0.34
     parallel = 2 * end + 3 * 0.13 + 2 * contacted
     carry = 2 * end + 6 * 0.13 + 4 * contacted + 0.265
-    total = series + 0.44 + parallel + 0.21 + carry + 0.21
-    assert 17 * 0.48 < total <= 18 * 0.48
+    total = series + 0.44 + parallel + 0.21 + carry + 2 * WALL_MARGIN
+    assert 18 * 0.48 < total <= 19 * 0.48
 
     lef, = built("build/lef/vc_fa_mirror_x1.lef")
-    assert kit.read_macro(lef, "vc_fa_mirror_x1").width == pytest.approx(18 * 0.48)
+    assert kit.read_macro(lef, "vc_fa_mirror_x1").width == pytest.approx(19 * 0.48)
 
 
 def test_three_times_width_by_hand():
@@ -219,7 +233,7 @@ def test_three_times_width_by_hand():
     series = 2 * end + 15 * 0.13 + 14 * contacted
     parallel = 2 * end + 9 * 0.13 + 8 * contacted
     carry = 2 * end + 18 * 0.13 + 17 * contacted
-    total = series + 0.44 + parallel + 0.21 + carry + 0.21
+    total = series + 0.44 + parallel + 0.21 + carry + 2 * WALL_MARGIN
     assert 48 * 0.48 < total <= 49 * 0.48
 
     lef, = built("build/lef/vc_fa_mirror_ts.lef")

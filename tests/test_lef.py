@@ -135,7 +135,7 @@ def test_written_lef_covers_metal(cell, tmp_path):
 
 def test_unchanged_rect_passes(tmp_path):
     text = committed_lef().read_text()
-    edited, _ = shrunk(text, "X", "top", 0)
+    edited, _ = shrunk(text, "C", "top", 0)
     assert edited == text
     coverage = lef.uncovered(built_gds(CELL), write(tmp_path, f"{CELL}.lef", edited), CELL)
     assert coverage.clean, "\n".join(coverage.faults())
@@ -143,10 +143,10 @@ def test_unchanged_rect_passes(tmp_path):
 
 @pytest.mark.parametrize("side", SIDES)
 def test_rect_shrunk_one_grid_step_fails(tmp_path, side):
-    edited, (width, height) = shrunk(committed_lef().read_text(), "X", side, SHRINK_UM)
+    edited, (width, height) = shrunk(committed_lef().read_text(), "C", side, SHRINK_UM)
     coverage = lef.uncovered(built_gds(CELL), write(tmp_path, f"{CELL}.lef", edited), CELL)
     assert not coverage.clean
-    assert "X" in coverage.stray
+    assert "C" in coverage.stray
 
     # The exposed sliver is the full edge, one grid step wide
     edge = height if side in ("left", "right") else width
@@ -260,7 +260,7 @@ def test_half_adder_antenna_by_hand():
 ], ids=["no_semicolon", "three_numbers", "letter_in_number"])
 def test_garbled_rect_raises(tmp_path, garble):
     text = committed_lef().read_text()
-    line = only_rect(text, "X")
+    line = only_rect(text, "C")
     edited = text.replace(line, garble(line))
     assert edited != text
     path = write(tmp_path, f"{CELL}.lef", edited)

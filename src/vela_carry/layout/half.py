@@ -2,7 +2,7 @@
 # half.py    Sum and carry strips of the half adder
 # ============================================================================
 
-from vela_carry.layout.mirror import snap, snap_up
+from vela_carry.layout.mirror import side_wall, snap, snap_up
 
 SUM_GAPS    = ["contact"] * 3      # gates sum_n, nand_out, A, B
 CARRY_GAPS  = ["contact"] * 2      # gates A, B, nand_out
@@ -38,17 +38,13 @@ def riser_offset(rules):
 # Shapes
 # ----------------------------------------------------------------------------
 
-def wall(drawer, region, toward):
-    # Output contacts on all four rows under a landing-wide bar, widened towards the cell side
+def wall(drawer, region, side):
+    # Output contacts on all four rows under a bar that reaches out to the side clearance
     stack_ = drawer.stack
     x = drawer.strip.regions[region]
     for row in (stack_.n_low, stack_.n_high, stack_.p_low, stack_.p_high):
         drawer.diffusion_contact(region, row)
-    width = stack_.landing[1]
-    bottom, top = stack_.n_low[0] - drawer.endcap, stack_.p_high[1] + drawer.endcap
-    if toward == "left":
-        return drawer.wire(x + drawer.half_wire - width, bottom, x + drawer.half_wire, top)
-    return drawer.wire(x - drawer.half_wire, bottom, x - drawer.half_wire + width, top)
+    return side_wall(drawer, x, side, drawer.half_wire)
 
 
 def riser(drawer, gate, toward, level):
@@ -71,7 +67,7 @@ def run_to(drawer, region, row, x):
 # Stages
 # ----------------------------------------------------------------------------
 
-def sum_stage(drawer):
+def sum_stage(drawer, side):
     # Gates    sum_n nand_out A B
     # NMOS     S VSS sum_shared sum_n sum_shared
     # PMOS     S VDD sum_n sum_stack VDD
@@ -84,7 +80,7 @@ def sum_stage(drawer):
     drawer.vdd_tap(4)
 
     # S wall at the cell side
-    s_wall = wall(drawer, 0, toward="left")
+    s_wall = wall(drawer, 0, side)
 
     # sum_n joins its two stacks only at the riser, so nand_out reaches its own gate from the right
     sum_riser = riser(drawer, 0, toward="right", level=stack_.level_1)
@@ -98,10 +94,10 @@ def sum_stage(drawer):
     # towards it and is on the lowest. Its drop meets the middle level.
     x = drawer.gate_contact(1, stack_.level_3)
     nand_drop = drawer.wire(x - reach, stack_.level_2[0], x + reach, stack_.level_3[1])
-    return {"S": [s_wall], "nand_out": nand_drop, "sum_low": sum_low, "sum_high": sum_high}
+    return {"S": s_wall, "nand_out": nand_drop, "sum_low": sum_low, "sum_high": sum_high}
 
 
-def carry_stage(drawer, level):
+def carry_stage(drawer, level, side):
     # Gates    A B nand_out
     # NMOS     nand_out nand_stack VSS CO
     # PMOS     VDD nand_out VDD CO
@@ -113,10 +109,10 @@ def carry_stage(drawer, level):
     drawer.vdd_tap(2)
 
     # CO wall at the cell side
-    co_wall = wall(drawer, 3, toward="right")
+    co_wall = wall(drawer, 3, side)
 
     # nand_out from both stacks to its riser
     nand_riser = riser(drawer, 2, toward="left", level=level)
     nand_low = run_to(drawer, 0, stack_.n_high, nand_riser[2])
     nand_high = run_to(drawer, 1, stack_.p_low, nand_riser[2])
-    return {"CO": [co_wall], "nand_out": nand_riser, "nand_low": nand_low, "nand_high": nand_high}
+    return {"CO": co_wall, "nand_out": nand_riser, "nand_low": nand_low, "nand_high": nand_high}

@@ -5,6 +5,8 @@
 import math
 from dataclasses import dataclass, field
 
+import klayout.db as db
+
 from vela_carry import kit, spec
 from vela_carry.layout import row
 
@@ -96,6 +98,17 @@ def stack(rules, template, nmos_w, pmos_w, landing):
                  level_1, level_2, level_3)
 
 
+def side_margin(canvas, stack_):
+    # Clearance of pin metal from the cell side, and the Activ margin at a side that leaves
+    # an output wall room for a Via1 landing across at least one phase of the Metal2 tracks
+    rules = canvas.rules
+    clearance = kit.pin_clearance(canvas.kit)
+    pitch, _ = kit.read_track_pitch(kit.platform_tracks())
+    step = kit.phase_step(pitch, kit.read_site(canvas.kit.lef).width)
+    margin = snap_up(clearance + stack_.landing[1] + step - rules["Cnt.c"] - rules["Cnt.a"])
+    return clearance, max(margin, rules["Act.b"] / 2)
+
+
 def base_stack(canvas):
     # Row template and the stack of the base widths
     template = kit.row_template(canvas.kit.root)
@@ -154,7 +167,8 @@ def strips(canvas, stack_, plans, breaks):
     rules = canvas.rules
     template = kit.row_template(canvas.kit.root)
     length = sum(strip_length(rules, gaps) for gaps in plans) + sum(breaks)
-    sites = math.ceil((length + rules["Act.b"]) / template.site.width - 1e-9)
+    _, margin = side_margin(canvas, stack_)
+    sites = math.ceil((length + 2 * margin) / template.site.width - 1e-9)
     frame = row.frame(canvas, sites)
     left = snap((frame.width - length) / 2)
     drawers = []
@@ -262,17 +276,45 @@ class Drawer:
         return self.canvas.box("GatPoly", self.strip.gates[first] - half_gate, y - half_gate,
                                self.strip.gates[last] + half_gate, y + half_gate)
 
-    def wall(self, region):
-        # Output region contacted on all four rows and joined across the gap
+    def wall(self, region, side=None):
+        # Output region contacted on all four rows and joined across the gap, out to the
+        # side clearance when the wall stands at a side of the cell
         stack_ = self.stack
         for row in (stack_.n_low, stack_.n_high, stack_.p_low, stack_.p_high):
             self.diffusion_contact(region, row)
         half = stack_.landing[1] / 2
         x = self.strip.regions[region]
-        return self.wire(x - half, stack_.n_low[0] - self.endcap, x + half, stack_.p_high[1] + self.endcap)
+        if side is not None:
+            return side_wall(self, x, side, half)
+        return [self.wire(x - half, stack_.n_low[0] - self.endcap, x + half, stack_.p_high[1] + self.endcap)]
 
     def wire(self, x1, y1, x2, y2):
         return self.canvas.box("Metal1", x1, y1, x2, y2)
+
+
+def side_wall(drawer, x, side, inner):
+    # Output wall from the contacts at x out to the side clearance, inner um past x on the far
+    # side. Beside the risers, whose run along it is longer than M1.e counts, the wall keeps
+    # to the M1.e width, and it takes its full width only in the bands of the rail-side rows.
+    rules, stack_ = drawer.rules, drawer.stack
+    bottom, top = stack_.n_low[0] - drawer.endcap, stack_.p_high[1] + drawer.endcap
+    if side < x:
+        full = (side, x + inner)
+        outward = x - drawer.half_contact - side
+    else:
+        full = (x - inner, side)
+        outward = side - x - drawer.half_contact
+    if outward < -1e-9:
+        raise ValueError(f"wall: the contact at {x:.3f} um lies past the side clearance at {side:.3f} um")
+    if full[1] - full[0] < stack_.landing[1] - 1e-9:
+        raise ValueError(f"wall: {full[1] - full[0]:.3f} um at {x:.3f} um is below a via landing")
+    wide = rules["M1.e.w"]
+    narrow = (max(full[0], full[1] - wide), full[1]) if side < x else (full[0], min(full[1], full[0] + wide))
+    rects = [drawer.wire(narrow[0], bottom, narrow[1], top)]
+    if narrow != full:
+        rects.append(drawer.wire(full[0], bottom, full[1], stack_.n_high[0]))
+        rects.append(drawer.wire(full[0], stack_.p_low[1], full[1], top))
+    return rects
 
 
 def carry_nodes(drawer):
@@ -324,44 +366,36 @@ def carry_stage(drawer):
     }
 
 
-def output_inverter(drawer, carry, gate, region):
+def output_inverter(drawer, carry, gate, region, side):
     # Inverter on the last column, driven from the carry node riser
     stack_, strip_ = drawer.stack, drawer.strip
-    output_width = stack_.landing[1]
     half = drawer.half_contact
     space = drawer.rules["M1.b"]
 
-    output_left = strip_.regions[region] - drawer.half_wire
-    output = (output_left, stack_.n_low[0] - drawer.endcap,
-              output_left + output_width, stack_.p_high[1] + drawer.endcap)
+    output = side_wall(drawer, strip_.regions[region], side, drawer.half_wire)
     for row in (stack_.n_low, stack_.n_high, stack_.p_low, stack_.p_high):
         drawer.diffusion_contact(region, row)
-    drawer.wire(*output)
 
-    input_x = output_left - space - half
+    input_x = output[0][0] - space - half
     drawer.gate_contact(gate, stack_.level_3, offset=input_x - strip_.gates[gate])
     riser_right = input_x + half
     drawer.run(stack_.n_high, 3, None, right=riser_right)
     drawer.run(stack_.p_low, 3, None, right=riser_right)
     drawer.wire(carry["riser_left"], stack_.n_high[0], riser_right, stack_.p_low[1])
-    return {"X": [output]}
+    return {"X": output}
 
 
-def output_inverter_left(drawer, gate, region):
+def output_inverter_left(drawer, gate, region, side):
     # Inverter on the first column, its input contact beside the output for a riser on its right
     stack_, strip_ = drawer.stack, drawer.strip
-    output_width = stack_.landing[1]
     half = drawer.half_contact
     space = drawer.rules["M1.b"]
 
-    output_right = strip_.regions[region] + drawer.half_wire
-    output = (output_right - output_width, stack_.n_low[0] - drawer.endcap,
-              output_right, stack_.p_high[1] + drawer.endcap)
+    output = side_wall(drawer, strip_.regions[region], side, drawer.half_wire)
     for row in (stack_.n_low, stack_.n_high, stack_.p_low, stack_.p_high):
         drawer.diffusion_contact(region, row)
-    drawer.wire(*output)
 
-    input_x = output_right + space + half
+    input_x = output[0][2] + space + half
     drawer.gate_contact(gate, stack_.level_3, offset=input_x - strip_.gates[gate])
     return output, input_x - half
 
@@ -430,3 +464,29 @@ def landing(drawer, x, level):
     bottom = min(level[0], stack_.level_2[0])
     top = max(level[1], stack_.level_2[1])
     return drawer.wire(x - half, bottom, x + half, top)
+
+
+def widen(canvas, rect, band, sides):
+    # Stretch a pin landing along one band towards the nearest other metal, so that it offers
+    # Via1 positions at more phases of the Metal2 tracks; call it after every other shape
+    space = canvas.rules["M1.b"]
+    scale = 1.0 / canvas.dbu(1.0)
+    landing = db.Region(db.Box(*(canvas.dbu(value) for value in rect)))
+    others = canvas.region("Metal1").not_interacting(landing).decompose_trapezoids_to_region()
+    left, right = sides
+    for piece in others.each():
+        box = piece.bbox()
+        x1, y1, x2, y2 = (value * scale for value in (box.left, box.bottom, box.right, box.top))
+        if y2 + space <= band[0] + 1e-9 or y1 - space >= band[1] - 1e-9:
+            continue
+        if x2 <= rect[0] + 1e-9:
+            left = max(left, x2 + space)
+        elif x1 >= rect[2] - 1e-9:
+            right = min(right, x1 - space)
+        else:
+            raise ValueError(f"widen: metal at {x1:.3f}, {y1:.3f} um meets the landing's band")
+    if rect[0] < sides[0] - 1e-9 or rect[2] > sides[1] + 1e-9:
+        raise ValueError("widen: the landing lies past the side clearance")
+    left = min(snap_up(left), rect[0])
+    right = max(round(math.floor(right / GRID + 1e-6) * GRID, 4), rect[2])
+    return canvas.box("Metal1", left, band[0], right, band[1])

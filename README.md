@@ -43,12 +43,14 @@ The layout is one diffusion strip with the gates in the order A, B, C, B, A and 
 gate, so both halves share every gate column. The two inner nodes that touch three devices are
 joined by Metal1 runs inside their diffusion, and the carry node rises beside the inverter, so
 the space between the devices holds only the three input landings. All signal wiring is on
-Metal1. Every pin has a Metal1 landing of at least 0.29 um by 0.21 um for a Via1.
+Metal1. Every pin has a Metal1 landing of at least 0.29 um by 0.21 um for a Via1, and each
+input landing runs on along the middle level towards its neighbours (section 2.8).
 
 Eight sites is the least this strip fits in. Six gates with four contacted regions and one open
-series gap need 3.245 um between the diffusion ends (tests/test_layout.py sums it by hand), and the ends must stay 0.105 um inside the
-cell so that two abutted cells keep the 0.21 um diffusion space, which makes 3.455 um, more than
-the 3.36 um of seven sites.
+series gap need 3.245 um between the diffusion ends (tests/test_layout.py sums it by hand). The
+end at A must stay 0.105 um inside the cell so that two abutted cells keep the 0.21 um diffusion
+space, and the end at the X wall 0.26 um (section 2.8), which makes 3.61 um, more than the
+3.36 um of seven sites.
 
 ### 2.2 Rule for the pass-transistor adders
 
@@ -84,10 +86,11 @@ In the branch through `carry_n` the `carry_n` device sits next to `sum_n` and th
 inputs next to the rail, so the node between them rests at the rail while an input is on. The
 design review measured the other order, with `carry_n` next to the rail, in a schematic probe at
 the slow corner (ss, 1.08 V, 125 C, 4 fF loads, 50 ps ramps): every sum arc was 1.19 to 1.41
-times slower, A to S 425 ps against 350 ps (design review K5). The same probe, run again on this
-release's extracted cell, gave 341 ps from A, 346 ps from B and 318 ps from CI to S.
+times slower, A to S 425 ps against 350 ps (design review K5). The same probe, run again on the
+extracted cell of commit 10065ad, before the pin redraw of section 2.8, gave 341 ps from A,
+346 ps from B and 318 ps from CI to S.
 
-The pins are those of Table 1. The antenna areas below are those that `make` wrote into
+The pins follow the kit's naming. The antenna areas below are those that `make` wrote into
 lef/vc_fa_mirror_x1.lef for this release, and tests/test_lef.py holds them to a hand sum of the
 gate columns and drain regions that each pin reaches.
 
@@ -114,8 +117,8 @@ crosses the break on the inner rows into the parallel strip. The carry node reac
 on one 4.6 um Metal2 bar along the rail-side NMOS row, from an extra contact in its own region of
 the carry strip. The LEF lists the bar as an obstruction, and tests/test_lef.py holds every
 Metal2 shape wholly under an OBS rectangle and every signal pin to at least one Via1 whose Metal2
-keeps Mn.b from that obstruction. S and CO are 0.21 um walls that take a Via1 at one x only, off
-the Metal2 tracks (design review K9).
+keeps Mn.b from that obstruction. S and CO are walls that reach out to the pin clearance of
+section 2.8 at the two cell sides, which cost the cell one site in this release.
 
 ### 2.5 vc_fa_mirror_ts
 
@@ -124,7 +127,7 @@ wide, as the thesis on soft errors in full adders does with its fins (section 4.
 re-sized for 1.2 V sg13_lv devices. Each device is three fingers of the base width, so every gate
 stays a straight rectangle of the x1 size. tests/test_cdl.py holds every device of the CDL to
 three times the matching device of vc_fa_mirror_x1, in three fingers, with the same nodes and
-length. The design review's timing probe of section 2.4, run on this release's extracted cell,
+length. The design review's timing probe of section 2.4, run on the extracted cell of commit 10065ad,
 gave both outputs right after all 24 single-input changes at the slow corner, with sum arcs of
 at most 289 ps from A, 299 ps from B and 274 ps from CI into the same 4 fF.
 
@@ -147,7 +150,7 @@ CO inverter, with short Metal2 risers to their PMOS halves. Each output has two 
 joined on the lowest level, and each inverter's three gates share one poly plate, contacted
 between two fingers. The series nodes, which the x1 cell leaves as uncontacted gaps, are
 contacted and joined here, so they carry 4.5 to 6.8 times the x1 capacitance rather than three
-times, in the design review's capacitance probe run again on this release's extraction (design
+times, in the design review's capacitance probe run again on the extraction of commit 10065ad (design
 review K10).
 
 ### 2.6 vc_ha_x1
@@ -198,16 +201,20 @@ its function is the same.
 | Cell | Sites | Width, um | Area, um2 | Kit equivalent | Kit area, um2 | Ratio |
 |---|---|---|---|---|---|---|
 | vc_maj3_x1 | 8 | 3.84 | 14.52 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 | 23.59 | 0.62 |
-| vc_fa_mirror_x1 | 18 | 8.64 | 32.66 | sg13g2_a21o_1 + sg13g2_and2_1 + 2 sg13g2_xor2_1 | 50.80 | 0.64 |
+| vc_fa_mirror_x1 | 19 | 9.12 | 34.47 | sg13g2_a21o_1 + sg13g2_and2_1 + 2 sg13g2_xor2_1 | 50.80 | 0.68 |
 | vc_fa_mirror_ts | 49 | 23.52 | 88.91 | sg13g2_a21o_1 + sg13g2_and2_1 + 2 sg13g2_xor2_1 | 50.80 | 1.75 |
-| vc_ha_x1 | 10 | 4.80 | 18.14 | sg13g2_and2_1 + sg13g2_xor2_1 | 23.59 | 0.77 |
+| vc_ha_x1 | 11 | 5.28 | 19.96 | sg13g2_and2_1 + sg13g2_xor2_1 | 23.59 | 0.85 |
 
-The widths are the least these plans fit in, and tests/test_layout.py sums each one by hand. The
-full adder's three strips, its two breaks and the two 0.105 um margins need 8.63 um, more than
-the 8.16 um of seventeen sites, the three-times variant needs 23.18 um against 23.04 um for 48
-sites, and the half adder 4.60 um against 4.32 um for nine (tests/test_half.py). Any plan of the
-half adder needs two strips, and the least of them, 4.40 um, would put both inverters in one strip
-between the output walls, where one of their inputs could be reached only on Metal2.
+The widths are the least these plans fit in, and tests/test_layout.py sums each one by hand.
+Every cell with an output wall at a cell side keeps a 0.26 um margin of diffusion there, so that
+the wall reaches the pin clearance of section 2.8 with room for a Via1 landing. The full adder's
+three strips, its two breaks and two such margins need 8.94 um, more than the 8.64 um of eighteen
+sites, so vc_fa_mirror_x1 grew from 18 to 19 sites in this release. The three-times variant needs
+23.49 um against 23.52 um for its 49 sites and did not grow. The half adder needs 4.90 um against
+4.80 um for ten sites, so it grew from 10 to 11 (tests/test_half.py). Any plan of the half adder
+needs two strips, and the least of them, 4.70 um with these margins, would fit ten sites, but it
+puts both inverters in one strip between the output walls, where one of their inputs could be
+reached only on Metal2.
 
 ## 3 Row and rules
 
@@ -334,12 +341,12 @@ kind.
 
 | Cell | Pin | States that move an output, fF | Other states, fF |
 |---|---|---|---|
-| vc_maj3_x1 | A | 5.57 | 4.74 |
-| vc_maj3_x1 | B | 5.50 | 4.22 |
-| vc_maj3_x1 | C | 2.86 | 1.97 |
-| vc_fa_mirror_x1 | A, B, CI | 11.48, 10.70, 8.48 | none |
-| vc_fa_mirror_ts | A, B, CI | 32.08, 30.06, 23.51 | none |
-| vc_ha_x1 | A, B | 4.77, 5.09 | none |
+| vc_maj3_x1 | A | 5.77 | 4.95 |
+| vc_maj3_x1 | B | 5.61 | 4.33 |
+| vc_maj3_x1 | C | 3.27 | 2.32 |
+| vc_fa_mirror_x1 | A, B, CI | 11.64, 10.95, 8.54 | none |
+| vc_fa_mirror_ts | A, B, CI | 32.48, 30.35, 23.56 | none |
+| vc_ha_x1 | A, B | 4.77, 5.23 | none |
 
 Inputs held high feed the gate leakage of their devices, which at the fast corner can be several
 times the current from VDD. Leakage therefore counts the power of every source, as the kit's
