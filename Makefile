@@ -31,7 +31,7 @@ EDGE      := signoff/input_edge.toml
 KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1
 REFERENCE := build/reference/kit_reference_typ_1p20V_25C.lib build/reference/kit_reference_slow_1p08V_125C.lib
 
-.PHONY: all views check test signoff reference-check area access compare edge clean
+.PHONY: all gds views check test signoff reference-check area access compare edge clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(CDL) $(LEF) area access $(LIB) $(VERILOG) $(BENCHES) $(REFERENCE) compare
@@ -120,6 +120,8 @@ access: $(LEF)
 # Runs after area, since both map the kit equivalents into one folder
 compare: $(TYPICAL) area
 	$(VPY) -m vela_carry.models.compare
+
+gds: $(GDS)
 
 views: $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES)
 	cp $(CDL) cdl/

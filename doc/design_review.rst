@@ -18,8 +18,9 @@ fresh review of the characteriser, which also measured K16 and K17. K22 was foun
 benches were written, and K23 to K28 by one fresh review of them. C1 to C5 are the findings of the
 review of the characterisation conventions in section 4 of the plan's design review, answered
 here. K29 to K34 were found while the characteriser took the kit's conventions, and K35 and K36
-by one fresh review of that change, which also ran the probes that they quote. A row whose part
-is not built names the pending row that stands until it is.
+by one fresh review of that change, which also ran the probes that they quote. K37 is the routing
+probe's case of the pin access issue, and K38 to K40 were found while the cells were redrawn for
+it. A row whose part is not built names the pending row that stands until it is.
 
 .. list-table::
    :header-rows: 1
@@ -183,14 +184,18 @@ is not built names the pending row that stands until it is.
        drains at Metal1 risers.
      - ``signoff`` lvs and pex on vc_ha_x1, and arcs on its Liberty
    * - K9
-     - The output walls of the full adders, and X of vc_maj3_x1, are 0.21 um wide, so a Via1
-       fits at one x only. In the fresh review's track probe, run again on this release's LEFs
-       and not kept in the project, no Metal2 track met those x positions in any of the seven
-       offsets a placement can give, where the kit's cells meet one in one to seven of them. The
-       router must reach these pins off track.
+     - The output walls of the full adders, and X of vc_maj3_x1, were 0.21 um wide, so a Via1
+       fitted at one x only. In the fresh review's track probe, run again on the LEFs of commit
+       10065ad and not kept in the project, no Metal2 track met those x positions in any of the
+       seven offsets a placement can give, where the kit's cells meet one in one to seven of
+       them.
      - medium
-     - None in this release; widening a wall to 0.57 um would take about a site per output.
-     - pending row case:output_track_access until mult8 routes
+     - Each wall now reaches from its contacts out to the pin clearance of K37, and each input
+       landing runs on along the middle level. Every pin offers a position at one to seven
+       phases, the walls of the full adders at two. A wall with a position at every phase would
+       be 0.57 um wide, about a site for each output, and is not drawn.
+     - ``make access`` and tests/test_pin_access.py; pending row case:output_track_access for
+       the pins with fewer than seven phases
    * - K10
      - The series nodes of vc_fa_mirror_ts are contacted and joined on Metal1, where the x1 cell
        leaves them as uncontacted gaps, so they carry 4.5 to 6.8 times the x1 capacitance in the
@@ -288,7 +293,7 @@ is not built names the pending row that stands until it is.
        reads that netlist in the schematic's port order and so undid the swap.
      - low
      - The case trades the two nets inside the cell, which no port order undoes.
-     - tests/test_yield_bench.py, test_wrong_circuit_fails_the_walk; README Table 14
+     - tests/test_yield_bench.py, test_wrong_circuit_fails_the_walk; README Table 16
    * - K23
      - The plan wants the yield bench written apart from the project's Python, as the second
        source of the Monte Carlo yield. The decks are generated from the walk and the cell
@@ -440,6 +445,42 @@ is not built names the pending row that stands until it is.
      - The charge is taken while the input edge lasts, as the Miller charge of a fast edge into
        a heavy load flows after it. sg13g2_inv_1 then reads 2.24 to 3.10 fF.
      - tests/test_characterise.py, test_inverter_capacitance_spreads_over_the_grid
+   * - K37
+     - The S wall of vc_fa_mirror_x1 stood 0.13 um from the cell side. OpenROAD put a Via1 on it
+       at an on-track x off the wall's centre, and the 0.29 um pad overhung the wall by 0.125 um,
+       leaving 0.135 um to the CO wall of an abutted full adder against the 0.18 um of M1.b.
+       detailed_route never cleared it, so a block routed clean or not by where its cells fell
+       on the Metal2 grid.
+     - high
+     - Every signal pin keeps its Metal1 0.22 um from both cell sides, the widest Via1 pad half
+       of 0.145 um plus M1.b less the 0.105 um at which sg13g2_and2_1 draws its A pin, all read
+       from the kit's files. vc_fa_mirror_x1 and vc_ha_x1 grew by one site each.
+     - tests/test_dense_route.py at all seven phases, with the planted case
+       tests/faults/fa_sum_wall_at_edge.patch; tests/test_pin_access.py
+   * - K38
+     - Walls widened past 0.30 um beside the risers broke M1.e, which asks 0.22 um where a line
+       wider than 0.30 um runs more than 1 um beside another. ``signoff`` drc found it on three
+       cells in the first redraw.
+     - medium
+     - A wall keeps within the M1.e width beside the risers and takes its full width only at the
+       rail-side rows, where nothing runs along it for 1 um.
+     - ``signoff`` drc and abutment on all four cells
+   * - K39
+     - The kit's own cells do not keep that clearance. sg13g2_and2_1 draws A 0.105 um and X
+       0.125 um from its sides and sg13g2_xor2_1 draws X 0.13 um from its side, so a router's pad
+       on those pins can reach 0.04 um past the kit cell's side.
+     - low
+     - None in the kit. Every Metal1 shape of the four cells keeps 0.22 um from the sides, so
+       such a pad stays 0.26 um from them.
+     - ``make access`` reads the reach of the kit's LEF and of the library's; tests/test_dense_route.py
+       abuts sg13g2_and2_1 on both sides of the cells
+   * - K40
+     - The A landing of vc_ha_x1 sits between the inner NMOS runs of both strips, and the B
+       landing of vc_maj3_x1 between the A and C landings on the middle level, so each offers a
+       Via1 position at one phase of seven.
+     - low
+     - None in this release; both stand with the walls in the pending row.
+     - ``make access``; pending row case:output_track_access
 
 2 Not covered yet
 -----------------

@@ -13,6 +13,7 @@ PROBES    = ROOT / "tests" / "cases" / "pin_access_cells.lef"
 CELLS     = ["vc_maj3_x1", "vc_fa_mirror_x1", "vc_fa_mirror_ts", "vc_ha_x1"]
 PLATFORM  = Grid("platform", 0.42, 0.0)
 LEF_GRID  = Grid("lef", 0.48, 0.0)
+NUMBERS   = ["none", "one", "two", "three", "four", "five", "six"]
 
 
 def vias():
@@ -159,3 +160,24 @@ def test_library_pins_keep_clear_and_take_a_track(tmp_path):
     reports = pin_access.report(CELLS, ROOT / "build" / "lef")
     assert pin_access.problems(reports) == []
     assert {(pin.cell, pin.pin) for pin in reports} >= {("vc_fa_mirror_x1", "S"), ("vc_ha_x1", "CO")}
+
+
+def pending_row(key):
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.split(maxsplit=1)[:1] == [key]:
+            return line
+    return None
+
+
+def test_pins_short_of_every_phase_follow_their_pending_row():
+    # Pins with positions at fewer than seven phases are a listed miss; the row goes with the last
+    reports = pin_access.report(CELLS, ROOT / "build" / "lef")
+    short = [pin for pin in reports if not all(pin.phases)]
+    row = pending_row("case:output_track_access")
+    if not short:
+        assert row is None, "no pin is short of a phase, so case:output_track_access must go"
+        return
+    assert row is not None, "pins short of a phase stand in no pending row"
+    for pin in short:
+        covered = sum(1 for positions in pin.phases if positions)
+        assert pin.cell in row and f" at {NUMBERS[covered]}" in row, f"{pin.cell} {pin.pin} at {covered}"

@@ -216,6 +216,58 @@ needs two strips, and the least of them, 4.70 um with these margins, would fit t
 puts both inverters in one strip between the output walls, where one of their inputs could be
 reached only on Metal2.
 
+### 2.8 Pin access
+
+The router reaches a pin through a Via1 from a vertical Metal2 track. The ORFS platform lays those
+tracks at a 0.42 um pitch from the die origin (its make_tracks.tcl), over cells on 0.48 um sites,
+so a cell meets them in seven phases 0.06 um apart. Every signal pin keeps its Metal1 at least
+0.22 um from both cell sides. A Via1 centred on the outer edge of a pin spreads the widest of the
+kit's Via1 pads, 0.145 um, past that edge, and the nearest metal that a kit cell draws at its
+side lies 0.105 um inside it (the A pin of sg13g2_and2_1), so the pad keeps the 0.18 um of M1.b
+from any neighbour. src/vela_carry/kit.py derives the clearance from sg13g2_tech.lef,
+sg13g2_stdcell.lef and the rule deck, and the layout reads it there.
+
+Each output wall reaches from its contacts out to the clearance. Beside the risers, which run
+along the wall for more than 1 um, the wall keeps within the 0.30 um width of M1.e, and it takes
+its full width only at the rail-side rows. Each input landing runs on along the middle level
+towards the nearest other metal. Table 3 gives the on-track Via1 positions of each pin as
+`make access` (src/vela_carry/views/pin_access.py) wrote them into build/reports/pin_access.txt
+in this release's build. A position is an x on a track at which one of the kit's Via1 pads lies
+wholly on the pin's Metal1. The platform columns give the phases of seven at which the pin has a
+position, and the least and greatest count at one phase. The LEF column counts positions on the
+0.48 um Metal2 tracks of sg13g2_tech.lef, which meet every cell in one phase. `make` stops when a
+pin comes nearer a side than the clearance or has no position at any phase.
+
+| Cell | Pin | Platform phases | Least | Most | LEF grid | Side distance, um |
+|---|---|---|---|---|---|---|
+| vc_maj3_x1 | A | 6 | 0 | 1 | 1 | 0.220 |
+| vc_maj3_x1 | B | 1 | 0 | 1 | 0 | 1.025 |
+| vc_maj3_x1 | C | 7 | 2 | 3 | 2 | 1.085 |
+| vc_maj3_x1 | X | 2 | 0 | 1 | 0 | 0.220 |
+| vc_fa_mirror_x1 | A | 7 | 1 | 1 | 1 | 1.120 |
+| vc_fa_mirror_x1 | B | 7 | 1 | 1 | 1 | 1.135 |
+| vc_fa_mirror_x1 | CI | 7 | 11 | 12 | 10 | 2.000 |
+| vc_fa_mirror_x1 | S | 2 | 0 | 1 | 0 | 0.220 |
+| vc_fa_mirror_x1 | CO | 2 | 0 | 1 | 0 | 0.220 |
+| vc_fa_mirror_ts | A | 7 | 4 | 5 | 4 | 1.730 |
+| vc_fa_mirror_ts | B | 7 | 2 | 3 | 3 | 4.105 |
+| vc_fa_mirror_ts | CI | 7 | 28 | 29 | 24 | 5.650 |
+| vc_fa_mirror_ts | S | 2 | 0 | 1 | 0 | 0.220 |
+| vc_fa_mirror_ts | CO | 2 | 0 | 1 | 0 | 0.220 |
+| vc_ha_x1 | A | 1 | 0 | 1 | 0 | 1.745 |
+| vc_ha_x1 | B | 7 | 2 | 3 | 2 | 1.235 |
+| vc_ha_x1 | S | 4 | 0 | 1 | 1 | 0.220 |
+| vc_ha_x1 | CO | 4 | 0 | 1 | 1 | 0.220 |
+
+Before this release S and CO of vc_fa_mirror_x1 stood 0.13 um from the cell sides, and no pin
+wall of the four cells had a position at any phase. The kit's cells are no better on the LEF's
+grid alone. Every pin of sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_a21o_1 has a position there,
+which tests/test_pin_access.py holds, but they meet the platform's tracks in one to seven phases.
+A wall of 0.21 um between the clearance and its contact has room for one position, so the walls
+of the full adders offer two phases, and a position at every phase would take a wall of 0.57 um,
+about a site more for each output. The pins with fewer than seven phases stand in signoff/pending
+as case:output_track_access.
+
 ## 3 Row and rules
 
 Every value of the row is read from the kit's files by src/vela_carry/kit.py and never typed in.
@@ -230,7 +282,7 @@ and the other table only adds keys, and the extra rules state their values in th
 sg13g2_maximal.drc. A rule that the layout asks for and none of these files holds stops the build
 with its name.
 
-Table 3 gives the vertical stack that src/vela_carry/layout/mirror.py derives from those rules for
+Table 4 gives the vertical stack that src/vela_carry/layout/mirror.py derives from those rules for
 the base widths, as drawn by the build of this release.
 
 | Item | From, um | To, um | Limited by |
@@ -243,13 +295,15 @@ the base widths, as drawn by the build of this release.
 
 ## 4 Use
 
+### 4.1 Commands
+
 The project needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, xschem, KLayout, Yosys,
 ngspice with its shared library libngspice, OpenSTA (`sta`), Icarus Verilog and the sign-off
 command `signoff` on the PATH. Two commands do all the rest on a fresh clone.
 
 | Command | Does |
 |---|---|
-| `make` | makes a Python environment in build/venv, then the CDL, GDS, LEF, extracted netlist, Liberty, Verilog and yield bench of every listed cell and the reference Liberty of two kit cells, and prints Tables 2 and 10 |
+| `make` | makes a Python environment in build/venv, then the CDL, GDS, LEF, extracted netlist, Liberty, Verilog and yield bench of every listed cell and the reference Liberty of two kit cells, and prints Tables 2, 3 and 12 |
 | `make check` | runs the tests, `signoff run signoff/vela_carry.toml` and `signoff run signoff/kit_reference.toml`, each whole |
 
 Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything
@@ -259,9 +313,30 @@ edited by hand. The characteriser runs `WORKERS` ngspice workers, by default one
 (`make WORKERS=2`). `make edge` measures the input edge of section 6.2 again and rewrites
 signoff/input_edge.toml, which only a change of the kit or of that method calls for.
 
+### 4.2 In a block
+
+The cells take their place in an ORFS design on the ihp-sg13g2 platform beside sg13g2_stdcell.
+CoreSite is defined in the kit's sg13g2_stdcell.lef, so a flow reads that file before the
+library's LEF, as ORFS does with its platform files. Table 5 gives the views a design adds.
+
+| View | Files | Used as |
+|---|---|---|
+| LEF | lef/CELL.lef | ADDITIONAL_LEFS |
+| Liberty | lib/vela_carry_typ_1p20V_25C.lib, lib/vela_carry_slow_1p08V_125C.lib, lib/vela_carry_fast_1p32V_m40C.lib | ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS, ADDITIONAL_FAST_LIBS |
+| GDS | build/gds/CELL.gds, made by `make gds` | ADDITIONAL_GDS |
+| CDL | cdl/CELL.cdl | LVS, with the kit's sg13g2_stdcell.cdl |
+| Verilog | verilog/CELL.v | simulation only |
+
+The Verilog models carry specify blocks whose polarity and ifnone paths Yosys does not read, as
+with the kit's own models, so synthesis takes the cells from the Liberty. ABC maps no cell with
+two outputs, so a design instantiates the full and half adders by name. ABC may pick vc_maj3_x1
+for majority logic, and a design that does not want it lists the cell in DONT_USE_CELLS. The
+platform sets MATCH_CELL_FOOTPRINT, and each cell's footprint in the Liberty is its own name, so
+the resizer never swaps one adder for another.
+
 ## 5 Views
 
-Each view is made from the one before it. Table 4 lists them.
+Each view is made from the one before it. Table 6 lists them.
 
 | View | Path | Made by | Committed |
 |---|---|---|---|
@@ -302,7 +377,7 @@ the pin up and back down while the other inputs hold, with the point's capacitor
 The input edge is the output edge of the kit's sg13g2_buf_1 of section 6.2, scaled so that its 20
 to 80 % time is the table's slew, and the falling edge is its mirror. A state in which the pin
 moves no output gets one transient for each slew at the nominal load of spec/vela_carry.toml
-(0.0234 pF), for the pin's own energy. Table 5 gives how each Liberty item is taken from these
+(0.0234 pF), for the pin's own energy. Table 7 gives how each Liberty item is taken from these
 runs.
 
 | Liberty item | Taken as |
@@ -334,7 +409,7 @@ heavy load, which ends before the output moves, carries less Miller charge than 
 the ranges span the grid as the kit's do. In the typical reference Liberty of section 6.4,
 sg13g2_inv_1 read 3.09 to 3.10 fF with the charge of the whole window, where the kit gives 2.58
 to 3.27 fF, and reads 2.24 to 3.10 fF with the charge of the edge, 3.01 fF at the nominal point
-against the kit's 2.87 fF. Table 6 gives both kinds of state at the typical corner, as `make`
+against the kit's 2.87 fF. Table 8 gives both kinds of state at the typical corner, as `make`
 wrote them into build/reports/characterise_vela_carry.txt for this release. Every input of the
 full adders and of vc_ha_x1 moves S in every state, so only vc_maj3_x1 has states of the second
 kind.
@@ -390,7 +465,7 @@ search. signoff/input_edge.toml holds the points as the [models] waveform of `si
 sign-off configurations include it, so the arcs check simulates the tables with the edge they
 were made with.
 
-`signoff` takes one shape for both edges and every corner. Table 7 gives how far, in share of
+`signoff` takes one shape for both edges and every corner. Table 9 gives how far, in share of
 the swing, each measured edge lies from the stored one when the two are aligned at 50 %. The
 figures are those of build/reports/edge.txt from the `make edge` run of this release, 276
 transients in 19 s on two workers.
@@ -417,7 +492,7 @@ The edge is held once against a second simulation. tests/test_buffer_edge.py dri
 sg13g2_inv_1 at the typical corner from a real extracted buf_1, whose output node carries the
 capacitor that gives 0.6408 ns at the inverter's input, with 0.3 pF on Y, and compares the
 inverter with the characteriser's entries at (0.6408 ns, 0.3 pF) in the reference Liberty of
-section 6.4. Table 8 gives what it measured while this release was made.
+section 6.4. Table 10 gives what it measured while this release was made.
 
 | buf_1 output | Table | ngspice, ns | Entry, ns | Off |
 |---|---|---|---|---|
@@ -460,7 +535,7 @@ The characteriser itself is judged on two kit cells. `make` characterises sg13g2
 sg13g2_nand2_1 from the netlists that `signoff extract` writes for them, with the code, edge and
 grid of the library, into build/reference, and `make check` runs signoff/kit_reference.toml, a
 configuration of kind models whose reference check takes the median error of every delay and
-slew against the kit's own tables. Table 9 gives the medians with the stored buf_1 edge, from the
+slew against the kit's own tables. Table 11 gives the medians with the stored buf_1 edge, from the
 check stage of the .ci/run named above, and with a straight ramp, from one run made while this
 release was made by
 
@@ -491,7 +566,7 @@ does not probe.
 
 ### 6.5 Results against the kit
 
-Table 10 gives each cell at the typical corner, at the nominal slew of 96.6 ps and a load of four
+Table 12 gives each cell at the typical corner, at the nominal slew of 96.6 ps and a load of four
 sg13g2_inv_1 inputs (11.47 fF), beside its kit equivalent of Table 2. `make` prints it through
 src/vela_carry/models/compare.py, and the figures are those that it printed in the build stage of
 .ci/run on a fresh clone of commit 22e39ee. OpenSTA times the worst arc to each output, on a netlist
@@ -499,23 +574,23 @@ of one instance for the cell and on the Yosys mapping for the kit equivalent. Th
 is the largest rise plus fall internal energy of one input edge pair, summed over its outputs.
 The kit equivalent's energy is the sum along the stages of its slowest path, so the mapped cells
 off that path are left out and the figure is low. Leakage is the mean over input states, summed
-over the mapped cells for the kit. The columns marked ramp give the figures of commit 74c4bf9,
-whose characteriser drove a straight ramp.
+over the mapped cells for the kit. The columns marked 10065ad give the figures of that commit,
+before the pin redraw of section 2.8.
 
-| Cell | Output | Delay, ps | Ramp, ps | Kit, ps | Energy, fJ | Ramp, fJ | Kit, fJ | Leakage, pW | Kit, pW |
+| Cell | Output | Delay, ps | 10065ad, ps | Kit, ps | Energy, fJ | 10065ad, fJ | Kit, fJ | Leakage, pW | Kit, pW |
 |---|---|---|---|---|---|---|---|---|---|
-| vc_maj3_x1 | X | 170.8 | 160.5 | 216.0 | 16.48 | 16.21 | 15.35 | 187.7 | 289.1 |
-| vc_ha_x1 | S | 204.9 | 195.5 | 170.9 | 34.44 | 34.64 | 15.21 | 278.0 | 322.4 |
-| | CO | 162.8 | 156.5 | 134.3 | | | | | |
-| vc_fa_mirror_x1 | S | 272.2 | 260.5 | 326.5 | 36.62 | 36.53 | 29.37 | 416.9 | 665.5 |
-| | CO | 207.3 | 194.8 | 310.7 | | | | | |
-| vc_fa_mirror_ts | S | 224.4 | 214.7 | 326.5 | 94.06 | 94.44 | 29.37 | 1250.7 | 665.5 |
-| | CO | 166.4 | 154.9 | 310.7 | | | | | |
+| vc_maj3_x1 | X | 171.6 | 170.8 | 216.0 | 16.62 | 16.48 | 15.35 | 187.7 | 289.1 |
+| vc_ha_x1 | S | 206.0 | 204.9 | 170.9 | 34.83 | 34.44 | 15.21 | 278.0 | 322.4 |
+| | CO | 164.2 | 162.8 | 134.3 | | | | | |
+| vc_fa_mirror_x1 | S | 273.5 | 272.2 | 326.5 | 36.85 | 36.62 | 29.37 | 416.9 | 665.5 |
+| | CO | 208.6 | 207.3 | 310.7 | | | | | |
+| vc_fa_mirror_ts | S | 224.7 | 224.4 | 326.5 | 94.27 | 94.06 | 29.37 | 1250.7 | 665.5 |
+| | CO | 166.5 | 166.4 | 310.7 | | | | | |
 
-The buf_1 edge made every delay 4.0 to 7.4 % longer than the straight ramp did, since its
-rounded tail reaches the far threshold later than a ramp of the same slew. The energies moved by
-less than 2 %, as the mean of both supplies shares each edge's energy without changing the sum,
-and the leakage, taken at the operating point, did not move. The mirror adder and the majority
+The wider walls and landings made every delay 0.1 to 0.9 % longer and every energy 0.2 to 1.1 %
+larger, and the leakage did not move. Commit 10065ad in turn took delays 4.0 to 7.4 % longer than
+the straight ramp of commit 74c4bf9, since the buf_1 edge's rounded tail reaches the far
+threshold later than a ramp of the same slew. The mirror adder and the majority
 cell stay faster than their kit equivalents on every output and leak about two thirds as much.
 vc_ha_x1 is slower than the kit's and2 and xor2 on both outputs, since an inverter drives each of
 them and S settles three stages after its inputs (section 2.6). Its energy covers every gate that
@@ -525,7 +600,7 @@ energy and 3.0 times the leakage.
 
 ### 6.6 Run time
 
-Table 11 compares the characterisation with the plan's budget, which counted 11,800 transients at
+Table 13 compares the characterisation with the plan's budget, which counted 11,800 transients at
 0.15 s each, 5 minutes on eight cores. The count here is lower, since one transient gives both
 edges and a state that moves no output gets one transient rather than 49, and each costs more,
 mostly in vc_fa_mirror_ts, whose 84 devices take about three times as long as the 28 of
@@ -560,7 +635,7 @@ of 20 mismatch samples on the bench yield_CELL. benches/yield_CELL.sp is that be
 `python -m vela_carry.studies.yield_bench CELL` from the template
 src/vela_carry/templates/yield.sp.j2. `signoff` runs it on the extracted cell at slow_1p08V_125C
 with its own seeds and the kit's mismatch sections, and the row takes the mean of the 20 values of
-`correct`. Table 12 gives what the deck holds.
+`correct`. Table 14 gives what the deck holds.
 
 | Part | Held as |
 |---|---|
@@ -599,7 +674,7 @@ against a truth table written out in the test.
 
 ### 7.2 Results
 
-All four central cells pass their rows at 20 of 20 samples. Table 13 gives the rows as the check
+All four central cells pass their rows at 20 of 20 samples. Table 15 gives the rows as the check
 stage of .ci/run on a fresh clone of commit a3cab99 wrote them in report.json.
 
 | Row | Changes | Samples correct | Mean | Limit |
@@ -626,7 +701,7 @@ in counting order. Each was run at the slow corner without mismatch by
     signoff sim tests/cases/yield_wrong_circuits.toml BENCH --corner slow_1p08V_125C --samples 0 --schematic -D fault=FAULT
 
 and the cell as drawn by the same command without --schematic, which simulates the extraction of
-the layout. Table 14 gives what the decks printed.
+the layout. Table 16 gives what the decks printed.
 
 | Circuit | Walk of 56 changes | Counting order |
 |---|---|---|
