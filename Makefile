@@ -31,7 +31,7 @@ EDGE      := signoff/input_edge.toml
 KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1
 REFERENCE := build/reference/kit_reference_typ_1p20V_25C.lib build/reference/kit_reference_slow_1p08V_125C.lib
 
-.PHONY: all views check test signoff reference-check area compare edge clean
+.PHONY: all views check test signoff reference-check area compare edge dense clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(CDL) $(LEF) area $(LIB) $(VERILOG) $(BENCHES) $(REFERENCE) compare
@@ -140,6 +140,10 @@ signoff: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES)
 
 reference-check: $(REFERENCE)
 	time signoff run signoff/kit_reference.toml
+
+# Routes the dense block at every Metal2 phase, four OpenROAD runs at a time
+dense: $(LEF)
+	time $(VPY) -m vela_carry.block.route --lef-dir build/lef --out build/dense --workers 4
 
 clean:
 	rm -rf build
