@@ -23,6 +23,7 @@ CASES       = ROOT / "tests" / "cases" / "dense_route"
 FAULT       = ROOT / "tests" / "faults" / "fa_sum_wall_at_edge.patch"
 FAULT_CELL  = "vc_fa_mirror_x1"
 COPIED      = ("src", "layout", "spec", "xschem", "cdl", "signoff", "Makefile", "pyproject.toml")
+RUNS        = ROOT / "build" / "test_dense_route"
 CASE_PINS   = 362          # instance pins of the netlist that the case logs were routed with
 INSTANCE    = re.compile(r"^\s*(\w+)\s+(\w+)\s*\((.*)\);\s*$", re.M)
 CONNECTION  = re.compile(r"\.(\w+)\((\w+)\)")
@@ -35,6 +36,14 @@ def built_lef_dir():
             made = subprocess.run(["make", f"build/lef/{cell}.lef"], cwd=ROOT, capture_output=True, text=True)
             assert made.returncode == 0, f"make build/lef/{cell}.lef failed\n{made.stdout}{made.stderr}"
     return ROOT / "build" / "lef"
+
+
+def run_folder(name):
+    # The routes last minutes, longer than pytest keeps a tmp_path when other sessions start
+    folder = RUNS / name
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    return folder
 
 
 def summaries(outcomes):
@@ -324,14 +333,14 @@ def test_crashing_openroad_fails(setup, tmp_path):
 # Routing
 # ----------------------------------------------------------------------------
 
-def test_every_phase_routes_clean(tmp_path):
-    outcomes = route.route(route.prepare(built_lef_dir()), tmp_path)
+def test_every_phase_routes_clean():
+    outcomes = route.route(route.prepare(built_lef_dir()), run_folder("every_phase"))
     assert len(outcomes) == 7
     assert all(outcome.verdict.clean for outcome in outcomes), summaries(outcomes)
 
 
-def patched_lef(tmp_path):
-    copy = tmp_path / "copy"
+def patched_lef(folder):
+    copy = folder / "copy"
     for name in COPIED:
         source = ROOT / name
         if source.is_dir():
@@ -357,12 +366,13 @@ def patched_lef(tmp_path):
     return lef
 
 
-def test_planted_sum_wall_at_the_edge_fails(tmp_path):
+def test_planted_sum_wall_at_the_edge_fails():
     if not FAULT.is_file():
         pytest.fail(f"{FAULT.relative_to(ROOT)} is missing; it must restore today's S wall of {FAULT_CELL}")
     assert FAULT.read_text().startswith("Deliberate test bug")
-    lef = patched_lef(tmp_path)
+    folder = run_folder("planted")
+    lef = patched_lef(folder)
     setup = route.prepare(built_lef_dir(), {FAULT_CELL: lef})
-    outcomes = route.route(setup, tmp_path / "route")
+    outcomes = route.route(setup, folder / "route")
     assert not all(outcome.verdict.clean for outcome in outcomes)
     assert any(outcome.verdict.violations for outcome in outcomes), summaries(outcomes)
