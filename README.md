@@ -236,9 +236,10 @@ the base widths, as drawn by the build of this release.
 
 ## 4 Use
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, xschem, KLayout, Yosys,
-ngspice with its shared library libngspice, OpenSTA (`sta`), Icarus Verilog and the sign-off
-command `signoff` on the PATH. Two commands do all the rest on a fresh clone.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, the ORFS platform
+ihp-sg13g2 under `$FLOW_HOME/platforms`, xschem, KLayout, Yosys, ngspice with its shared library
+libngspice, OpenSTA (`sta`), OpenROAD, Icarus Verilog and the sign-off command `signoff` on the
+PATH. Two commands do all the rest on a fresh clone.
 
 | Command | Does |
 |---|---|
@@ -250,7 +251,8 @@ that failed stands in signoff/pending with its reason. `make views` copies the b
 Liberty, Verilog and yield benches into cdl/, lef/, lib/, verilog/ and benches/, which are never
 edited by hand. The characteriser runs `WORKERS` ngspice workers, by default one for each core
 (`make WORKERS=2`). `make edge` measures the input edge of section 6.2 again and rewrites
-signoff/input_edge.toml, which only a change of the kit or of that method calls for.
+signoff/input_edge.toml, which only a change of the kit or of that method calls for. `make dense`
+routes the dense block of section 8 on its own.
 
 ## 5 Views
 
@@ -637,7 +639,96 @@ tests/test_yield_bench.py runs the same decks in ngspice through the project's o
 the kit's schematic sg13g2_inv_1 in place of `signoff`'s extracted one, and holds the first two
 rows and the counting-order result of the open pull-down.
 
-## 8 Sign-off and open items
+## 8 Dense routing test
+
+Two abutted cells can leave Metal1 closer than M1.b (0.18 um) once the router drops a Via1 on a
+pin near the cell edge, and detailed_route may never clear it. The output walls of
+vc_fa_mirror_x1 stand 0.13 um inside each side, so this test routes the central cells against
+each other at every phase of the Metal2 grid, as mult8 will place them.
+
+### 8.1 Block
+
+`python -m vela_carry.block.dense` writes the block's netlist block/dense/dense_block.v and its
+row order block/dense/rows.toml from the committed LEFs and the platform's sg13g2_stdcell.lef,
+with seed 8. ORFS may mirror a cell about its Y axis in detailed placement, so each central cell
+takes two states, upright and mirrored. An Eulerian circuit over the eight states abuts each of
+the 64 ordered state pairs once. After every eighth cell of the circuit a kit cell of mult8,
+sg13g2_and2_1 or sg13g2_dfrbpq_1, goes in and the central cell is repeated, so each kit cell has
+central cells on both sides. Two cuts at central cells, each cell ending one row and starting the
+other, turn the cycle into two rows of equal length, 82 cells in all, row 0 upright (N) and row 1
+flipped (FS). Each input takes the least loaded output within 6 um of its cell, with
+combinational arcs only from left to right, and flops take clk and rst_n. The inputs at the left
+end and the one output that drives nothing leave the block as ports. The netlist depends on the
+cell widths, so the generator is run again after `make views` changes one, and
+tests/test_dense_route.py fails on a stale block.
+
+### 8.2 Route
+
+`python -m vela_carry.block.route` reads every cell's width and pins from the LEFs when it runs.
+The longer row is filled to 99 %, both rows stand at 98.98 % on this release, and a row under
+98 % stops the run. The core origin sits at x = 4.80 + 0.48 k um for k = 0 to 6, so the cell
+origins meet the 0.42 um Metal2 tracks of make_tracks.tcl at all seven offsets, 0 to 0.36 um.
+Each port stands on the Metal2 track of the die edge nearest its cell. Each phase runs one
+openroad with one thread in its own folder build/dense/phase_K, four at a time.
+block/dense/route.tcl reads the kit's LEFs before the library's, sources the platform's
+make_tracks.tcl and fastroute.tcl (Metal2 to Metal5), and runs pin_access, global_route and
+detailed_route as ORFS does, with 64 iterations, the flow's own count.
+
+A phase is clean only when openroad ends with status 0 and its log reaches the script's last
+line, pin access takes every pin of the netlist (362) and finds a point for each, with no warning
+or error about access, the last violation count before detailed routing completes is 0, and
+drc.rpt lists as many violations as that count. A missing tool, log or report, a crash, or a line
+of counts that does not parse fails the phase. `--cell-lef CELL=LEF` routes one central cell from
+another LEF.
+
+    make dense
+    python -m vela_carry.block.route --lef-dir build/lef --out build/dense --workers 4
+    build/venv/bin/python -m pytest tests/test_dense_route.py
+
+### 8.3 Results
+
+On the cells of this release six of the seven phases fail. Table 15 gives the run of commit
+b130920 on this eight-core machine. Every violation is Metal Spacing on Metal1 at an abutment of
+vc_fa_mirror_x1, and pin access found a point for all 362 pins in every phase. In each case
+the route holds a Via1_YY, whose Metal1 pad is 0.21 um wide like the wall, midway between two
+Metal2 tracks, 0.085 um off the wall's centre toward the cell edge. The pad leaves 0.175 um to
+the wall of the neighbour, and 0.17 um to the X pin of sg13g2_and2_1.
+
+| Phase | Core x, um | Offset, um | Violations | Abutment, left to right | Walls | Via on |
+|---|---|---|---|---|---|---|
+| 0 | 4.80 | 0.18 | 1 | r0_12 FN, r0_13 FN | S, CO | CO of r0_13 |
+| 1 | 5.28 | 0.24 | 1 | r1_18 FS, r1_19 FS | CO, S | S of r1_19 |
+| 2 | 5.76 | 0.30 | 1 | r0_08 sg13g2_and2_1 N, r0_09 N | X, S | S of r0_09 |
+| 3 | 6.24 | 0.36 | 2 | r1_28 S, r1_29 FS | S, S | S of r1_28 |
+| | | | | r1_37 FS, r1_38 S | CO, CO | CO of r1_37 |
+| 4 | 6.72 | 0 | 0 | | | |
+| 5 | 7.20 | 0.06 | 3 | r0_12 FN, r0_13 FN | S, CO | S of r0_12 |
+| | | | | r1_28 S, r1_29 FS | S, S | S of r1_29 |
+| | | | | r1_37 FS, r1_38 S | CO, CO | CO of r1_38 |
+| 6 | 7.68 | 0.12 | 1 | r1_18 FS, r1_19 FS | CO, S | CO of r1_18 |
+
+The probe with a ripple chain had found 6.24 um clean. Here 6.24 um fails at the two abutments
+of a mirrored and an upright cell, S against S and CO against CO, which a ripple chain does not
+hold.
+
+The seven phases took 1060 s of wall time and 48 minutes of processor time. Each phase took 239 s
+(phase 4, clean) to 655 s (phase 5), of which pin access took about two minutes twice, once in
+pin_access and once more in detailed_route. A phase left with violations runs to iteration 64,
+and a clean one stops at its first clean iteration. tests/test_dense_route.py took 19.6 minutes,
+nearly all of it in the route of every phase, with another four-process route on the same
+machine for its last minutes. Its other tests take about two seconds. The two routing tests write
+their run folders under build/test_dense_route.
+
+### 8.4 Planted case
+
+tests/faults/fa_sum_wall_at_edge.patch is to restore today's S wall on the redrawn
+vc_fa_mirror_x1. The test copies src, layout, spec, xschem, cdl, signoff, the Makefile and
+pyproject.toml, applies the patch with `patch -p1`, builds the cell's GDS, CDL and LEF with the
+copy's own modules, and routes every phase with that LEF, which must give violations. Today's
+layout is the failing one, so the patch waits for the redrawn cell, and the test fails while the
+file is missing.
+
+## 9 Sign-off and open items
 
 signoff/vela_carry.toml includes the locked limits signoff/vela_carry.limits.toml and the input
 edge signoff/input_edge.toml, lists the cells and their views, and names the committed views that
@@ -654,13 +745,14 @@ catches it on vc_fa_mirror_x1. A second cut opens `nmos_shared` of the same stag
 catches it on vc_maj3_x1. The specified vc_ha_x1 with S and CO swapped trades the two output
 labels in its schematic and its layout together, so lvs still passes, and logic catches it against
 the committed Verilog and Liberty. The faults of the soft-error study wait for the parts they
-test.
+test. `signoff` does not route, so tests/test_dense_route.py applies the planted S wall of
+section 8.4 itself.
 
 .ci/run installs what it uses, runs `make` and `make check` with an empty HOME, prints the time of
 each stage and then signoff/pending, and fails when a test fails or either sign-off run ends in
 FAIL or ERROR.
 
-## 9 Packages
+## 10 Packages
 
 Every Python package that the plan names is served by PyPI and installed by `make` into
 build/venv: klayout, numpy, pytest, matplotlib and jinja2.
