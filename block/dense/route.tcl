@@ -1,5 +1,5 @@
 # ============================================================================
-# route.tcl    OpenROAD run of the dense block at one Metal2 phase
+# route.tcl    OpenROAD route of the dense block at one phase
 # ============================================================================
 # Run by `python -m vela_carry.block.route` in a run folder of its own, with its
 # inputs in the environment as the ORFS scripts take theirs.

@@ -1,5 +1,5 @@
 # ============================================================================
-# platform.py    Facts of the ORFS ihp-sg13g2 platform, read from its files
+# platform.py    Facts of the ORFS ihp-sg13g2 platform from its files
 # ============================================================================
 
 import os
