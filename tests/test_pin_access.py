@@ -4,7 +4,7 @@
 
 import pytest
 
-from vela_carry import kit
+from vela_carry import kit, platform
 from vela_carry.views import pin_access
 from vela_carry.views.pin_access import Grid, PinAccessError
 
@@ -72,25 +72,32 @@ def test_pin_clearance_by_hand():
 
 
 def test_platform_tracks_of_metal2():
-    assert kit.read_track_pitch(kit.platform_tracks()) == (0.42, 0.0)
+    assert pin_access.read_platform_grid(platform.find().make_tracks) == Grid("platform", 0.42, 0.0)
 
 
 def test_garbled_make_tracks_fails(tmp_path):
     path = tmp_path / "make_tracks.tcl"
     path.write_text("make_tracks Metal2 -x_offset 0.0 -y_pitch 0.42\n")
-    with pytest.raises(kit.KitError, match="cannot read"):
-        kit.read_track_pitch(path)
+    with pytest.raises(platform.PlatformError, match="cannot read"):
+        pin_access.read_platform_grid(path)
+
+
+def test_make_tracks_without_metal2_fails(tmp_path):
+    path = tmp_path / "make_tracks.tcl"
+    path.write_text("make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.48\n")
+    with pytest.raises(PinAccessError, match="no Metal2 tracks"):
+        pin_access.read_platform_grid(path)
 
 
 def test_missing_make_tracks_fails(tmp_path):
-    with pytest.raises(kit.KitError, match="missing"):
-        kit.read_track_pitch(tmp_path / "make_tracks.tcl")
+    with pytest.raises(platform.PlatformError, match="missing"):
+        pin_access.read_platform_grid(tmp_path / "make_tracks.tcl")
 
 
-def test_platform_tracks_without_flow_home_fail(monkeypatch):
+def test_platform_without_flow_home_fails(monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
-    with pytest.raises(kit.KitError, match="FLOW_HOME"):
-        kit.platform_tracks()
+    with pytest.raises(platform.PlatformError, match="FLOW_HOME"):
+        platform.find()
 
 
 def test_lef_grid_of_metal2():

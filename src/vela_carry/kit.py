@@ -358,25 +358,6 @@ def pin_clearance(kit_paths, reach=None):
     return round(widest + rules(kit_paths.root)["M1.b"] - reach, 4)
 
 
-def platform_tracks(flow_home=None):
-    flow_home = flow_home or os.environ.get("FLOW_HOME")
-    if not flow_home:
-        raise KitError("FLOW_HOME is not set, so the platform's make_tracks.tcl cannot be read")
-    return Path(flow_home) / "platforms" / KIT_NAME / "make_tracks.tcl"
-
-
-def read_track_pitch(make_tracks, layer="Metal2", axis="x"):
-    # Pitch and offset of the tracks that the ORFS platform lays on one layer
-    text = read_text(make_tracks)
-    line = re.search(rf"^\s*make_tracks\s+{re.escape(layer)}\s+(.*)$", text, re.M)
-    if not line:
-        raise KitError(f"{make_tracks} lays no {layer} tracks")
-    options = dict(re.findall(rf"-({axis}_pitch|{axis}_offset)\s+({NUMBER})", line.group(1)))
-    if set(options) != {f"{axis}_pitch", f"{axis}_offset"}:
-        raise KitError(f"{make_tracks}: cannot read the {axis} pitch and offset of {layer}")
-    return float(options[f"{axis}_pitch"]), float(options[f"{axis}_offset"])
-
-
 def phase_step(pitch, site_width):
     # Step between the offsets that a track grid takes against cells on the site grid
     return round(math.gcd(round(pitch * DBU_PER_UM), round(site_width * DBU_PER_UM)) / DBU_PER_UM, 4)

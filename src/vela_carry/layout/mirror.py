@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from vela_carry import kit, spec
+from vela_carry import kit, platform, spec
 from vela_carry.layout import row
 
 
@@ -103,8 +103,8 @@ def side_margin(canvas, stack_):
     # an output wall room for a Via1 landing across at least one phase of the Metal2 tracks
     rules = canvas.rules
     clearance = kit.pin_clearance(canvas.kit)
-    pitch, _ = kit.read_track_pitch(kit.platform_tracks())
-    step = kit.phase_step(pitch, kit.read_site(canvas.kit.lef).width)
+    metal2 = platform.read_tracks(platform.find().make_tracks)["Metal2"]
+    step = kit.phase_step(metal2.x_pitch / kit.DBU_PER_UM, kit.read_site(canvas.kit.lef).width)
     margin = snap_up(clearance + stack_.landing[1] + step - rules["Cnt.c"] - rules["Cnt.a"])
     return clearance, max(margin, rules["Act.b"] / 2)
 

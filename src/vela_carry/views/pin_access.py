@@ -3,14 +3,13 @@
 # ============================================================================
 
 import argparse
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from vela_carry import kit
+from vela_carry import kit, platform
 
 ROOT        = Path(__file__).resolve().parents[3]
 GRID_UM     = 0.005
@@ -43,24 +42,14 @@ class PinReport:
 # ----------------------------------------------------------------------------
 
 def read_lef_grid(tech_lef, layer="Metal2"):
-    text = kit.read_text(tech_lef)
-    block = re.search(rf"^\s*LAYER\s+{re.escape(layer)}\s*$(.*?)^\s*END\s+{re.escape(layer)}\s*$",
-                      text, re.M | re.S)
-    if not block:
-        raise PinAccessError(f"LAYER {layer} is not in {tech_lef}")
-    direction = re.search(r"DIRECTION\s+(\w+)\s*;", block.group(1))
-    pitch = re.search(rf"PITCH\s+({kit.NUMBER})\s*;", block.group(1))
-    offset = re.search(rf"OFFSET\s+({kit.NUMBER})\s*;", block.group(1))
-    if not (direction and pitch and offset):
-        raise PinAccessError(f"LAYER {layer} in {tech_lef} lacks DIRECTION, PITCH or OFFSET")
-    if direction.group(1).upper() != "VERTICAL":
-        raise PinAccessError(f"LAYER {layer} in {tech_lef} is not vertical")
-    return Grid("lef", float(pitch.group(1)), float(offset.group(1)))
+    return Grid("lef", platform.layer_rule(tech_lef, layer, "PITCH"), platform.layer_rule(tech_lef, layer, "OFFSET"))
 
 
-def read_platform_grid(make_tracks):
-    pitch, offset = kit.read_track_pitch(make_tracks)
-    return Grid("platform", pitch, offset)
+def read_platform_grid(make_tracks, layer="Metal2"):
+    tracks = platform.read_tracks(make_tracks)
+    if layer not in tracks:
+        raise PinAccessError(f"{make_tracks} lays no {layer} tracks")
+    return Grid("platform", tracks[layer].x_pitch / kit.DBU_PER_UM, tracks[layer].x_offset / kit.DBU_PER_UM)
 
 
 def phases(grid, site_width):
@@ -110,11 +99,11 @@ def positions(rects, vias, grid_offset, pitch):
     return found
 
 
-def report_pin(cell, macro, name, vias, platform, lef_grid, site_width, needed):
+def report_pin(cell, macro, name, vias, tracks, lef_grid, site_width, needed):
     rects = macro.pins[name].rects.get("Metal1", [])
     if not rects:
         raise PinAccessError(f"{cell}: pin {name} has no Metal1")
-    on_phases = [positions(rects, vias, offset, platform.pitch) for offset in phases(platform, site_width)]
+    on_phases = [positions(rects, vias, offset, tracks.pitch) for offset in phases(tracks, site_width)]
     on_lef = positions(rects, vias, lef_grid.offset % lef_grid.pitch, lef_grid.pitch)
     edge = round(min(min(rect.x1, macro.width - rect.x2) for rect in rects), 4)
     return PinReport(cell, name, on_phases, on_lef, edge, needed)
@@ -123,7 +112,7 @@ def report_pin(cell, macro, name, vias, platform, lef_grid, site_width, needed):
 def report(cells, lef_dir, kit_paths=None, make_tracks=None):
     kit_paths = kit_paths or kit.paths()
     vias = kit.read_via_pads(kit_paths.tech_lef)
-    platform = read_platform_grid(make_tracks or kit.platform_tracks())
+    tracks = read_platform_grid(make_tracks or platform.find().make_tracks)
     lef_grid = read_lef_grid(kit_paths.tech_lef)
     site = kit.read_site(kit_paths.lef)
     lefs = [Path(lef_dir) / f"{cell}.lef" for cell in cells]
@@ -135,7 +124,7 @@ def report(cells, lef_dir, kit_paths=None, make_tracks=None):
         for name, pin in macro.pins.items():
             if name in POWER_PINS or pin.use.upper() in ("POWER", "GROUND"):
                 continue
-            result.append(report_pin(cell, macro, name, vias, platform, lef_grid, site.width, needed))
+            result.append(report_pin(cell, macro, name, vias, tracks, lef_grid, site.width, needed))
     return result
 
 
@@ -175,7 +164,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         reports = report(options.cells, options.lef_dir)
-    except (PinAccessError, kit.KitError) as error:
+    except (PinAccessError, kit.KitError, platform.PlatformError) as error:
         raise SystemExit(f"pin_access: {error}")
     text = render(reports)
     out = Path(options.out)
