@@ -138,7 +138,7 @@ views: $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES)
 check: test signoff reference-check
 
 test: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES) $(REFERENCE) build/kit/extracted/sg13g2_buf_1.spice
-	time $(VPY) -m pytest
+	time $(VPY) -m pytest --durations=5
 
 signoff: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES)
 	time signoff run signoff/vela_carry.toml

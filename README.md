@@ -12,10 +12,10 @@ The library holds ten cells in two parts. Table 1 gives their state in this rele
 
 | Part | Cell | Function | State |
 |---|---|---|---|
-| 1 | vc_maj3_x1 | X = MAJ(A,B,C) | drawn and characterised, passes the drawn and model checks and the yield screen of `signoff` |
-| 1 | vc_fa_mirror_x1 | S = A^B^CI, CO = MAJ(A,B,CI) | drawn and characterised, passes the drawn and model checks and the yield screen of `signoff` |
-| 1 | vc_ha_x1 | S = A^B, CO = A&B | drawn and characterised, passes the drawn and model checks and the yield screen of `signoff` |
-| 1 | vc_fa_mirror_ts | as vc_fa_mirror_x1, every device at three times the width | drawn and characterised, passes the drawn and model checks and the yield screen of `signoff` |
+| 1 | vc_maj3_x1 | X = MAJ(A,B,C) | drawn and characterised, passes the drawn and model checks and the yield screen of `signoff`, routes clean in the dense block of section 8 |
+| 1 | vc_fa_mirror_x1 | S = A^B^CI, CO = MAJ(A,B,CI) | drawn and characterised, passes the drawn and model checks and the yield screen of `signoff`, routes clean in the dense block of section 8 |
+| 1 | vc_ha_x1 | S = A^B, CO = A&B | drawn and characterised, passes the drawn and model checks and the yield screen of `signoff`, routes clean in the dense block of section 8 |
+| 1 | vc_fa_mirror_ts | as vc_fa_mirror_x1, every device at three times the width | drawn and characterised, passes the drawn and model checks and the yield screen of `signoff`, routes clean in the dense block of section 8 |
 | 2 | vc_fa_mirror_x2, vc_fa_mirror_dc, vc_fa_hybrid_x1, vc_fa_tga_x1, vc_fa_tfa_x1, vc_xor3_x1 | full adders and a three-input XOR | waits for part 1 to route in mult8 |
 
 ## 2 Cells
@@ -259,14 +259,14 @@ pin comes nearer a side than the clearance or has no position at any phase.
 | vc_ha_x1 | S | 4 | 0 | 1 | 1 | 0.220 |
 | vc_ha_x1 | CO | 4 | 0 | 1 | 1 | 0.220 |
 
-Before this release S and CO of vc_fa_mirror_x1 stood 0.13 um from the cell sides, and no pin
-wall of the four cells had a position at any phase. The kit's cells are no better on the LEF's
-grid alone. Every pin of sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_a21o_1 has a position there,
-which tests/test_pin_access.py holds, but they meet the platform's tracks in one to seven phases.
-A wall of 0.21 um between the clearance and its contact has room for one position, so the walls
-of the full adders offer two phases, and a position at every phase would take a wall of 0.57 um,
-about a site more for each output. The pins with fewer than seven phases stand in signoff/pending
-as case:output_track_access.
+Before this release S and CO of vc_fa_mirror_x1 stood 0.13 um from the cell sides, and no output
+wall of the four cells had a position at any phase. Every pin of the kit's sg13g2_inv_1,
+sg13g2_nand2_1 and sg13g2_a21o_1 has a position on the LEF's grid, which tests/test_pin_access.py
+holds, and the kit's pins meet the platform's tracks in one to seven phases. The walls of the full
+adders have room between the clearance and the riser for positions at two phases, and a position
+at every phase would take a wall of 0.57 um, about a site more for each output. The pins with
+fewer than seven phases stand in signoff/pending as case:output_track_access. The dense routing
+test of section 8 routes them clean at every phase.
 
 ## 3 Row and rules
 
@@ -347,6 +347,8 @@ Each view is made from the one before it. Table 6 lists them.
 | Layout script | layout/CELL.py | written on the layout library src/vela_carry/layout | yes |
 | GDS | build/gds/CELL.gds | the layout script | no |
 | LEF | lef/CELL.lef | `python -m vela_carry.views.lef` from the GDS and CDL | yes |
+| Pin access report | build/reports/pin_access.txt | `python -m vela_carry.views.pin_access` (`make access`) from the LEFs | no |
+| Dense block | block/dense/dense_block.v, block/dense/rows.toml | `python -m vela_carry.block.dense` from the LEFs | yes |
 | Extracted netlist | build/extracted/CELL.spice | `signoff extract signoff/vela_carry.toml CELL` | no |
 | Input edge | signoff/input_edge.toml | `python -m vela_carry.models.buffer_edge` (`make edge`), ngspice on the extracted sg13g2_buf_1 | yes |
 | Liberty | lib/vela_carry_CORNER.lib | `python -m vela_carry.models.characterise`, ngspice on the extracted netlists | yes |
@@ -571,7 +573,7 @@ does not probe.
 Table 12 gives each cell at the typical corner, at the nominal slew of 96.6 ps and a load of four
 sg13g2_inv_1 inputs (11.47 fF), beside its kit equivalent of Table 2. `make` prints it through
 src/vela_carry/models/compare.py, and the figures are those that it printed in the build stage of
-.ci/run on a fresh clone of commit 22e39ee. OpenSTA times the worst arc to each output, on a netlist
+.ci/run on a fresh clone of commit c20f999. OpenSTA times the worst arc to each output, on a netlist
 of one instance for the cell and on the Yosys mapping for the kit equivalent. The cell's energy
 is the largest rise plus fall internal energy of one input edge pair, summed over its outputs.
 The kit equivalent's energy is the sum along the stages of its slowest path, so the mapped cells
@@ -603,27 +605,30 @@ energy and 3.0 times the leakage.
 ### 6.6 Run time
 
 Table 13 compares the characterisation with the plan's budget, which counted 11,800 transients at
-0.15 s each, 5 minutes on eight cores. The count here is lower, since one transient gives both
-edges and a state that moves no output gets one transient rather than 49, and each costs more,
-mostly in vc_fa_mirror_ts, whose 84 devices take about three times as long as the 28 of
-vc_fa_mirror_x1. Each input edge now has ten PWL corners where the ramp had two. The figures of
-this release are those that the build and check stages of .ci/run printed on fresh clones of
-commits 22e39ee and f8cde6a on this eight-core machine, which made the same Liberty, and those of
-the ramp come from the README of commit 74c4bf9. The two runs put a transient 24 % and 5 % dearer
-than the ramp's, against the 17 % that the plan expected, so a run on this machine varies by about
-a sixth. The worker time is the wall time times eight workers over the transients.
+0.15 s each, 5 minutes on eight cores, and gives the other stages of CI. The count here is lower,
+since one transient gives both edges and a state that moves no output gets one transient rather
+than 49, and each costs more, mostly in vc_fa_mirror_ts, whose 84 devices take about three times
+as long as the 28 of vc_fa_mirror_x1. Each input edge has ten PWL corners where the ramp had two.
+The figures of this release are those that the build and check stages of .ci/run printed on a
+fresh clone of commit c20f999 on this eight-core machine. Those of commit 10065ad come from the
+runs on fresh clones of commits 22e39ee and f8cde6a that its README gives, and those of the ramp
+from the README of commit 74c4bf9. A run on this machine varies by about a sixth. The worker
+time is the wall time times eight workers over the transients.
 
-| Item | Plan | Commit 74c4bf9, ramp | This release, buf_1 edge |
-|---|---|---|---|
-| transients, four cells at three corners | 11,800 | 5,124 | 5,124 |
-| worker time a transient | 0.15 s | 0.58 s | 0.72 s and 0.61 s |
-| whole characterisation on eight cores | 5 min | 369 s | 459 s and 390 s |
-| reference Liberty, two kit cells at two corners | | | 210 transients, 3 s and 3 s |
-| `signoff run signoff/kit_reference.toml` | | | 5 s and 3 s |
-| `make edge`, run on demand | | | 276 transients, 19 s on two workers, the run of section 6.2 |
-| build stage of .ci/run | | | 528 s and 448 s |
-| check stage of .ci/run, tests and both sign-off runs | | | 205 s and 188 s |
-| whole .ci/run | | 8.5 min | 12.2 min and 10.6 min |
+| Item | Plan | Commit 74c4bf9, ramp | Commit 10065ad | This release |
+|---|---|---|---|---|
+| transients, four cells at three corners | 11,800 | 5,124 | 5,124 | 5,124 |
+| worker time a transient | 0.15 s | 0.58 s | 0.72 s and 0.61 s | 0.65 s |
+| whole characterisation on eight cores | 5 min | 369 s | 459 s and 390 s | 413 s |
+| reference Liberty, two kit cells at two corners | | | 210 transients, 3 s and 3 s | 210 transients, 4 s |
+| `signoff run signoff/kit_reference.toml` | | | 5 s and 3 s | 4 s |
+| `make edge`, run on demand | | | 276 transients, 19 s on two workers | not run |
+| dense routing test, seven phases on seven workers | | | | 153 s, in the run of section 8.3 |
+| its planted case, seven phases | | | | 420 s, in the run of section 8.3 |
+| tests, with both routing runs in this release | | | 64 s and 55 s | 685 s |
+| build stage of .ci/run | | | 528 s and 448 s | 487 s |
+| check stage of .ci/run, tests and both sign-off runs | | | 205 s and 188 s | 822 s |
+| whole .ci/run | | 8.5 min | 12.2 min and 10.6 min | 21.8 min |
 
 Scaled by the plan's count of part 2 transients against part 1's, 33,000 against 11,800, the
 characterisation of part 2 would take about 18 to 21 minutes on eight cores at these costs.
