@@ -464,7 +464,8 @@ it. A row whose part is not built names the pending row that stands until it is.
      - medium
      - A wall keeps within the M1.e width beside the risers and takes its full width only at the
        rail-side rows, where nothing runs along it for 1 um.
-     - ``signoff`` drc and abutment on all four cells
+     - ``signoff`` drc and abutment on all four cells; tests/test_layout.py,
+       test_wall_past_the_wide_metal_width_keeps_it_beside_the_risers
    * - K39
      - The kit's own cells do not keep that clearance. sg13g2_and2_1 draws A 0.105 um and X
        0.125 um from its sides and sg13g2_xor2_1 draws X 0.13 um from its side, so a router's pad

@@ -238,3 +238,82 @@ def test_three_times_width_by_hand():
 
     lef, = built("build/lef/vc_fa_mirror_ts.lef")
     assert kit.read_macro(lef, "vc_fa_mirror_ts").width == pytest.approx(49 * 0.48)
+
+
+# ----------------------------------------------------------------------------
+# Walls and landings at the cell side
+# ----------------------------------------------------------------------------
+
+def probe_drawer():
+    canvas = Canvas("probe")
+    _, stack = mirror.base_stack(canvas)
+    made = mirror.strip(canvas.rules, 1.0, ["contact"])
+    return mirror.Drawer(canvas, stack, made)
+
+
+def test_wall_reaches_a_side_at_its_contact():
+    drawer = probe_drawer()
+    x = drawer.strip.regions[0]
+    walls = mirror.side_wall(drawer, x, x - 0.08, 0.13)
+    assert [(wall[0], wall[2]) for wall in walls] == [pytest.approx((x - 0.08, x + 0.13))]
+
+
+def test_wall_with_its_contact_past_the_side_fails():
+    drawer = probe_drawer()
+    x = drawer.strip.regions[0]
+    with pytest.raises(ValueError, match="past the side clearance"):
+        mirror.side_wall(drawer, x, x - 0.08 + 0.005, 0.2)
+
+
+def test_wall_below_a_landing_fails():
+    # 0.205 um between the side and the far edge, one grid step below the 0.21 um landing
+    drawer = probe_drawer()
+    x = drawer.strip.regions[0]
+    with pytest.raises(ValueError, match="below a via landing"):
+        mirror.side_wall(drawer, x, x - 0.08, 0.125)
+
+
+@pytest.mark.parametrize("width, pieces", [(0.30, 1), (0.305, 3)])
+def test_wall_past_the_wide_metal_width_keeps_it_beside_the_risers(width, pieces):
+    # M1.e counts lines wider than 0.30 um, so a wider wall is wide only at the rail-side rows
+    drawer = probe_drawer()
+    x = drawer.strip.regions[0]
+    walls = mirror.side_wall(drawer, x, x + 0.08 - width, 0.08)
+    assert len(walls) == pieces
+    assert walls[0][2] - walls[0][0] == pytest.approx(min(width, 0.30))
+    if pieces == 3:
+        stack = drawer.stack
+        assert (walls[1][3], walls[2][1]) == pytest.approx((stack.n_high[0], stack.p_low[1]))
+
+
+def test_landing_widens_to_m1b_from_its_neighbours():
+    drawer = probe_drawer()
+    canvas = drawer.canvas
+    canvas.box("Metal1", 0.0, 1.0, 0.5, 1.3)
+    canvas.box("Metal1", 3.0, 1.0, 3.4, 1.3)
+    landing = canvas.box("Metal1", 1.0, 1.05, 1.29, 1.26)
+    wide = mirror.widen(canvas, landing, (1.05, 1.26), (0.22, 5.0))
+    assert wide == pytest.approx((0.5 + 0.18, 1.05, 3.0 - 0.18, 1.26))
+
+
+def test_landing_widens_to_the_side_clearance():
+    drawer = probe_drawer()
+    landing = drawer.canvas.box("Metal1", 1.0, 1.05, 1.29, 1.26)
+    assert mirror.widen(drawer.canvas, landing, (1.05, 1.26), (0.22, 2.0)) == pytest.approx((0.22, 1.05, 2.0, 1.26))
+
+
+def test_landing_keeps_clear_of_metal_just_outside_its_band():
+    # Metal that ends M1.b below the band does not stop it; 0.005 um higher it does
+    drawer = probe_drawer()
+    canvas = drawer.canvas
+    canvas.box("Metal1", 0.4, 0.5, 0.6, 1.05 - 0.18)
+    canvas.box("Metal1", 2.0, 0.5, 2.2, 1.05 - 0.175)
+    landing = canvas.box("Metal1", 1.0, 1.05, 1.29, 1.26)
+    assert mirror.widen(canvas, landing, (1.05, 1.26), (0.22, 5.0)) == pytest.approx((0.22, 1.05, 2.0 - 0.18, 1.26))
+
+
+def test_landing_past_the_side_clearance_fails():
+    drawer = probe_drawer()
+    landing = drawer.canvas.box("Metal1", 0.2, 1.05, 0.49, 1.26)
+    with pytest.raises(ValueError, match="past the side clearance"):
+        mirror.widen(drawer.canvas, landing, (1.05, 1.26), (0.22, 5.0))
