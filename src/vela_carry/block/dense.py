@@ -69,7 +69,7 @@ class Cell:
 
     @property
     def centre(self):
-        return self.left + self.right
+        return (self.left + self.right) / 2
 
 
 @dataclass
