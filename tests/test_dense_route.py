@@ -261,6 +261,19 @@ def test_one_pin_without_access_fails():
     assert verdict.no_access == 1
 
 
+@pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
+def test_pin_access_passes_that_disagree_take_the_worse(tmp_path, first, second):
+    # The case log holds two pin access passes; either one short of a point fails the run
+    shutil.copy(CASES / "clean" / route.DRC_REPORT, tmp_path)
+    counts = iter((first, second))
+    text = re.sub(r"^#stdCellPinNoAp\s*=\s*0$", lambda line: f"#stdCellPinNoAp        = {next(counts)}",
+                  (CASES / "clean" / route.LOG).read_text(), flags=re.M)
+    (tmp_path / route.LOG).write_text(text)
+    verdict = route.judge(tmp_path, 0, CASE_PINS)
+    assert verdict.no_access == 1
+    assert not verdict.clean
+
+
 def test_log_without_the_violation_line_fails():
     verdict = route.judge(CASES / "no_violation_line", 0)
     assert not verdict.clean

@@ -294,7 +294,7 @@ def read_log(text, verdict, pins=None):
         elif ACCESS_ALARM.search(line):
             verdict.faults.append(f"{LOG}:{number}: {line}")
 
-    # Pin access, which detailed_route repeats after pin_access
+    # Pin access, once inside detailed_route, and again wherever a log holds another pass
     if not access_done:
         verdict.faults.append(f"{LOG} has no line '{ACCESS_DONE}'")
     for name in ("stdCellPinCnt", "stdCellPinNoAp"):
