@@ -31,7 +31,13 @@ EDGE      := signoff/input_edge.toml
 KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1
 REFERENCE := build/reference/kit_reference_typ_1p20V_25C.lib build/reference/kit_reference_slow_1p08V_125C.lib
 
-.PHONY: all gds views check test signoff reference-check area access compare edge dense clean
+MULT8         := block/mult8
+MULT8_RTL     := $(MULT8)/mult8.v
+MULT8_WORK    := build/mult8
+MULT8_RESULTS := $(MULT8_WORK)/results/ihp-sg13g2/mult8/base
+MULT8_FINAL   := $(MULT8_RESULTS)/6_final.odb
+
+.PHONY: all gds views check test signoff reference-check area access compare edge dense mult8 block-check clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(CDL) $(LEF) area access $(LIB) $(VERILOG) $(BENCHES) $(REFERENCE) compare
@@ -106,6 +112,26 @@ build/benches/yield_%.sp: build/cdl/%.cdl src/vela_carry/studies/yield_bench.py 
                           src/vela_carry/logic.py src/vela_carry/views/cdl.py src/vela_carry/spec.py \
                           src/vela_carry/kit.py spec/vela_carry.toml $(STAMP)
 	$(VPY) -m vela_carry.studies.yield_bench $* --out build/benches
+
+# ----------------------------------------------------------------------------
+# Block
+# ----------------------------------------------------------------------------
+
+build/mult8/rtl/mult8.v: $(MULT8)/map.toml src/vela_carry/block/mult8.py src/vela_carry/templates/mult8.v.j2 \
+                         src/vela_carry/functions.py signoff/vela_carry.toml $(STAMP)
+	$(VPY) -m vela_carry.block.mult8 --out $@
+
+# The flow reads the committed LEF and Liberty, which [[rebuilt]] holds equal
+# to the built ones, and the built GDS. PDK and PYTHONPATH are the project's,
+# not the flow's.
+$(MULT8_FINAL): $(MULT8_RTL) $(wildcard $(MULT8)/*.mk $(MULT8)/*.sdc $(MULT8)/*.tcl) \
+                $(wildcard lef/*.lef lib/*.lib) $(GDS)
+	rm -rf $(MULT8_WORK)/logs $(MULT8_WORK)/objects $(MULT8_WORK)/reports $(MULT8_WORK)/results
+	time env -u PDK -u PYTHONPATH $(MAKE) --no-print-directory -C $(FLOW_HOME) \
+	    DESIGN_CONFIG=$(CURDIR)/$(MULT8)/config.mk WORK_HOME=$(CURDIR)/$(MULT8_WORK) \
+	    > $(MULT8_WORK)/flow.log 2>&1 || { tail -40 $(MULT8_WORK)/flow.log; exit 1; }
+
+mult8: $(MULT8_FINAL) build/mult8/rtl/mult8.v
 
 # ----------------------------------------------------------------------------
 # Reports
