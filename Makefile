@@ -40,7 +40,7 @@ MULT8_FINAL   := $(MULT8_RESULTS)/6_final.odb
 .PHONY: all gds views check test signoff reference-check area access compare edge dense mult8 block-check clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(CDL) $(LEF) area access $(LIB) $(VERILOG) $(BENCHES) $(REFERENCE) compare
+all: $(GDS) $(CDL) $(LEF) area access $(LIB) $(VERILOG) $(BENCHES) $(REFERENCE) compare mult8
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -161,13 +161,17 @@ views: $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES)
 # Checks
 # ----------------------------------------------------------------------------
 
-check: test signoff reference-check
+check: test signoff block-check reference-check
 
-test: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES) $(REFERENCE) build/kit/extracted/sg13g2_buf_1.spice
+test: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES) $(REFERENCE) build/kit/extracted/sg13g2_buf_1.spice \
+      $(MULT8_FINAL)
 	time $(VPY) -m pytest --durations=5
 
-signoff: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES)
+signoff: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES) $(MULT8_FINAL)
 	time signoff run signoff/vela_carry.toml
+
+block-check: $(MULT8_FINAL) build/mult8/rtl/mult8.v $(CDL) $(VERILOG)
+	time signoff run signoff/mult8.toml
 
 reference-check: $(REFERENCE)
 	time signoff run signoff/kit_reference.toml

@@ -44,6 +44,23 @@ module mult8_tb;
         end
     endtask
 
+    task automatic reset_between_edges(input logic [7:0] left, input logic [7:0] right);
+        logic [15:0] product;
+        a = left;
+        b = right;
+        product = left * right;
+        @(negedge clk);
+        expect_product(product, $sformatf("%0d * %0d before the reset", left, right));
+        #(period_ns / 4.0) rst_n = 1'b0;
+        #(period_ns / 8.0);
+        expect_product(16'h0000, "reset between edges");
+        @(negedge clk);
+        expect_product(16'h0000, "reset over an edge");
+        rst_n = 1'b1;
+        @(negedge clk);
+        expect_product(product, $sformatf("%0d * %0d after the reset", left, right));
+    endtask
+
     initial begin
         logic [15:0] product;
 
@@ -60,19 +77,9 @@ module mult8_tb;
             expect_product(product, $sformatf("%0d * %0d", a, b));
         end
 
-        // Asynchronous reset between edges
-        a = 8'hff;
-        b = 8'hff;
-        @(negedge clk);
-        expect_product(16'hfe01, "255 * 255 before the reset");
-        #(period_ns / 4.0) rst_n = 1'b0;
-        #(period_ns / 8.0);
-        expect_product(16'h0000, "reset between edges");
-        @(negedge clk);
-        expect_product(16'h0000, "reset over an edge");
-        rst_n = 1'b1;
-        @(negedge clk);
-        expect_product(16'hfe01, "255 * 255 after the reset");
+        // Asynchronous reset between edges, from two products that set every bit
+        reset_between_edges(8'hff, 8'hff);
+        reset_between_edges(8'h02, 8'hff);
 
         $display("FIGURE cycles %0d", cycles);
         if (errors == 0)
