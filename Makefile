@@ -37,10 +37,14 @@ MULT8_WORK    := build/mult8
 MULT8_RESULTS := $(MULT8_WORK)/results/ihp-sg13g2/mult8/base
 MULT8_FINAL   := $(MULT8_RESULTS)/6_final.odb
 
-.PHONY: all gds views check test signoff reference-check area access compare edge dense mult8 block-check clean
+MULT8_PATH_CELLS    := vc_ha_x1 vc_fa_mirror_x1 vc_fa_mirror_ts vc_maj3_x1
+MULT8_PATH_KIT      := sg13g2_buf_4 sg13g2_buf_1 sg13g2_and2_1 sg13g2_dfrbpq_1
+MULT8_PATH_NETLISTS := $(MULT8_PATH_CELLS:%=build/extracted/%.spice) $(MULT8_PATH_KIT:%=build/kit/extracted/%.spice)
+
+.PHONY: all gds views check test signoff reference-check area access compare path edge dense mult8 block-check clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(CDL) $(LEF) area access $(LIB) $(VERILOG) $(BENCHES) $(REFERENCE) compare
+all: $(GDS) $(CDL) $(LEF) area access $(LIB) $(VERILOG) $(BENCHES) $(REFERENCE) compare path
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -147,6 +151,11 @@ access: $(LEF)
 compare: $(TYPICAL) area
 	$(VPY) -m vela_carry.models.compare
 
+# The longest path of mult8 in ngspice beside OpenSTA. A gap past the limit is
+# printed as a miss and does not stop the build.
+path: $(MULT8_PATH_NETLISTS) $(STAMP)
+	time $(VPY) -m vela_carry.studies.mult8_path
+
 gds: $(GDS)
 
 views: $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES)
@@ -163,7 +172,8 @@ views: $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES)
 
 check: test signoff reference-check
 
-test: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES) $(REFERENCE) build/kit/extracted/sg13g2_buf_1.spice
+test: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES) $(REFERENCE) build/kit/extracted/sg13g2_buf_1.spice \
+      $(MULT8_PATH_NETLISTS)
 	time $(VPY) -m pytest --durations=5
 
 signoff: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES)
