@@ -36,6 +36,9 @@ MULT8_RTL     := $(MULT8)/mult8.v
 MULT8_WORK    := build/mult8
 MULT8_RESULTS := $(MULT8_WORK)/results/ihp-sg13g2/mult8/base
 MULT8_FINAL   := $(MULT8_RESULTS)/6_final.odb
+KIT_BLOCK     := block/mult8-kit
+KIT_WORK      := build/mult8-kit
+KIT_FINAL     := $(KIT_WORK)/results/ihp-sg13g2/mult8-kit/base/6_final.odb
 
 MULT8_PATH_CELLS    := vc_ha_x1 vc_fa_mirror_x1 vc_fa_mirror_ts vc_maj3_x1
 MULT8_PATH_KIT      := sg13g2_buf_4 sg13g2_buf_1 sg13g2_and2_1 sg13g2_dfrbpq_1
@@ -131,11 +134,20 @@ build/mult8/rtl/mult8.v: $(MULT8)/map.toml src/vela_carry/block/mult8.py src/vel
 $(MULT8_FINAL): $(MULT8_RTL) $(wildcard $(MULT8)/*.mk $(MULT8)/*.sdc $(MULT8)/*.tcl) \
                 $(wildcard lef/*.lef lib/*.lib) $(GDS)
 	rm -rf $(MULT8_WORK)/logs $(MULT8_WORK)/objects $(MULT8_WORK)/reports $(MULT8_WORK)/results
+	@mkdir -p $(MULT8_WORK)
 	time env -u PDK -u PYTHONPATH $(MAKE) --no-print-directory -C $(FLOW_HOME) \
 	    DESIGN_CONFIG=$(CURDIR)/$(MULT8)/config.mk WORK_HOME=$(CURDIR)/$(MULT8_WORK) \
 	    > $(MULT8_WORK)/flow.log 2>&1 || { tail -40 $(MULT8_WORK)/flow.log; exit 1; }
 
-mult8: $(MULT8_FINAL) build/mult8/rtl/mult8.v
+# The reference block of sg13g2_stdcell alone, with the same SDC and settings
+$(KIT_FINAL): $(KIT_BLOCK)/mult8.v $(KIT_BLOCK)/config.mk $(wildcard $(MULT8)/*.sdc $(MULT8)/after_tree.tcl)
+	rm -rf $(KIT_WORK)/logs $(KIT_WORK)/objects $(KIT_WORK)/reports $(KIT_WORK)/results
+	@mkdir -p $(KIT_WORK)
+	time env -u PDK -u PYTHONPATH $(MAKE) --no-print-directory -C $(FLOW_HOME) \
+	    DESIGN_CONFIG=$(CURDIR)/$(KIT_BLOCK)/config.mk WORK_HOME=$(CURDIR)/$(KIT_WORK) \
+	    > $(KIT_WORK)/flow.log 2>&1 || { tail -40 $(KIT_WORK)/flow.log; exit 1; }
+
+mult8: $(MULT8_FINAL) $(KIT_FINAL) build/mult8/rtl/mult8.v
 
 # ----------------------------------------------------------------------------
 # Reports
@@ -179,8 +191,9 @@ test: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES) $(REFERENCE) build/kit/e
 signoff: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES) $(MULT8_FINAL)
 	time signoff run signoff/vela_carry.toml
 
-block-check: $(MULT8_FINAL) build/mult8/rtl/mult8.v $(CDL) $(VERILOG)
+block-check: $(MULT8_FINAL) $(KIT_FINAL) build/mult8/rtl/mult8.v $(CDL) $(VERILOG)
 	time signoff run signoff/mult8.toml
+	time signoff run signoff/mult8.toml -D block=mult8-kit
 
 reference-check: $(REFERENCE)
 	time signoff run signoff/kit_reference.toml
