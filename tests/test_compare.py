@@ -216,9 +216,10 @@ def test_garbled_report_fails(before, after):
 # Missing inputs
 # ----------------------------------------------------------------------------
 
-def test_missing_liberty_file_fails(tmp_path):
-    with pytest.raises(SystemExit, match=r"nosuch\.lib is missing"):
-        compare.main(own_liberty=tmp_path / "nosuch.lib", report=tmp_path / "compare.txt")
+def test_missing_liberty_file_fails(tmp_path, capsys):
+    status = compare.main(["--liberty", str(tmp_path / "nosuch.lib"), "--report", str(tmp_path / "compare.txt")])
+    assert status == 2
+    assert "nosuch.lib is missing" in capsys.readouterr().err
     assert not (tmp_path / "compare.txt").exists()
 
 

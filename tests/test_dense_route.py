@@ -322,10 +322,9 @@ def test_clean_log_with_an_exit_status_fails():
 # ----------------------------------------------------------------------------
 
 def test_missing_openroad_fails(tmp_path, capsys):
-    with pytest.raises(SystemExit) as stop:
-        route.main(["--lef-dir", str(ROOT / "lef"), "--out", str(tmp_path), "--phase", "0",
-                    "--openroad", str(tmp_path / "nowhere" / "openroad")])
-    assert stop.value.code == 1
+    status = route.main(["--lef-dir", str(ROOT / "lef"), "--out", str(tmp_path), "--phase", "0",
+                         "--openroad", str(tmp_path / "nowhere" / "openroad")])
+    assert status == 1
     assert "is not found" in capsys.readouterr().out
 
 

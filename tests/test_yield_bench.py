@@ -140,9 +140,9 @@ def test_pin_without_direction_fails(tmp_path):
         yield_bench.cell_pins(path, "vc_ha_x1")
 
 
-def test_command_fails_with_the_reason(tmp_path):
-    with pytest.raises(SystemExit, match="yield_bench: .*vc_ha_x1.cdl: file not found"):
-        yield_bench.main(["vc_ha_x1", "--cdl", str(tmp_path), "--out", str(tmp_path / "benches")])
+def test_command_fails_with_the_reason(tmp_path, capsys):
+    assert yield_bench.main(["vc_ha_x1", "--cdl", str(tmp_path), "--out", str(tmp_path / "benches")]) == 2
+    assert re.fullmatch(r"yield_bench: .*vc_ha_x1.cdl: file not found[^\n]*\n", capsys.readouterr().err)
 
 
 def test_kit_without_netlist_fails(tmp_path):

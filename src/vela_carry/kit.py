@@ -202,7 +202,7 @@ def read_macro(lef_path, cell_name):
     path = Path(lef_path)
     if not path.is_file():
         raise KitError(f"{path} is missing")
-    lines = path.read_text().splitlines()
+    lines = path.read_text(errors="replace").splitlines()
     header = re.compile(rf"\s*MACRO\s+{re.escape(cell_name)}\s*")
     start = next((index for index, line in enumerate(lines) if header.fullmatch(line)), None)
     if start is None:

@@ -238,7 +238,7 @@ def read_toml(path):
             return tomllib.load(stream)
     except FileNotFoundError:
         raise SpecError(f"{path}: file not found") from None
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SpecError(f"{path}: not valid TOML, {error}") from None
 
 

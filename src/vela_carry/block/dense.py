@@ -10,7 +10,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from vela_carry import kit
+from vela_carry import command, kit
 from vela_carry import platform as platform_module
 from vela_carry.platform import PlatformError, nm
 
@@ -331,9 +331,11 @@ def load_rows(path=ROWS):
                 if slot.orientation not in (upright, MIRRORED[upright]):
                     raise DenseError(f"{path}: {slot.instance} in row {index} is '{slot.orientation}'")
             rows.append(slots)
+        if not isinstance(data["ports"], dict):
+            raise DenseError(f"{path}: ports is not a table")
         ports = {str(name): str(instance) for name, instance in data["ports"].items()}
         order = RowOrder(data["module"], path.parent / data["netlist"], tuple(rows), ports)
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, IndexError) as error:
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError, IndexError) as error:
         raise DenseError(f"{path} cannot be read: {error!r}") from None
     if len(order.rows) != len(ROW_ORIENTATIONS):
         raise DenseError(f"{path} holds {len(order.rows)} rows, not {len(ROW_ORIENTATIONS)}")
@@ -378,16 +380,17 @@ def main(arguments=None):
     try:
         masters = read_masters(options.lef_dir, platform_module.find())
         block = generate(masters)
-    except (DenseError, PlatformError, kit.KitError) as error:
-        sys.exit(f"dense: {error}")
-    out = Path(options.out)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / NETLIST.name).write_text(render_netlist(block, masters))
-    (out / ROWS.name).write_text(render_rows(block))
+        out = Path(options.out)
+        out.mkdir(parents=True, exist_ok=True)
+        (out / NETLIST.name).write_text(render_netlist(block, masters))
+        (out / ROWS.name).write_text(render_rows(block))
+    except (DenseError, PlatformError, kit.KitError, *command.FILE_ERRORS) as error:
+        return command.stop("dense", error)
     cells = sum(len(row) for row in block.rows)
     print(f"dense: {cells} cells in {len(block.rows)} rows, {len(block.inputs)} inputs, "
           f"{len(block.outputs)} outputs, in {out}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from vela_carry import kit
+from vela_carry import command, kit
 from vela_carry import platform as platform_module
 from vela_carry.block import dense
 from vela_carry.block.dense import DenseError
@@ -159,7 +159,7 @@ def prepare(lef_dir, swaps=None, rows=dense.ROWS):
     area = platform_module.layer_rule(platform.tech_lef, pin_layer, "AREA")
     grid = nm(platform_module.manufacturing_grid(platform.tech_lef))
     length = math.ceil(nm(area / width) / grid) * grid
-    pins = len(CONNECTION.findall(order.netlist.read_text()))
+    pins = len(CONNECTION.findall(order.netlist.read_text(errors="replace")))
     return Setup(platform, order, lefs, widths, site, tracks[routing], pin_layer, tracks[pin_layer],
                  (nm(width), max(length, nm(width))), (routing, top), pins)
 
@@ -513,9 +513,8 @@ def main(arguments=None):
     try:
         setup = prepare(options.lef_dir, dict(options.cell_lef), options.rows)
         outcomes = route(setup, options.out, options.phases, options.workers, options.openroad)
-    except (RouteError, DenseError, PlatformError, kit.KitError) as error:
-        print(f"route: {error}", file=sys.stderr)
-        raise SystemExit(2)
+    except (RouteError, DenseError, PlatformError, kit.KitError, *command.FILE_ERRORS) as error:
+        return command.stop("route", error)
 
     plan = outcomes[0].plan if outcomes else None
     if plan is not None:
@@ -525,8 +524,8 @@ def main(arguments=None):
         print("\n".join(summary(outcome)))
     clean = sum(outcome.verdict.clean for outcome in outcomes)
     print(f"dense: {clean} of {len(outcomes)} phases clean in {time.monotonic() - start:.0f} s")
-    raise SystemExit(0 if outcomes and clean == len(outcomes) else 1)
+    return 0 if outcomes and clean == len(outcomes) else 1
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vela_carry import kit, liberty, spec as spec_module
+from vela_carry import command, kit, liberty, spec as spec_module
 from vela_carry.liberty import LibertyError
 from vela_carry.models import characterise
 from vela_carry.models.edge import COMMAND, EDGE_PATH, EdgeError, check, crossing, read
@@ -467,9 +467,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         generate(workers=arguments.workers)
-    except (EdgeError, NgspiceError, spec_module.SpecError, kit.KitError, LibertyError) as error:
-        print(f"edge: {' '.join(str(error).split())}", file=sys.stderr)
-        return 2
+    except (EdgeError, NgspiceError, spec_module.SpecError, kit.KitError, LibertyError,
+            *command.FILE_ERRORS) as error:
+        return command.stop("edge", error)
     return 0
 
 

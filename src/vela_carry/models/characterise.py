@@ -15,7 +15,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from vela_carry import functions, kit, logic, spec as spec_module
+from vela_carry import command, functions, kit, logic, spec as spec_module
 from vela_carry.models import edge as input_edge
 from vela_carry.ngspice import NgspiceError, Session
 
@@ -103,7 +103,8 @@ def read_cell(name, netlist, lef):
         wanted = "OUTPUT" if port in outputs else "INPUT"
         if direction != wanted:
             raise CharacteriseError(f"{lef}: pin {port} of {name} is '{direction}', not {wanted}")
-    devices = len(re.findall(r"^\s*[xm]\S*\s.*\bsg13_\w+", Path(netlist).read_text(), re.I | re.M))
+    devices = len(re.findall(r"^\s*[xm]\S*\s.*\bsg13_\w+", Path(netlist).read_text(errors="replace"),
+                             re.I | re.M))
     if devices == 0:
         raise CharacteriseError(f"{netlist}: {name} holds no sg13 device")
     return Cell(name, Path(netlist).resolve(), ports, inputs, outputs, parsed,
@@ -754,10 +755,10 @@ def main(argv=None):
         characterise(arguments.cells, corners, arguments.out, arguments.workers, library=arguments.library,
                      extracted=arguments.extracted, waveform=arguments.waveform)
     except (CharacteriseError, NgspiceError, spec_module.SpecError, kit.KitError,
-            logic.ExpressionError, input_edge.EdgeError) as error:
-        print(f"characterise: {error}", file=sys.stderr)
-        raise SystemExit(2)
+            logic.ExpressionError, input_edge.EdgeError, *command.FILE_ERRORS) as error:
+        return command.stop("characterise", error)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -2,6 +2,7 @@
 # compare.py    Delay, energy and leakage beside the kit equivalents
 # ============================================================================
 
+import argparse
 import json
 import re
 import shutil
@@ -10,7 +11,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from vela_carry import kit, liberty, spec
+from vela_carry import command, kit, liberty, spec
 from vela_carry.views import kit_equivalent
 from vela_carry.views.kit_equivalent import KitEquivalentError
 from vela_carry.liberty import LibertyError
@@ -483,16 +484,22 @@ def render(at, table):
     return "\n".join(lines) + "\n"
 
 
-def main(own_liberty=OWN_LIBERTY, report=REPORT):
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m vela_carry.models.compare",
+                                     description="Compare the cells with their kit equivalents.")
+    parser.add_argument("--liberty", default=str(OWN_LIBERTY), help="typical Liberty of the library")
+    parser.add_argument("--report", default=str(REPORT))
+    options = parser.parse_args(arguments)
     try:
-        text = render(*rows(own_liberty=own_liberty))
-    except (CompareError, KitEquivalentError, kit.KitError) as error:
-        raise SystemExit(f"compare: {error}")
-    report = Path(report)
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(text)
+        text = render(*rows(own_liberty=options.liberty))
+        report = Path(options.report)
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text(text)
+    except (CompareError, KitEquivalentError, kit.KitError, *command.FILE_ERRORS) as error:
+        return command.stop("compare", error)
     sys.stdout.write(text)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

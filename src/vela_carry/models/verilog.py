@@ -3,9 +3,10 @@
 # ============================================================================
 
 import argparse
+import sys
 from pathlib import Path
 
-from vela_carry import liberty, logic, spec as spec_module
+from vela_carry import command, liberty, logic, spec as spec_module
 
 ROOT    = Path(__file__).resolve().parents[3]
 SENSES  = {"positive_unate": "+=>", "negative_unate": "-=>"}
@@ -126,9 +127,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         write(arguments.liberty, arguments.cells, arguments.out)
-    except (VerilogError, liberty.LibertyError, logic.ExpressionError, spec_module.SpecError) as error:
-        raise SystemExit(f"verilog: {error}")
+    except (VerilogError, liberty.LibertyError, logic.ExpressionError, spec_module.SpecError,
+            *command.FILE_ERRORS) as error:
+        return command.stop("verilog", error)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -6,12 +6,13 @@ import argparse
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
 
-from vela_carry import functions, kit, logic, spec as spec_module
+from vela_carry import command, functions, kit, logic, spec as spec_module
 from vela_carry.studies import sequence
 from vela_carry.views import cdl
 from vela_carry.models.characterise import CharacteriseError, read_ports
@@ -311,9 +312,10 @@ def main(argv=None):
         for cell in arguments.cells:
             print(write(cell, arguments.out, arguments.cdl))
     except (YieldBenchError, sequence.SequenceError, cdl.CdlError, CharacteriseError,
-            spec_module.SpecError, kit.KitError) as error:
-        raise SystemExit(f"yield_bench: {error}")
+            spec_module.SpecError, kit.KitError, *command.FILE_ERRORS) as error:
+        return command.stop("yield_bench", error)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

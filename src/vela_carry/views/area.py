@@ -2,10 +2,11 @@
 # area.py    Cell widths in sites beside their kit equivalents
 # ============================================================================
 
+import argparse
 import sys
 from pathlib import Path
 
-from vela_carry import kit
+from vela_carry import command, kit
 from vela_carry.views import kit_equivalent
 from vela_carry.views.kit_equivalent import KitEquivalentError
 
@@ -44,18 +45,21 @@ def render(table):
     return "\n".join(lines) + "\n"
 
 
-def main(cells):
-    if not cells:
-        raise SystemExit("usage: python -m vela_carry.views.area CELL [CELL ...]")
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m vela_carry.views.area",
+                                     description="Print the cell widths beside their kit equivalents.")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    options = parser.parse_args(arguments)
     try:
-        text = render(rows(cells))
-    except (AreaError, KitEquivalentError, kit.KitError) as error:
-        raise SystemExit(f"area: {error}")
-    report = ROOT / "build" / "reports" / "area.txt"
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(text)
+        text = render(rows(options.cells))
+        report = ROOT / "build" / "reports" / "area.txt"
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text(text)
+    except (AreaError, KitEquivalentError, kit.KitError, *command.FILE_ERRORS) as error:
+        return command.stop("area", error)
     sys.stdout.write(text)
+    return 0
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    sys.exit(main())

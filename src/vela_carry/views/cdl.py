@@ -67,7 +67,7 @@ class Subckt:
 def symbol_pins(sym_path):
     sym_path = Path(sym_path)
     try:
-        text = sym_path.read_text()
+        text = sym_path.read_text(errors="replace")
     except FileNotFoundError:
         raise CdlError(f"{sym_path}: file not found") from None
 
@@ -155,7 +155,7 @@ def read_device(line, where):
 def read_subckt(cdl_path, cell):
     cdl_path = Path(cdl_path)
     try:
-        text = cdl_path.read_text()
+        text = cdl_path.read_text(errors="replace")
     except FileNotFoundError:
         raise CdlError(f"{cdl_path}: file not found, so .subckt {cell} cannot be read") from None
     lines = logical_lines(text)

@@ -13,7 +13,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from vela_carry import kit
+from vela_carry import command, kit
 from vela_carry.liberty import LibertyError, read as read_liberty
 
 ROOT      = Path(__file__).resolve().parents[3]
@@ -152,8 +152,8 @@ def main(arguments=None):
 
     try:
         mappings = [map_cell(name) for name in options.cells]
-    except (KitEquivalentError, kit.KitError) as error:
-        sys.exit(f"kit_equivalent: {error}")
+    except (KitEquivalentError, kit.KitError, *command.FILE_ERRORS) as error:
+        return command.stop("kit_equivalent", error)
 
     rows = [(mapping.name,
              ", ".join(f"{cell} x{count}" for cell, count in mapping.cells.items()),
@@ -163,7 +163,8 @@ def main(arguments=None):
     cells_width = max(len(row[1]) for row in rows)
     for name, cells, area in rows:
         print(f"{name:<{name_width}}  {cells:<{cells_width}}  {area:>14}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -9,12 +9,14 @@ from pathlib import Path
 
 import klayout.db as db
 
-from vela_carry import kit
+from vela_carry import command, kit
 
 POWER_PINS   = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS   = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 PIN_LAYER    = "Metal1"
 UPPER_LAYERS = ("Metal2",)
+USAGE        = ("usage: python -m vela_carry.views.lef CELL GDS CDL OUT, "
+                "or python -m vela_carry.views.lef check CELL GDS LEF")
 
 
 class LefError(kit.KitError):
@@ -47,7 +49,7 @@ class CellAbstract:
 # ----------------------------------------------------------------------------
 
 def pin_directions(cdl_path, cell):
-    text = Path(cdl_path).read_text()
+    text = Path(cdl_path).read_text(errors="replace")
     header = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
     info = re.search(r"^\*\.PININFO\s+(.*)$", text, re.M | re.I)
     if not header or not info:
@@ -364,20 +366,28 @@ def check(cell_name, gds_path, lef_path):
     coverage = uncovered(gds_path, lef_path, cell_name)
     for line in coverage.faults():
         print(f"{lef_path}: {line}")
-    raise SystemExit(0 if coverage.clean else 1)
+    return 0 if coverage.clean else 1
 
 
-def main(arguments):
-    if len(arguments) == 4 and arguments[0] == "check":
-        check(*arguments[1:])
-    if len(arguments) != 4:
-        raise SystemExit("usage: python -m vela_carry.views.lef CELL GDS CDL OUT\n"
-                         "       python -m vela_carry.views.lef check CELL GDS LEF")
-    cell_name, gds_path, cdl_path, out_path = arguments
+def write(cell_name, gds_path, cdl_path, out_path):
     cell, scale = abstract(gds_path, cdl_path, cell_name)
-    command = f"python -m vela_carry.views.lef {cell_name} build/gds/{cell_name}.gds cdl/{cell_name}.cdl"
-    Path(out_path).write_text(render(cell, scale, command))
+    source = f"python -m vela_carry.views.lef {cell_name} build/gds/{cell_name}.gds cdl/{cell_name}.cdl"
+    Path(out_path).write_text(render(cell, scale, source))
+    return 0
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else list(arguments)
+    if len(arguments) != 4:
+        print(USAGE, file=sys.stderr)
+        return command.STATUS
+    try:
+        if arguments[0] == "check":
+            return check(*arguments[1:])
+        return write(*arguments)
+    except (kit.KitError, *command.FILE_ERRORS) as error:
+        return command.stop("lef", error)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    sys.exit(main())

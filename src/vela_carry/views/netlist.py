@@ -2,6 +2,7 @@
 # netlist.py    CDL of a cell from its xschem schematic
 # ============================================================================
 
+import argparse
 import os
 import re
 import shutil
@@ -9,7 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from vela_carry import kit
+from vela_carry import command, kit
 
 ROOT = Path(__file__).resolve().parents[3]
 
@@ -61,7 +62,18 @@ def export(cell, out_path, root=ROOT, kit_paths=None):
     Path(out_path).write_text(header + text)
 
 
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m vela_carry.views.netlist",
+                                     description="Write the CDL of a cell from its xschem schematic.")
+    parser.add_argument("cell")
+    parser.add_argument("out", type=Path)
+    options = parser.parse_args(arguments)
+    try:
+        export(options.cell, options.out)
+    except (NetlistError, kit.KitError, *command.FILE_ERRORS) as error:
+        return command.stop("netlist", error)
+    return 0
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: python -m vela_carry.views.netlist CELL OUT")
-    export(sys.argv[1], Path(sys.argv[2]))
+    sys.exit(main())

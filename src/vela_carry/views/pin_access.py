@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from vela_carry import kit, platform
+from vela_carry import command, kit, platform
 
 ROOT        = Path(__file__).resolve().parents[3]
 GRID_UM     = 0.005
@@ -164,12 +164,12 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         reports = report(options.cells, options.lef_dir)
-    except (PinAccessError, kit.KitError, platform.PlatformError) as error:
-        raise SystemExit(f"pin_access: {error}")
-    text = render(reports)
-    out = Path(options.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+        text = render(reports)
+        out = Path(options.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+    except (PinAccessError, kit.KitError, platform.PlatformError, *command.FILE_ERRORS) as error:
+        return command.stop("pin_access", error)
     sys.stdout.write(text)
     found = problems(reports)
     for problem in found:
