@@ -8,12 +8,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vela_carry import liberty, spec
+from vela_carry import liberty, logic, spec
 from vela_carry.models import characterise
 from vela_carry.models.characterise import (CharacteriseError, Edge, Job, Leakage, Point, Result, Worker,
                                             arcs, integral, internal_energy, last_crossing, pin_capacitance,
                                             plan, point_table, quiet_capacitance, read_cell, read_ports,
-                                            state_leakage)
+                                            settled, state_leakage)
 from vela_carry.ngspice import NgspiceError, Session
 
 from test_ngspice import run_in_child
@@ -170,11 +170,36 @@ def test_last_crossing_of_the_wrong_sense_fails():
         last_crossing(time, wave, 0.5, True, 0.0, 3.0)
 
 
+def test_last_crossing_on_the_interval_that_ends_at_stop():
+    time = np.array([0.0, 1.0, 2.0])
+    wave = np.array([0.0, 0.0, 1.0])
+    assert last_crossing(time, wave, 0.5, True, 0.0, 2.0) == pytest.approx(1.5)
+
+
+def test_last_crossing_in_a_window_of_two_samples():
+    time = np.array([0.0, 1.0])
+    wave = np.array([0.0, 1.0])
+    assert last_crossing(time, wave, 0.5, True, 0.0, 1.0) == pytest.approx(0.5)
+
+
 def test_crossing_past_the_window_is_not_seen():
     time = np.arange(5.0)
     wave = np.array([0.0, 0.0, 0.0, 1.0, 1.0])
     with pytest.raises(CharacteriseError, match="no rising crossing"):
         last_crossing(time, wave, 0.5, True, 0.0, 2.4)
+
+
+def test_output_at_the_edge_of_the_band_has_settled():
+    buffer = characterise.Cell("buffer", Path("buffer.spice"), ("A", "X", "VDD", "VSS"), ("A",), ("X",),
+                               {"X": logic.parse("A")}, 1.0, {"X": "A"}, 2)
+    band = characterise.SETTLED_SHARE * TYP.vdd
+
+    def held(value):
+        waves = {"time": np.array([0.0, 1e-9]), "x": np.array([value, value])}
+        return settled(waves, buffer, {"A": 0}, TYP, 0.5e-9)[0]
+
+    assert held(band)
+    assert not held(band * 1.001)
 
 
 def test_integral_interpolates_its_ends():

@@ -2,6 +2,8 @@
 # test_compare.py    Picks, lookups and OpenSTA reads of the comparison
 # ============================================================================
 
+import json
+
 import pytest
 
 from vela_carry import kit, liberty, spec
@@ -210,6 +212,31 @@ def test_report_gives_stages_with_slew_and_load():
 def test_garbled_report_fails(before, after):
     with pytest.raises(CompareError, match=r"timing\.txt"):
         compare.read_report(REPORT.replace(before, after), "build/compare/timing.txt", ["S"])
+
+
+def test_report_whose_port_time_differs_from_the_arrival_fails():
+    late = REPORT.replace("0.000000    0.326466 ^ S (out)", "0.000000    0.336466 ^ S (out)")
+    with pytest.raises(CompareError, match="arrives at 0.326466 but its port at 0.336466"):
+        compare.read_report(late, "timing.txt", ["S"])
+
+
+def test_report_whose_path_starts_at_an_output_fails():
+    with pytest.raises(CompareError, match="the path to S lacks its ports"):
+        compare.read_report(REPORT.replace("^ A (in)", "^ A (out)"), "timing.txt", ["S"])
+
+
+def test_mapped_cell_with_a_connection_of_two_bits_fails(tmp_path):
+    def netlist(bits):
+        body = {"ports": {"A": {"direction": "input", "bits": [2]}, "B": {"direction": "input", "bits": [3]},
+                          "X": {"direction": "output", "bits": [4]}},
+                "cells": {"u_and": {"type": "sg13g2_and2_1", "connections": {"A": bits, "B": [3], "X": [4]}}}}
+        path = tmp_path / "netlist.json"
+        path.write_text(json.dumps({"modules": {"hand": body}}))
+        return path
+
+    assert "sg13g2_and2_1 u0 (.A(A), .B(B), .X(X));" in compare.mapped_verilog(netlist([2]), "hand")
+    with pytest.raises(CompareError, match="instance u_and of hand"):
+        compare.mapped_verilog(netlist([2, 3]), "hand")
 
 
 # ----------------------------------------------------------------------------

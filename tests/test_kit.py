@@ -206,6 +206,12 @@ def test_rule_conflicts_between_decks_are_listed():
     assert "AFil_b" in kit.rules().conflicts()
 
 
+def test_rule_equal_in_both_decks_is_no_conflict():
+    rules = kit.rules()
+    assert rules.deck["Act_c"] == rules.extra["Act_c"]
+    assert "Act_c" not in rules.conflicts()
+
+
 # ----------------------------------------------------------------------------
 # Rules the layout uses
 # ----------------------------------------------------------------------------

@@ -307,6 +307,12 @@ def test_writer_needs_pininfo(tmp_path):
         lef.abstract(built_gds(CELL), path, CELL)
 
 
+def test_pininfo_naming_a_pin_the_subcircuit_lacks_fails(tmp_path):
+    path = write(tmp_path, "probe.cdl", ".subckt probe A X VDD VSS\n*.PININFO A:I X:O Z:O VDD:B VSS:B\n.ends\n")
+    with pytest.raises(LefError, match=r"\.PININFO does not name the pins of \.subckt probe"):
+        lef.pin_directions(path, "probe")
+
+
 def label_moved_off_metal(source, target, name):
     layout = db.Layout()
     layout.read(str(source))

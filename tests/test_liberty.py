@@ -222,6 +222,16 @@ def test_text_after_library_fails():
         liberty.parse(SMALL + "cell (spare) {\n}\n")
 
 
+def test_text_that_ends_after_a_complex_attribute_fails():
+    with pytest.raises(LibertyError, match="does not start with a library group"):
+        liberty.parse("library (x)")
+
+
+def test_text_that_ends_inside_parentheses_fails():
+    with pytest.raises(LibertyError, match=r"ends where '\)' is expected"):
+        liberty.parse("library (x")
+
+
 def test_first_group_not_library_fails():
     with pytest.raises(LibertyError, match="library group"):
         liberty.parse(edited("library (small)", "cell (small)"))
