@@ -20,7 +20,8 @@ review of the characterisation conventions in section 4 of the plan's design rev
 here. K29 to K34 were found while the characteriser took the kit's conventions, and K35 and K36
 by one fresh review of that change, which also ran the probes that they quote. K37 is the routing
 probe's case of the pin access issue, and K38 to K40 were found while the cells were redrawn for
-it. A row whose part is not built names the pending row that stands until it is.
+it. K41 comes from a mutation draw over the project's checks and from its repair. A row whose part
+is not built names the pending row that stands until it is.
 
 .. list-table::
    :header-rows: 1
@@ -482,6 +483,17 @@ it. A row whose part is not built names the pending row that stands until it is.
      - low
      - None in this release; both stand with the walls in the pending row.
      - ``make access``; pending row case:output_track_access
+   * - K41
+     - The Via1 search of src/vela_carry/views/lef.py, by which tests/test_lef.py holds every
+       signal pin to a legal via, shrank the pin and grew the other Metal2 by one unit less than
+       each limit, so that a centre that just fits kept an area. Off the 5 nm grid the two units
+       added up. The draw found a Metal2 obstruction 0.209 um from the via passed under Mn.b, and
+       its repair found a pin 0.289 um long taking the 0.29 um Metal1 pad.
+     - low
+     - The search works in quarter units, where every limit falls on an even quarter, so the two
+       margins leave an area only where a centre fits.
+     - tests/test_lef.py, test_via_keeps_metal2_space and test_via_landing_limit, one unit past
+       each limit
 
 2 Not covered yet
 -----------------

@@ -416,8 +416,10 @@ def test_every_signal_pin_takes_a_via(cell):
 
 @pytest.mark.parametrize("rect, fits", [
     ("1 1 1.29 1.21",   True),
+    ("1 1 1.289 1.21",  False),
     ("1 1 1.285 1.21",  False),
     ("1 1 1.21 1.29",   True),
+    ("1 1 1.21 1.289",  False),
     ("1 1 1.21 1.285",  False),
 ])
 def test_via_landing_limit(tmp_path, rect, fits):
@@ -425,10 +427,11 @@ def test_via_landing_limit(tmp_path, rect, fits):
     assert (not sites["A"].is_empty()) == fits
 
 
-@pytest.mark.parametrize("left, clear", [(1.455, True), (1.45, False)])
+@pytest.mark.parametrize("left, clear", [(1.455, True), (1.454, False), (1.45, False)])
 def test_via_keeps_metal2_space(tmp_path, left, clear):
     # The only centre is 1.145 um, where the via's Metal2 turned upright (Via1_XY) ends at
-    # 1.245 um, so Mn.b puts the nearest obstruction at 1.455 um
+    # 1.245 um, so Mn.b puts the nearest obstruction at 1.455 um. One unit nearer, off the
+    # 5 nm grid, it leaves 0.209 um.
     sites = lef.via_sites(probe_lef(tmp_path, "1 1 1.29 1.21", f"{left} 0 {left + 0.2:.3f} 3"), "probe")
     assert (not sites["A"].is_empty()) == clear
 

@@ -15,6 +15,7 @@ POWER_PINS   = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS   = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 PIN_LAYER    = "Metal1"
 UPPER_LAYERS = ("Metal2",)
+QUARTERS     = 4            # steps of via_sites to a layout unit
 USAGE        = ("usage: python -m vela_carry.views.lef CELL GDS CDL OUT, "
                 "or python -m vela_carry.views.lef check CELL GDS LEF")
 
@@ -326,34 +327,41 @@ def uncovered(gds_path, lef_path, cell_name, kit_paths=None):
 # ----------------------------------------------------------------------------
 
 def via_sites(lef_path, cell_name, kit_paths=None):
-    # Centres, per signal pin, where a Via1 lies wholly on the pin's Metal1 and its Metal2 keeps
-    # Mn.b from every other Metal2 rect of the cell. The kit's Via1 variants turn either metal, so
-    # every pairing of the two footprints counts.
+    # Centres, per signal pin and in quarter units of the layout, where a Via1 lies wholly on the
+    # pin's Metal1 and its Metal2 keeps Mn.b from every other Metal2 rect of the cell. The kit's
+    # Via1 variants turn either metal, so every pairing of the two footprints counts.
     kit_paths = kit_paths or kit.paths()
     macro = read_lef(lef_path, cell_name)
     space = kit.rules(kit_paths.root)["Mn.b"]
     lower = kit.read_via_landing(kit_paths.tech_lef, layer=PIN_LAYER)
     upper = kit.read_via_landing(kit_paths.tech_lef, layer=UPPER_LAYERS[0])
     scale = 1.0 / kit.DBU_PER_UM
+    quarter = db.ICplxTrans(QUARTERS, 0, False, 0, 0)
 
-    def dbu(value):
-        return int(round(value / scale))
+    def quarters(value):
+        return int(round(value * QUARTERS / scale))
 
-    # Shrinking by one unit less than half the via leaves the line of centres that just fit
+    def region(rects):
+        return rect_region(rects, scale).transformed(quarter)
+
+    # A centre that just fits leaves a line without area, so the pin shrinks and the other
+    # Metal2 grows by one quarter less than the limit. Every limit falls on an even quarter, so
+    # the two margins together leave an area only where a centre fits, on the 5 nm grid or off it.
     sites = {}
     for name, pin in macro.pins.items():
         if pin.use != "SIGNAL":
             continue
-        metal1 = rect_region(pin.rects.get(PIN_LAYER, []), scale)
-        metal2 = rect_region(macro.obstructions.get(UPPER_LAYERS[0], []), scale)
+        metal1 = region(pin.rects.get(PIN_LAYER, []))
+        metal2 = region(macro.obstructions.get(UPPER_LAYERS[0], []))
         for other in macro.pins.values():
             if other is not pin:
-                metal2 += rect_region(other.rects.get(UPPER_LAYERS[0], []), scale)
+                metal2 += region(other.rects.get(UPPER_LAYERS[0], []))
         centres = db.Region()
         for m1x, m1y in (lower, lower[::-1]):
-            inside = metal1.sized(1 - dbu(m1x / 2), 1 - dbu(m1y / 2), 2)
+            inside = metal1.sized(1 - quarters(m1x / 2), 1 - quarters(m1y / 2), 2)
             for m2x, m2y in (upper, upper[::-1]):
-                centres += inside - metal2.sized(dbu(m2x / 2 + space) - 1, dbu(m2y / 2 + space) - 1, 2)
+                keep_out = metal2.sized(quarters(m2x / 2 + space) - 1, quarters(m2y / 2 + space) - 1, 2)
+                centres += inside - keep_out
         sites[name] = centres.merged()
     return sites
 
