@@ -841,3 +841,5 @@ FAIL or ERROR.
 
 Every Python package that the plan names is served by PyPI and installed by `make` into
 build/venv: klayout, numpy, pytest, matplotlib and jinja2.
+The project is released under the Apache License 2.0 in LICENSE, the licence of the IHP SG13G2
+kit that the cells are drawn for.
