@@ -9,7 +9,7 @@ import pytest
 
 from vela_carry.block import dense, mult8, route
 from vela_carry.models import buffer_edge, characterise, compare, verilog
-from vela_carry.studies import yield_bench
+from vela_carry.studies import mult8_path, yield_bench
 from vela_carry.views import area, kit_equivalent, lef, netlist, pin_access
 
 from test_lef import built_gds
@@ -28,6 +28,7 @@ COMMANDS = {
     "models.characterise":   "test_characterise_stops_on_a_netlist_without_its_end",
     "models.compare":        "test_compare_stops_on_a_garbled_liberty",
     "models.verilog":        "test_verilog_stops_on_a_garbled_liberty",
+    "studies.mult8_path":    "test_mult8_path_stops_without_sta",
     "studies.yield_bench":   "test_yield_bench_stops_on_a_cdl_without_its_end",
     "views.area":            "test_area_stops_on_an_unknown_cell",
     "views.kit_equivalent":  "test_kit_equivalent_stops_on_an_unknown_cell",
@@ -137,6 +138,13 @@ def test_verilog_stops_on_a_garbled_liberty(tmp_path, capsys):
 # ----------------------------------------------------------------------------
 # Studies
 # ----------------------------------------------------------------------------
+
+def test_mult8_path_stops_without_sta(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(mult8_path.shutil, "which", lambda name: None)
+    status = mult8_path.main([], report=tmp_path / "mult8_path.txt")
+    stopped(status, capsys, "mult8_path", "mult8_path.tcl", "sta (OpenSTA) is not on PATH")
+    assert not (tmp_path / "mult8_path.txt").exists()
+
 
 def test_yield_bench_stops_on_a_cdl_without_its_end(tmp_path, capsys):
     write(tmp_path / "vc_ha_x1.cdl", HALF + "*.PININFO A:I B:I S:O CO:O VDD:B VSS:B\n")

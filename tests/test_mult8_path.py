@@ -108,13 +108,8 @@ def test_longest_path_elsewhere_fails():
 # Tools and netlists
 # ----------------------------------------------------------------------------
 
-def test_missing_tool_exits_2_with_one_line(monkeypatch, capsys, tmp_path):
+def test_missing_ngspice_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(mult8_path.shutil, "which", lambda name: None)
-    with pytest.raises(SystemExit) as stop:
-        mult8_path.main(report=tmp_path / "mult8_path.txt")
-    assert stop.value.code == 2
-    assert capsys.readouterr().err.splitlines() == [
-        f"mult8_path: {mult8_path.SCRIPT}: sta (OpenSTA) is not on PATH"]
     with pytest.raises(PathError, match="ngspice is not on PATH"):
         mult8_path.run_deck(mult8_path.DECK, tmp_path / "run")
 

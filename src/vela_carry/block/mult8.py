@@ -11,6 +11,7 @@ from pathlib import Path
 import jinja2
 
 from vela_carry import functions
+from vela_carry.command import FILE_ERRORS, stop
 
 ROOT       = Path(__file__).resolve().parents[3]
 MAP        = ROOT / "block" / "mult8" / "map.toml"
@@ -215,11 +216,10 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         text = render(read_map(options.map, options.library), options.map)
-    except MapError as error:
-        print(f"mult8: {error}", file=sys.stderr)
-        return 2
-    options.out.parent.mkdir(parents=True, exist_ok=True)
-    options.out.write_text(text)
+        options.out.parent.mkdir(parents=True, exist_ok=True)
+        options.out.write_text(text)
+    except (MapError, *FILE_ERRORS) as error:
+        return stop("mult8", error)
     return 0
 
 

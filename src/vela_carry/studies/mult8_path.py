@@ -2,6 +2,7 @@
 # mult8_path.py    Slow-corner path of mult8 in ngspice and OpenSTA
 # ============================================================================
 
+import argparse
 import math
 import os
 import re
@@ -13,15 +14,17 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from vela_carry import kit, platform
+from vela_carry.command import FILE_ERRORS, stop
 from vela_carry.models.characterise import CharacteriseError, read_ports
 from vela_carry.ngspice import prepare_folder
 
-ROOT   = Path(__file__).resolve().parents[3]
-DECK   = ROOT / "benches" / "mult8_path.sp"
-SCRIPT = ROOT / "benches" / "mult8_path.tcl"
-RUNS   = ROOT / "build" / "mult8_path"
-REPORT = ROOT / "build" / "reports" / "mult8_path.txt"
-CORNER = "slow_1p08V_125C"
+ROOT    = Path(__file__).resolve().parents[3]
+DECK    = ROOT / "benches" / "mult8_path.sp"
+SCRIPT  = ROOT / "benches" / "mult8_path.tcl"
+RUNS    = ROOT / "build" / "mult8_path"
+REPORT  = ROOT / "build" / "reports" / "mult8_path.txt"
+CORNER  = "slow_1p08V_125C"
+COMMAND = "python -m vela_carry.studies.mult8_path"
 
 LIMIT_PERCENT   = 10.0          # largest gap of OpenSTA from ngspice
 SAME_ARRIVAL_NS = 1e-4          # the report's last digit
@@ -310,19 +313,20 @@ def run(deck=DECK, script=SCRIPT, folder=RUNS):
     return compare(spice, path.delay), path, seconds
 
 
-def main(report=REPORT):
+def main(arguments=None, report=REPORT):
+    argparse.ArgumentParser(prog=COMMAND, description="Time the longest path of mult8 twice.").parse_args(arguments)
     report = Path(report)
-    report.unlink(missing_ok=True)
     try:
+        report.unlink(missing_ok=True)
         comparison, path, seconds = run()
         text = render(comparison, path, seconds)
         report.parent.mkdir(parents=True, exist_ok=True)
         report.write_text(text)
-    except (PathError, kit.KitError, OSError) as error:
-        print(f"mult8_path: {error}", file=sys.stderr)
-        raise SystemExit(2)
+    except (PathError, kit.KitError, *FILE_ERRORS) as error:
+        return stop("mult8_path", error)
     sys.stdout.write(text)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

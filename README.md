@@ -12,11 +12,11 @@ The library holds ten cells in two parts. Table 1 gives their state in this rele
 
 | Part | Cell | Function | State |
 |---|---|---|---|
-| 1 | vc_maj3_x1 | X = MAJ(A,B,C) | drawn and characterised, passes the drawn and model checks and the yield screen of `signoff`, routes clean in the dense block of section 8 |
-| 1 | vc_fa_mirror_x1 | S = A^B^CI, CO = MAJ(A,B,CI) | drawn and characterised, passes the drawn and model checks and the yield screen of `signoff`, routes clean in the dense block of section 8 |
-| 1 | vc_ha_x1 | S = A^B, CO = A&B | drawn and characterised, passes the drawn and model checks and the yield screen of `signoff`, routes clean in the dense block of section 8 |
-| 1 | vc_fa_mirror_ts | as vc_fa_mirror_x1, every device at three times the width | drawn and characterised, passes the drawn and model checks and the yield screen of `signoff`, routes clean in the dense block of section 8 |
-| 2 | vc_fa_mirror_x2, vc_fa_mirror_dc, vc_fa_hybrid_x1, vc_fa_tga_x1, vc_fa_tfa_x1, vc_xor3_x1 | full adders and a three-input XOR | waits for part 1 to route in mult8 |
+| 1 | vc_maj3_x1 | X = MAJ(A,B,C) | drawn and characterised, passes the drawn and model checks and the yield screen of `signoff`, routes clean in the dense block of section 8 and in mult8 (section 9) |
+| 1 | vc_fa_mirror_x1 | S = A^B^CI, CO = MAJ(A,B,CI) | drawn and characterised, passes the drawn and model checks and the yield screen of `signoff`, routes clean in the dense block of section 8 and in mult8 (section 9) |
+| 1 | vc_ha_x1 | S = A^B, CO = A&B | drawn and characterised, passes the drawn and model checks and the yield screen of `signoff`, routes clean in the dense block of section 8 and in mult8 (section 9) |
+| 1 | vc_fa_mirror_ts | as vc_fa_mirror_x1, every device at three times the width | drawn and characterised, passes the drawn and model checks and the yield screen of `signoff`, routes clean in the dense block of section 8 and in mult8 (section 9) |
+| 2 | vc_fa_mirror_x2, vc_fa_mirror_dc, vc_fa_hybrid_x1, vc_fa_tga_x1, vc_fa_tfa_x1, vc_xor3_x1 | full adders and a three-input XOR | not drawn yet, for the reason that signoff/pending gives |
 
 ## 2 Cells
 
@@ -299,21 +299,21 @@ the base widths, as drawn by the build of this release.
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, the ORFS platform
 ihp-sg13g2 under `$FLOW_HOME/platforms`, xschem, KLayout, Yosys, ngspice with its shared library
-libngspice, OpenSTA (`sta`), OpenROAD, Icarus Verilog and the sign-off command `signoff` on the
-PATH. Two commands do all the rest on a fresh clone.
+libngspice, OpenSTA (`sta`), OpenROAD, Icarus Verilog, Verilator and the sign-off command
+`signoff` on the PATH. Two commands do all the rest on a fresh clone.
 
 | Command | Does |
 |---|---|
-| `make` | makes a Python environment in build/venv, then the CDL, GDS, LEF, extracted netlist, Liberty, Verilog and yield bench of every listed cell and the reference Liberty of two kit cells, and prints Tables 2, 3 and 12 |
-| `make check` | runs the tests, `signoff run signoff/vela_carry.toml` and `signoff run signoff/kit_reference.toml`, each whole |
+| `make` | makes a Python environment in build/venv, then the CDL, GDS, LEF, extracted netlist, Liberty, Verilog and yield bench of every listed cell and the reference Liberty of two kit cells, prints Tables 2, 3 and 12, runs the path bench of section 9.5, and places and routes mult8 and its reference block |
+| `make check` | runs the tests, `signoff run signoff/vela_carry.toml`, `signoff run signoff/mult8.toml` for mult8 and again with `-D block=mult8-kit` for the reference block, and `signoff run signoff/kit_reference.toml`, each whole |
 
 Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending with its reason. `make views` copies the built CDL, LEF,
-Liberty, Verilog and yield benches into cdl/, lef/, lib/, verilog/ and benches/, which are never
-edited by hand. The characteriser runs `WORKERS` ngspice workers, by default one for each core
+Liberty, Verilog and yield benches into cdl/, lef/, lib/, verilog/ and benches/, and those copies
+are never edited by hand. The path bench benches/mult8_path.* is written by hand (section 9.5). The characteriser runs `WORKERS` ngspice workers, by default one for each core
 (`make WORKERS=2`). `make edge` measures the input edge of section 6.2 again and rewrites
 signoff/input_edge.toml, which only a change of the kit or of that method calls for. `make dense`
-routes the dense block of section 8 on its own.
+routes the dense block of section 8 on its own, and `make mult8` runs the flows of section 9.
 
 ### 4.2 In a block
 
@@ -813,14 +813,156 @@ test copies src, layout, spec, xschem, cdl, signoff, the Makefile and pyproject.
 patch with `patch -p1`, builds the cell's GDS, CDL and LEF with the copy's own modules, and routes
 every phase with that LEF, which must leave a violation.
 
-## 9 Sign-off and open items
+## 9 mult8
+
+mult8 is the 8x8 unsigned array multiplier that the library is drawn for. Its partial products
+come from sg13g2_and2_1, its adders from this library, and its 16 product bits are registered in
+sg13g2_dfrbpq_1 with the asynchronous low reset rst_n. It is placed and routed by ORFS on the
+ihp-sg13g2 platform and signed off whole by `signoff run signoff/mult8.toml`, and the routed check
+of the cells judges this block.
+
+### 9.1 Array
+
+The placement map block/mult8/map.toml names the adder cell of each position, and
+`python -m vela_carry.block.mult8` writes block/mult8/mult8.v from it through the template
+src/vela_carry/templates/mult8.v.j2. Table 18 gives the rows of this release.
+
+| Row | Positions | Cell | Inputs of position k |
+|---|---|---|---|
+| first | 7 | vc_ha_x1 | partial products a[k+1]&b[0] and a[k]&b[1] |
+| carry-save 1 to 6 | 7 each | vc_fa_mirror_x1 | a[k]&b[r+1], the sum of position k+1 above and the carry of position k above |
+| final, position 0 | 1 | vc_ha_x1 | sum of position 1 and carry of position 0 of the last carry-save row |
+| final, positions 1 to 6 | 6 | vc_fa_mirror_ts | as position 0, with the carry of position k-1 of the final row |
+| carry | 1 | vc_maj3_x1 | the three inputs of final position 6 |
+
+Product bit 0 is a[0]&b[0], bits 1 to 7 are the sums of position 0 of the first and carry-save
+rows, bits 8 to 14 the sums of the final row, and bit 15 the output of the carry cell. The carry
+output of final position 6 is left open, since the carry cell makes the same bit. The final row
+takes vc_fa_mirror_ts because its sums go straight to the flip-flops, with no logic left to mask
+a transient.
+
+The generator refuses a map whose positions hold a cell of the wrong kind, a cell that is not of
+this library, a row of the wrong length or an unknown key, and it fails with the cell's name when
+a row cell of signoff/vela_carry.toml is placed nowhere. A part 2 cell therefore takes positions
+of its own and cannot empty the block of vc_fa_mirror_x1. [[rebuilt]] in signoff/mult8.toml holds
+the committed RTL equal to a fresh run, and tests/test_mult8.py evaluates the generator's instance
+list for all 65,536 operand pairs and compares the adder instances of the routed netlist with the
+map, cell by cell.
+
+### 9.2 Ports
+
+Table 19 gives the ports of mult8.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | clock, 8 ns period |
+| rst_n | input | 1 | asynchronous reset, active low, clears p |
+| a | input | 8 | multiplicand |
+| b | input | 8 | multiplier |
+| p | output | 16 | a * b, registered on the rising edge of clk |
+
+Every port has the locked budget of signoff/mult8.limits.toml in block/mult8/mult8.sdc, inputs
+0.1 to 1.0 ns and outputs 0 to 1.0 ns from the mean clock arrival, an sg13g2_buf_4 driver, a
+10 fF load, 5 % derates early and late, a fan-out limit of 8 and clock uncertainty of 0.05 ns for
+hold and 0.2 ns for setup.
+
+### 9.3 Bench
+
+block/mult8/mult8_tb.sv holds the reset over two edges and checks that p is zero, then applies
+every one of the 65,536 operand pairs and checks each registered product one edge later against
+a * b. It ends by pulling the reset low between two edges, from the products 255 * 255 and
+2 * 255, which together set all 16 bits, and checks that p clears at once and stays clear over an
+edge. A watchdog stops the run past 65,600 cycles. The [sim] models of the adders are the cells'
+Verilog of section 6.3. An earlier bench checked the reset from 255 * 255 alone, and signoff's
+mutants check found that a reset lost at bit 7 survived it.
+
+### 9.4 Flow
+
+block/mult8/config.mk runs the ORFS of $FLOW_HOME with its work folder in build/mult8, started by
+`make mult8`, which the plain `make` runs too. The flow reads the committed LEF and Liberty, which
+[[rebuilt]] holds equal to the built ones, and the built GDS. Table 20 gives the settings that the
+block needs beyond the platform's.
+
+| Need | Setting |
+|---|---|
+| the library's views | ADDITIONAL_LEFS, ADDITIONAL_GDS, and ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS, since the platform ignores ADDITIONAL_LIBS |
+| adders kept as mapped | PRE_FLOORPLAN_TCL = keep_adders.tcl, which connects the supplies and then sets dont_touch on the 57 adder instances |
+| repair at both corners | CORNERS = slow fast, HOLD_SLACK_MARGIN = 0.05 |
+| port budgets against the built tree | SKIP_CTS_REPAIR_TIMING = 1, POST_CTS_TCL = after_tree.tcl, which reads the SDC again with clock_tree_built set and repairs |
+| clock tree within the fan-out limit | CTS_CLUSTER_SIZE = 8, CTS_BUF_DISTANCE = 100 |
+| a core wide enough for the power grid | CORE_UTILIZATION = 45 and an aspect ratio of 1, which gives a core of 87.84 by 86.94 um |
+| plain fill | FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 |
+
+This ORFS has no POST_SYNTH_TCL hook. PRE_FLOORPLAN_TCL is sourced right after the synthesised
+netlist is loaded, before floorplan.tcl's first repair_timing. The supplies are connected before
+the flag is set, since the power grid skips the supply pins of a cell that is already dont_touch.
+Each input port drives only sg13g2_and2_1, so the flow can buffer every port (RSZ-0085), and it
+puts an sg13g2_buf_1 on each.
+
+### 9.5 Path before layout
+
+benches/mult8_path.sp, written by hand, simulates the longest array path at the slow corner on
+the extracted cells in ngspice, and benches/mult8_path.tcl times the same path in OpenSTA on the
+slow Liberty, with no wires and no derate. The path runs from b[1] through its port buffer
+sg13g2_buf_1, u_pp_1_6, the first row's u_first_6 from B to S, five carry-save sums from B to S,
+u_save6_0 from B to CO, and the final row's carry chain from u_final_0 to CI to S of u_final_6,
+to the D pin of u_p_14. Each side input is held at the level whose arc OpenSTA takes, each path net
+drives the pins that it drives in mult8, and outputs off the path carry their Liberty pin
+capacitance. `python -m vela_carry.studies.mult8_path` (`make path`, part of `make`) runs both,
+stops when OpenSTA's longest path is no longer the deck's, and writes
+build/reports/mult8_path.txt. Table 21 gives the result. A difference beyond 10 % would stand in
+signoff/pending.
+
+| Source | Delay, port to D |
+|---|---|
+| ngspice on the extracted cells | 4.481 ns |
+| OpenSTA on the Liberty | 4.707 ns |
+| difference, OpenSTA against ngspice | +5.05 % |
+
+OpenSTA is slower than ngspice at every stage, most in the two kit cells and the final row's carry
+stages. With the 5 % derate, the flip-flop's setup, 1.0 ns of input budget and 0.2 ns of
+uncertainty the path fits the 8 ns period with room, and the routed block's slack below agrees.
+
+### 9.6 Results
+
+block/mult8-kit holds the reference block, `p <= a * b` behind the same reset, which Yosys maps
+onto sg13g2_stdcell alone. It runs through the same flow settings and SDC in build/mult8-kit and
+through the same sign-off with `-D block=mult8-kit`. Table 22 gives the figures of both runs.
+
+| Figure | mult8 | Reference | mult8 against the reference |
+|---|---|---|---|
+| cells after synthesis, buffers and ties aside | 137 | 448 | |
+| placed cells, fill aside | 177 | 512 | |
+| cell area | 3,846.5 um^2 | 5,706.3 um^2 | 32.6 % less |
+| core area | 7,636.8 um^2 | 12,259.9 um^2 | 37.7 % less |
+| utilisation of the core | 50.4 % | 46.5 % | |
+| signal wire length | 4,282 um | 10,044 um | 57.4 % less |
+| signal vias | 1,113 | 3,025 | |
+| worst setup slack at slow_1p08V_125C | 1.480 ns | 2.479 ns | 0.999 ns less |
+| worst setup slack at typ_1p20V_25C | 3.502 ns | 4.118 ns | 0.616 ns less |
+| worst setup slack at fast_1p32V_m40C | 4.676 ns | 5.064 ns | 0.388 ns less |
+| worst hold slack, over the corners | 0.105 ns | 0.105 ns | |
+| power over the bench's workload, typical corner | 0.2625 mW | 0.2842 mW | 7.6 % less |
+| of which leakage | 49 nW | 74 nW | 34 % less |
+| energy over the workload of 524.4 us | 137.6 nJ | 149.0 nJ | 7.6 % less |
+
+mult8 passes every check of the whole sign-off run. The reference passes all but size, since the
+kit's own mapping takes more cells than the 300 that mult8's plan allows, and that item stands in
+signoff/pending. The figures are recorded in runs/signoff.csv, which the record check holds each
+run to within 2 %.
+
+## 10 Sign-off and open items
 
 signoff/vela_carry.toml includes the locked limits signoff/vela_carry.limits.toml and the input
-edge signoff/input_edge.toml, lists the cells and their views, and names the committed views that
-`signoff` rebuilds. signoff/kit_reference.toml, of kind models, judges the characteriser on two
+edge signoff/input_edge.toml, lists the cells and their views, names the committed views that
+`signoff` rebuilds, and points its routed check at mult8. signoff/mult8.toml includes the locked
+signoff/mult8.limits.toml, names designs/mult8.json and the flow's files, adds the library's
+Liberty to each corner, lists the kit's and the library's LEF, GDS and CDL in [platform], and
+takes the cells' Verilog as [sim] models. With `-D block=mult8-kit` it judges the reference block
+from designs/mult8-kit.json. signoff/kit_reference.toml, of kind models, judges the characteriser on two
 kit cells (section 6.4). signoff/pending holds a row, with its reason, for every figure not met
 and every cell, row, fault and study of the specification not built yet. Rows under vela_carry
-and kit_reference are judged by `signoff`, and the others are the project's own. A row whose reason starts with 'tool:' marks a fault of `signoff` itself and
+kit_reference and mult8-kit are judged by `signoff`, and the others are the project's own. A row whose reason starts with 'tool:' marks a fault of `signoff` itself and
 names the project's check that stands in. No release is cut while the list holds a row.
 
 Each fault that the specification names is planted by a patch in tests/faults, applied by
@@ -837,7 +979,7 @@ section 8.4 itself.
 each stage and then signoff/pending, and fails when a test fails or either sign-off run ends in
 FAIL or ERROR.
 
-## 10 Packages
+## 11 Packages
 
 Every Python package that the plan names is served by PyPI and installed by `make` into
 build/venv: klayout, numpy, pytest, matplotlib and jinja2.
