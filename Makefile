@@ -170,13 +170,14 @@ path: $(MULT8_PATH_NETLISTS) $(STAMP)
 
 gds: $(GDS)
 
-views: $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES)
+views: $(CDL) $(LEF) $(LIB) $(VERILOG) $(BENCHES) build/mult8/rtl/mult8.v
 	cp $(CDL) cdl/
 	cp $(LEF) lef/
 	mkdir -p lib verilog benches
 	cp $(LIB) lib/
 	cp $(VERILOG) verilog/
 	cp $(BENCHES) benches/
+	cp build/mult8/rtl/mult8.v $(MULT8_RTL)
 
 # ----------------------------------------------------------------------------
 # Checks

@@ -20,8 +20,10 @@ review of the characterisation conventions in section 4 of the plan's design rev
 here. K29 to K34 were found while the characteriser took the kit's conventions, and K35 and K36
 by one fresh review of that change, which also ran the probes that they quote. K37 is the routing
 probe's case of the pin access issue, and K38 to K40 were found while the cells were redrawn for
-it. K41 comes from a mutation draw over the project's checks and from its repair. A row whose part
-is not built names the pending row that stands until it is.
+it. K41 comes from a mutation draw over the project's checks and from its repair. K42 and K43 were
+found while mult8 was built, and K44 to K47 by one fresh review of the block, its reference and its
+path bench, which also ran the probes that they quote. A row whose part is not built names the
+pending row that stands until it is.
 
 .. list-table::
    :header-rows: 1
@@ -43,8 +45,9 @@ is not built names the pending row that stands until it is.
      - Six sum stages and seven carry stages at the slow corner need about 6.0 ns with derates, so
        a 6 ns period cannot close.
      - high
-     - The locked period is 8 ns; the slow-corner path is simulated in schematic first.
-     - pending rows block:schematic_path and block:mult8
+     - The locked period is 8 ns; the slow-corner path is simulated on the extracted cells first.
+     - benches/mult8_path.sp against OpenSTA, tests/test_mult8_path.py; the timing check of
+       ``signoff run signoff/mult8.toml``
    * - R3
      - tau_rise 100 ps with tau_fall 82 ps gives a current of the wrong sign, so every 101 strike
        reads robust.
@@ -63,7 +66,8 @@ is not built names the pending row that stands until it is.
      - medium
      - Part 2 cells are placed by position, and the map generator fails when a row cell is not
        placed.
-     - pending row block:mult8
+     - tests/test_mult8.py, test_unplaced_row_cell_fails_with_its_name and
+       test_final_netlist_holds_the_map_cell_by_cell
    * - R6
      - Monte Carlo looked up fast-corner nodes in maps that had none, and a wrong-output sample
        set the worst charge.
@@ -87,7 +91,8 @@ is not built names the pending row that stands until it is.
      - repair_timing in floorplan.tcl can swap one full adder for another of equal function.
      - low
      - dont_touch after global_connect, and a footprint per cell.
-     - pending row block:mult8
+     - tests/test_mult8.py, test_final_netlist_holds_the_map_cell_by_cell; the flow log's count of
+       57 adders set dont_touch
    * - S1
      - A transmission-gate adder passing CI to CO makes a chain of six slower by about 21 RC
        against the 6 RC that Liberty adds, and shows the CO load on CI.
@@ -494,6 +499,46 @@ is not built names the pending row that stands until it is.
        margins leave an area only where a centre fits.
      - tests/test_lef.py, test_via_keeps_metal2_space and test_via_landing_limit, one unit past
        each limit
+   * - K42
+     - The ORFS of this machine has no POST_SYNTH_TCL hook, which the plan names for the
+       dont_touch of the adders, so the flag would never be set.
+     - medium
+     - block/mult8/keep_adders.tcl runs as PRE_FLOORPLAN_TCL, which floorplan.tcl sources right
+       after it loads the synthesised netlist and before its first repair_timing.
+     - tests/test_mult8.py, test_final_netlist_holds_the_map_cell_by_cell
+   * - K43
+     - The bench checked the asynchronous reset from 255 * 255 alone, whose bit 7 is 0, so
+       signoff's mutants check found that a reset lost at the flip-flop of bit 7 survived.
+     - medium
+     - The reset is also pulled from 2 * 255, and the two products set all 16 bits.
+     - the mutants check of ``signoff run signoff/mult8.toml``
+   * - K44
+     - A gap past 10 % between the path bench and OpenSTA was printed as a miss, and no test tied
+       it to signoff/pending.
+     - medium
+     - The test that runs the real deck fails unless a miss and the pending row
+       block:schematic_path come together.
+     - tests/test_mult8_path.py, test_real_deck_times_the_path
+   * - K45
+     - Nothing held the deck's side inputs or wiring to the STA script. The review flipped the
+       six carry-save rows to A at 1 and CI at 0, and the bench printed 4.4644 ns within the limit.
+     - low
+     - The module reads the deck's instances and the script's held list, and stops on a side
+       input at another level or a stage on another node.
+     - tests/test_mult8_path.py, test_side_input_at_the_other_level_fails and
+       test_stage_on_the_wrong_node_fails
+   * - K46
+     - The map generator took any adder of the function table, so a part 2 cell that
+       signoff/vela_carry.toml does not list yet passed the map and failed only at link.
+     - low
+     - The generator refuses a cell that [library] cells does not list.
+     - tests/test_mult8.py, test_cell_that_the_library_does_not_list_fails
+   * - K47
+     - ``make views`` did not copy the generated RTL, so only [[rebuilt]] would find a stale
+       block/mult8/mult8.v.
+     - low
+     - ``make views`` copies it with the other views.
+     - the rebuilt check of ``signoff run signoff/mult8.toml``
 
 2 Not covered yet
 -----------------

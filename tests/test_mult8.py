@@ -122,6 +122,13 @@ def test_full_adder_at_half_position_fails(tmp_path):
         mult8.read_map(path)
 
 
+def test_cell_that_the_library_does_not_list_fails(tmp_path):
+    library = tmp_path / "library.toml"
+    library.write_text('[library]\ncells = ["vc_maj3_x1", "vc_fa_mirror_x1", "vc_ha_x1"]\n')
+    with pytest.raises(MapError, match=r"final\[1\] names vc_fa_mirror_ts, which \[library\] cells does not list"):
+        mult8.read_map(write_map(tmp_path, map_text()), library)
+
+
 def test_kit_cell_in_the_map_fails(tmp_path):
     path = write_map(tmp_path, map_text(carry="sg13g2_a21o_1"))
     with pytest.raises(MapError, match="sg13g2_a21o_1, which is not a cell of this library"):

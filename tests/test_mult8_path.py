@@ -7,7 +7,31 @@ import pytest
 from vela_carry.studies import mult8_path
 from vela_carry.studies.mult8_path import PathError
 
-ROOT = mult8_path.ROOT
+ROOT        = mult8_path.ROOT
+PENDING_ROW = "block:schematic_path"
+
+DECK = """* three stages
+Xu_port_b1  b1_buffered  b1           vdd 0 sg13g2_buf_1
+Xu_pp_1_6   pp_1_6       vdd          b1_buffered  vdd 0 sg13g2_and2_1
+Xu_p_14     p14          0            pp_1_6       vdd  vdd 0 sg13g2_dfrbpq_1
+"""
+HELD = """set held {
+    u_core/u_pp_1_6/A      1
+    u_core/u_p_14/RESET_B  1
+}
+"""
+
+
+def pending_keys():
+    lines = (ROOT / "signoff" / "pending").read_text().splitlines()
+    return {line.split()[0] for line in lines if line.strip() and not line.startswith("#")}
+
+
+def wiring_case(tmp_path, deck=DECK, held=HELD):
+    (tmp_path / "deck.sp").write_text(deck)
+    (tmp_path / "path.tcl").write_text(held)
+    longest, path = mult8_path.read_report(REPORT, "sta.txt")
+    mult8_path.check_wiring(tmp_path / "deck.sp", tmp_path / "path.tcl", path)
 
 # Three stages of a report_checks path in the form that the script asks for
 BODY = """Startpoint: b[1] (input port clocked by clk)
@@ -114,6 +138,34 @@ def test_missing_ngspice_fails(monkeypatch, tmp_path):
         mult8_path.run_deck(mult8_path.DECK, tmp_path / "run")
 
 
+def test_deck_wired_as_the_path_passes(tmp_path):
+    wiring_case(tmp_path)
+
+
+def test_side_input_at_the_other_level_fails(tmp_path):
+    deck = DECK.replace("pp_1_6       vdd ", "pp_1_6       0   ")
+    with pytest.raises(PathError, match="u_pp_1_6/A is on node 0, where the script holds it at 1"):
+        wiring_case(tmp_path, deck=deck)
+
+
+def test_stage_on_the_wrong_node_fails(tmp_path):
+    deck = DECK.replace("vdd          b1_buffered", "vdd          b1         ")
+    with pytest.raises(PathError, match="u_pp_1_6/B is on node b1, not on b1_buffered"):
+        wiring_case(tmp_path, deck=deck)
+
+
+def test_instance_short_of_a_node_fails(tmp_path):
+    deck = DECK.replace("p14          0 ", "")
+    with pytest.raises(PathError, match="instance Xu_p_14 of sg13g2_dfrbpq_1 does not give the nodes"):
+        wiring_case(tmp_path, deck=deck)
+
+
+@pytest.mark.parametrize("held", ["", "set held {\n    u_core/u_pp_1_6/A  high\n}\n"])
+def test_missing_or_garbled_held_list_fails(tmp_path, held):
+    with pytest.raises(PathError, match="held list"):
+        wiring_case(tmp_path, held=held)
+
+
 def test_ports_out_of_order_fail(tmp_path):
     (tmp_path / "sg13g2_buf_1.spice").write_text(".subckt sg13g2_buf_1 A X VDD VSS\n.ends\n")
     deck = tmp_path / "deck.sp"
@@ -128,8 +180,12 @@ def test_real_deck_times_the_path(tmp_path):
         (tmp_path / folder).symlink_to(ROOT / "build" / folder)
     longest, path = mult8_path.run_sta(mult8_path.SCRIPT, tmp_path / "run")
     mult8_path.check_longest(longest, path, "sta.txt")
-    mult8_path.check_instances(mult8_path.DECK, path)
+    mult8_path.check_wiring(mult8_path.DECK, mult8_path.SCRIPT, path)
     delay = mult8_path.run_deck(mult8_path.DECK, tmp_path / "run")
 
     # Sixteen stages of at least 0.1 ns each, inside the locked 8 ns period
     assert 1.6 < delay < 8.0
+
+    # A gap past the limit stands in signoff/pending, and only then
+    comparison = mult8_path.compare(delay, path.delay)
+    assert comparison.miss == (PENDING_ROW in pending_keys()), mult8_path.verdict(comparison)

@@ -63,20 +63,22 @@ def library_cells(path=LIBRARY):
     return cells
 
 
-def row_of(data, key, path, kind):
+def row_of(data, key, path, kind, listed):
     row = data.get(key)
     if not isinstance(row, list) or len(row) != BITS - 1:
         raise MapError(f"{path}: {key} must list {BITS - 1} cells")
     for position, cell in enumerate(row):
-        check_kind(cell, kind(position), f"{key}[{position}]", path)
+        check_kind(cell, kind(position), f"{key}[{position}]", path, listed)
     return list(row)
 
 
-def check_kind(cell, kind, place, path):
+def check_kind(cell, kind, place, path, listed):
     if not isinstance(cell, str):
         raise MapError(f"{path}: {place} is not a cell name")
     if not cell.startswith("vc_") or cell not in functions.OWN:
         raise MapError(f"{path}: {place} names {cell}, which is not a cell of this library")
+    if cell not in listed:
+        raise MapError(f"{path}: {place} names {cell}, which [library] cells does not list")
     if functions.OWN[cell] != KINDS[kind]:
         raise MapError(f"{path}: {place} needs a {kind} adder, and {cell} is not one")
 
@@ -91,19 +93,20 @@ def read_map(path=MAP, library=LIBRARY):
     if unknown:
         raise MapError(f"{path}: unknown key {sorted(unknown)[0]}")
 
-    array = {"first": row_of(data, "first", path, lambda position: "half")}
+    listed = library_cells(library)
+    array = {"first": row_of(data, "first", path, lambda position: "half", listed)}
     save = data.get("save")
     if not isinstance(save, list) or len(save) != BITS - 2:
         raise MapError(f"{path}: save must hold {BITS - 2} carry-save rows")
-    array["save"] = [row_of({f"save[{index}]": row}, f"save[{index}]", path, lambda position: "full")
+    array["save"] = [row_of({f"save[{index}]": row}, f"save[{index}]", path, lambda position: "full", listed)
                      for index, row in enumerate(save)]
-    array["final"] = row_of(data, "final", path, lambda position: "half" if position == 0 else "full")
-    check_kind(data.get("carry"), "carry", "carry", path)
+    array["final"] = row_of(data, "final", path, lambda position: "half" if position == 0 else "full", listed)
+    check_kind(data.get("carry"), "carry", "carry", path, listed)
     array["carry"] = data["carry"]
 
     placed = set(array["first"] + array["final"] + [array["carry"]])
     placed.update(cell for row in array["save"] for cell in row)
-    for cell in library_cells(library):
+    for cell in listed:
         if cell not in placed:
             raise MapError(f"{path}: row cell {cell} of {Path(library).name} is not placed")
     return array

@@ -205,13 +205,58 @@ def check_includes(deck, folder):
                             f"{' '.join(PORTS[cell])}")
 
 
-def check_instances(deck, path):
-    """Each instance of the STA path is in the deck under its own name and cell"""
-    text = Path(deck).read_text()
+def deck_instances(deck):
+    """Instance name to its cell and the node on each port, from the deck's X lines"""
+    found = {}
+    for line in Path(deck).read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        cell, nodes = words[-1], words[1:-1]
+        if cell not in PORTS or len(nodes) != len(PORTS[cell]):
+            raise PathError(f"{deck}: instance {words[0]} of {cell} does not give the nodes of {PORTS.get(cell)}")
+        found[words[0][1:]] = (cell, dict(zip(PORTS[cell], nodes)))
+    return found
+
+
+def held_levels(script):
+    """Side-input pin to level, from the script's held list"""
+    found = re.search(r"^set held \{(.*?)^\}", Path(script).read_text(), re.M | re.S)
+    if found is None:
+        raise PathError(f"{script}: no held list")
+    words = found.group(1).split()
+    if len(words) % 2 or any(level not in ("0", "1") for level in words[1::2]):
+        raise PathError(f"{script}: the held list is not pairs of a pin and 0 or 1")
+    return dict(zip(words[0::2], words[1::2]))
+
+
+def node_of(instances, pin, deck):
+    instance, _, port = pin.removeprefix("u_core/").rpartition("/")
+    if instance not in instances:
+        raise PathError(f"{deck}: no instance X{instance}, which {pin} needs")
+    return instances[instance][1][port]
+
+
+def check_wiring(deck, script, path):
+    """The deck wires the STA path stage to stage, with the script's side levels"""
+    instances = deck_instances(deck)
+
+    # Cells and chain of the path
+    previous = None
     for point in path.points[1:]:
-        instance = point.pin.rpartition("/")[0].removeprefix("u_core/")
-        if not re.search(rf"^X{re.escape(instance)}\s.*\s{re.escape(point.cell)}\s*$", text, re.M):
+        instance = point.pin.removeprefix("u_core/").rpartition("/")[0]
+        if instance not in instances or instances[instance][0] != point.cell:
             raise PathError(f"{deck}: no instance X{instance} of {point.cell}, which the STA path takes")
+        node = node_of(instances, point.pin, deck)
+        if previous and previous[0].rpartition("/")[0] != point.pin.rpartition("/")[0] and previous[1] != node:
+            raise PathError(f"{deck}: {point.pin} is on node {node}, not on {previous[1]} of {previous[0]}")
+        previous = (point.pin, node)
+
+    # Side inputs
+    for pin, level in held_levels(script).items():
+        node = node_of(instances, pin, deck)
+        if node != {"0": "0", "1": "vdd"}[level]:
+            raise PathError(f"{deck}: {pin} is on node {node}, where the script holds it at {level}")
 
 
 def run_deck(deck, folder, kit_paths=None):
@@ -304,7 +349,7 @@ def run(deck=DECK, script=SCRIPT, folder=RUNS):
     longest, path = run_sta(script, folder)
     seconds["sta"] = time.monotonic() - started
     check_longest(longest, path, Path(folder) / "sta.txt")
-    check_instances(deck, path)
+    check_wiring(deck, script, path)
 
     # Deck
     started = time.monotonic()

@@ -333,8 +333,9 @@ The Verilog models carry specify blocks whose polarity and ifnone paths Yosys do
 with the kit's own models, so synthesis takes the cells from the Liberty. ABC maps no cell with
 two outputs, so a design instantiates the full and half adders by name. ABC may pick vc_maj3_x1
 for majority logic, and a design that does not want it lists the cell in DONT_USE_CELLS. The
-platform sets MATCH_CELL_FOOTPRINT, and each cell's footprint in the Liberty is its own name, so
-the resizer never swaps one adder for another.
+platform sets MATCH_CELL_FOOTPRINT, and each cell's footprint in the Liberty is its own name. A
+footprint alone does not stop every resizing path (design review R9), so a design sets dont_touch
+on its adder instances before the first timing repair, as mult8 does in section 9.4.
 
 ## 5 Views
 
