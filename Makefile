@@ -140,7 +140,7 @@ $(MULT8_FINAL): $(MULT8_RTL) $(wildcard $(MULT8)/*.mk $(MULT8)/*.sdc $(MULT8)/*.
 	    > $(MULT8_WORK)/flow.log 2>&1 || { tail -40 $(MULT8_WORK)/flow.log; exit 1; }
 
 # The reference block of sg13g2_stdcell alone, with the same SDC and settings
-$(KIT_FINAL): $(KIT_BLOCK)/mult8.v $(KIT_BLOCK)/config.mk $(wildcard $(MULT8)/*.sdc $(MULT8)/after_tree.tcl)
+$(KIT_FINAL): $(KIT_BLOCK)/mult8.v $(KIT_BLOCK)/config.mk $(wildcard $(MULT8)/*.sdc $(MULT8)/settings.mk $(MULT8)/after_tree.tcl)
 	rm -rf $(KIT_WORK)/logs $(KIT_WORK)/objects $(KIT_WORK)/reports $(KIT_WORK)/results
 	@mkdir -p $(KIT_WORK)
 	time env -u PDK -u PYTHONPATH $(MAKE) --no-print-directory -C $(FLOW_HOME) \

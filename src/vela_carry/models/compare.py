@@ -5,13 +5,11 @@
 import argparse
 import json
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from vela_carry import command, kit, liberty, spec
+from vela_carry import command, kit, liberty, opensta, spec
 from vela_carry.views import kit_equivalent
 from vela_carry.views.kit_equivalent import KitEquivalentError
 from vela_carry.liberty import LibertyError
@@ -29,7 +27,6 @@ LOAD_PIN    = "A"
 LOAD_COUNT  = 4
 
 AGREEMENT   = 0.01          # largest relative gap between OpenSTA and the tables of one cell
-STA_SECONDS = 300           # hang guard only, a run this long fails
 
 
 class CompareError(Exception):
@@ -345,13 +342,9 @@ def read_report(text, origin, outputs):
 
 
 def run_sta(folder, module, verilog, liberty_path, outputs, slew, load):
-    sta = shutil.which("sta")
-    if sta is None:
-        raise CompareError(f"sta (OpenSTA) is not on PATH, so {module} cannot be timed")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     report = folder / "timing.txt"
-    report.unlink(missing_ok=True)
     (folder / "netlist.v").write_text(verilog)
 
     script = [
@@ -367,16 +360,10 @@ def run_sta(folder, module, verilog, liberty_path, outputs, slew, load):
     (folder / "timing.tcl").write_text("\n".join(script) + "\n")
 
     try:
-        result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", "timing.tcl"], cwd=folder,
-                                capture_output=True, text=True, timeout=STA_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise CompareError(f"sta did not finish {folder / 'timing.tcl'} within {STA_SECONDS} s") from None
-    report.write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.startswith("Error")]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit status {result.returncode}"
-        raise CompareError(f"sta failed on {folder / 'timing.tcl'}: {detail}, report in {report}")
-    return read_report(result.stdout, str(report), outputs)
+        text = opensta.run("timing.tcl", folder, report)
+    except opensta.StaError as error:
+        raise CompareError(f"{error}, so {module} cannot be timed") from None
+    return read_report(text, str(report), outputs)
 
 
 def path_energy(library, path):

@@ -13,7 +13,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from vela_carry import kit, platform
+from vela_carry import kit, opensta, platform
 from vela_carry.command import FILE_ERRORS, stop
 from vela_carry.models.characterise import CharacteriseError, read_ports
 from vela_carry.ngspice import prepare_folder
@@ -29,7 +29,6 @@ COMMAND = "python -m vela_carry.studies.mult8_path"
 LIMIT_PERCENT   = 10.0          # largest gap of OpenSTA from ngspice
 SAME_ARRIVAL_NS = 1e-4          # the report's last digit
 NGSPICE_SECONDS = 600           # hang guards only, a run this long fails
-STA_SECONDS     = 300
 
 # Ports in the order that the deck's instance lines are written in, since
 # ngspice connects a subcircuit by position
@@ -146,9 +145,6 @@ def check_longest(longest, deck, origin):
 
 
 def run_sta(script, folder):
-    sta = shutil.which("sta")
-    if sta is None:
-        raise PathError(f"{script}: sta (OpenSTA) is not on PATH")
     try:
         platform.find()
     except platform.PlatformError as error:
@@ -156,19 +152,11 @@ def run_sta(script, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     report = folder / "sta.txt"
-    report.unlink(missing_ok=True)
-
     try:
-        result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
-                                capture_output=True, text=True, timeout=STA_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise PathError(f"{script}: sta did not finish within {STA_SECONDS} s") from None
-    report.write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.startswith("Error")]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit status {result.returncode}"
-        raise PathError(f"{script}: sta failed: {detail}, report in {report}")
-    return read_report(result.stdout, report)
+        text = opensta.run(script, folder, report)
+    except opensta.StaError as error:
+        raise PathError(f"{script}: {error}") from None
+    return read_report(text, report)
 
 
 # ----------------------------------------------------------------------------

@@ -880,9 +880,10 @@ mutants check found that a reset lost at bit 7 survived it.
 ### 9.4 Flow
 
 block/mult8/config.mk runs the ORFS of $FLOW_HOME with its work folder in build/mult8, started by
-`make mult8`, which the plain `make` runs too. The flow reads the committed LEF and Liberty, which
-[[rebuilt]] holds equal to the built ones, and the built GDS. Table 20 gives the settings that the
-block needs beyond the platform's.
+`make mult8`, which the plain `make` runs too. It adds the library's views and the hook that keeps
+the adders to block/mult8/settings.mk, which the reference block of section 9.6 shares. The flow
+reads the committed LEF and Liberty, which [[rebuilt]] holds equal to the built ones, and the
+built GDS. Table 20 gives the settings that the block needs beyond the platform's.
 
 | Need | Setting |
 |---|---|
@@ -906,13 +907,15 @@ benches/mult8_path.sp, written by hand, simulates the longest array path at the 
 the extracted cells in ngspice, and benches/mult8_path.tcl times the same path in OpenSTA on the
 slow Liberty, with no wires and no derate. The path runs from b[1] through its port buffer
 sg13g2_buf_1, u_pp_1_6, the first row's u_first_6 from B to S, five carry-save sums from B to S,
-u_save6_0 from B to CO, and the final row's carry chain from u_final_0 to CI to S of u_final_6,
-to the D pin of u_p_14. Each side input is held at the level whose arc OpenSTA takes, each path net
+u_save6_0 from B to CO, u_final_0 from B to CO, the carries of u_final_1 to u_final_5, and CI to
+S of u_final_6, to the D pin of u_p_14. Each side input is held at the level whose arc OpenSTA takes, each path net
 drives the pins that it drives in mult8, and outputs off the path carry their Liberty pin
-capacitance. `python -m vela_carry.studies.mult8_path` (`make path`, part of `make`) runs both,
-stops when OpenSTA's longest path is no longer the deck's, and writes
-build/reports/mult8_path.txt. Table 21 gives the result. A difference beyond 10 % would stand in
-signoff/pending.
+capacitance. `python -m vela_carry.studies.mult8_path` (`make path`, part of `make`) runs both
+and writes build/reports/mult8_path.txt. It stops when OpenSTA's longest path is no longer the
+deck's, or when a stage of the deck sits on another node or a side input at another level than
+the script holds. A difference beyond 10 % stands in signoff/pending as block:schematic_path, and
+tests/test_mult8_path.py fails when the difference and the row disagree. Table 21 gives the result
+of `make path` in the build stage of .ci/run on a fresh clone of commit CI_COMMIT.
 
 | Source | Delay, port to D |
 |---|---|
@@ -920,15 +923,20 @@ signoff/pending.
 | OpenSTA on the Liberty | 4.707 ns |
 | difference, OpenSTA against ngspice | +5.05 % |
 
-OpenSTA is slower than ngspice at every stage, most in the two kit cells and the final row's carry
-stages. With the 5 % derate, the flip-flop's setup, 1.0 ns of input budget and 0.2 ns of
-uncertainty the path fits the 8 ns period with room, and the routed block's slack below agrees.
+A run with a measurement at every stage, made while this release was built and not kept, found
+OpenSTA slower than ngspice at every stage, by about 10 % in sg13g2_buf_1 and sg13g2_and2_1, 0.4 to
+5.0 % in the carry-save sums and 6.2 to 8.9 % in the final row's carries. Both sources leave the
+path well inside the 8 ns period, and the routed block keeps 1.480 ns of setup slack at the slow
+corner with its wires, the 5 % derate, the 1.0 ns input budget and the 0.2 ns of uncertainty
+(Table 22).
 
 ### 9.6 Results
 
-block/mult8-kit holds the reference block, `p <= a * b` behind the same reset, which Yosys maps
-onto sg13g2_stdcell alone. It runs through the same flow settings and SDC in build/mult8-kit and
-through the same sign-off with `-D block=mult8-kit`. Table 22 gives the figures of both runs.
+block/mult8-kit holds the reference block, `p <= a * b` behind the same reset, which the flow's
+Yosys and ABC map onto sg13g2_stdcell alone. It runs with the same settings and SDC in
+build/mult8-kit and through the same sign-off with `-D block=mult8-kit`. Table 22 gives the
+figures of the two whole sign-off runs in the check stage of .ci/run on a fresh clone of commit
+CI_COMMIT.
 
 | Figure | mult8 | Reference | mult8 against the reference |
 |---|---|---|---|
@@ -947,10 +955,12 @@ through the same sign-off with `-D block=mult8-kit`. Table 22 gives the figures 
 | of which leakage | 49 nW | 74 nW | 34 % less |
 | energy over the workload of 524.4 us | 137.6 nJ | 149.0 nJ | 7.6 % less |
 
-mult8 passes every check of the whole sign-off run. The reference passes all but size, since the
-kit's own mapping takes more cells than the 300 that mult8's plan allows, and that item stands in
-signoff/pending. The figures are recorded in runs/signoff.csv, which the record check holds each
-run to within 2 %.
+mult8 takes a third less cell area than the kit's own mapping, 57 % less wire and 7.6 % less power
+over the bench. The reference is faster, with 1.0 ns more setup slack at the slow corner, and its
+longest path was not traced here. mult8 passes every check of the whole
+sign-off run. The reference passes all but size, since the kit's own mapping takes more cells than
+the 300 that mult8's plan allows, and that item stands in signoff/pending. The figures are recorded
+in runs/signoff.csv, which the record check holds each run to within 2 %.
 
 ## 10 Sign-off and open items
 
