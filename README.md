@@ -611,25 +611,33 @@ since one transient gives both edges and a state that moves no output gets one t
 than 49, and each costs more, mostly in vc_fa_mirror_ts, whose 84 devices take about three times
 as long as the 28 of vc_fa_mirror_x1. Each input edge has ten PWL corners where the ramp had two.
 The figures of this release are those that the build and check stages of .ci/run printed on a
-fresh clone of commit c20f999 on this eight-core machine. Those of commit 10065ad come from the
-runs on fresh clones of commits 22e39ee and f8cde6a that its README gives, and those of the ramp
-from the README of commit 74c4bf9. A run on this machine varies by about a sixth. The worker
-time is the wall time times eight workers over the transients.
+fresh clone of commit 7ee2720 on this eight-core machine, with nothing else running. Those of
+commit c20f999 come from the same stages on a fresh clone of it, as the README of the pin access
+release gives them, and those of commit 10065ad from the runs on fresh clones of commits 22e39ee
+and f8cde6a that its README gives. A run on this machine varies by about a sixth. The worker time
+is the wall time times eight workers over the transients. The plan counts the two flows in
+parallel with Monte Carlo, which is not written yet, so here they run one after the other.
 
-| Item | Plan | Commit 74c4bf9, ramp | Commit 10065ad | This release |
+| Item | Plan | Commit 10065ad | Commit c20f999 | This release |
 |---|---|---|---|---|
 | transients, four cells at three corners | 11,800 | 5,124 | 5,124 | 5,124 |
-| worker time a transient | 0.15 s | 0.58 s | 0.72 s and 0.61 s | 0.65 s |
-| whole characterisation on eight cores | 5 min | 369 s | 459 s and 390 s | 413 s |
-| reference Liberty, two kit cells at two corners | | | 210 transients, 3 s and 3 s | 210 transients, 4 s |
-| `signoff run signoff/kit_reference.toml` | | | 5 s and 3 s | 4 s |
-| `make edge`, run on demand | | | 276 transients, 19 s on two workers | not run |
-| dense routing test, seven phases on seven workers | | | | 153 s, in the run of section 8.3 |
-| its planted case, seven phases | | | | 420 s, in the run of section 8.3 |
-| tests, with both routing runs in this release | | | 64 s and 55 s | 685 s |
-| build stage of .ci/run | | | 528 s and 448 s | 487 s |
-| check stage of .ci/run, tests and both sign-off runs | | | 205 s and 188 s | 822 s |
-| whole .ci/run | | 8.5 min | 12.2 min and 10.6 min | 21.8 min |
+| worker time a transient | 0.15 s | 0.72 s and 0.61 s | 0.65 s | 0.61 s |
+| whole characterisation on eight cores | 5 min | 459 s and 390 s | 413 s | 392 s |
+| reference Liberty, two kit cells at two corners | | 210 transients, 3 s and 3 s | 210 transients, 4 s | 210 transients, 3 s |
+| `make path`, the path bench of section 9.5 | | | | 22 s |
+| ORFS, mult8 | 4 min for both | | | 116 s |
+| ORFS, the reference block | | | | 246 s |
+| `signoff run signoff/vela_carry.toml` | 20 min for the cells and the block | | | 122 s |
+| `signoff run signoff/mult8.toml` | | | | 40 s |
+| the same with `-D block=mult8-kit` | | | | 39 s |
+| `signoff run signoff/kit_reference.toml` | | 5 s and 3 s | 4 s | 3 s |
+| `make edge`, run on demand | | 276 transients, 19 s on two workers | not run | not run |
+| dense routing test, seven phases on seven workers | | | 153 s, in the run of section 8.3 | 144 s |
+| its planted case, seven phases | | | 420 s, in the run of section 8.3 | 322 s |
+| tests | | 64 s and 55 s | 685 s | 583 s, 720 tests |
+| build stage of .ci/run | | 528 s and 448 s | 487 s | 862 s |
+| check stage of .ci/run, tests and the sign-off runs | | 205 s and 188 s | 822 s | 787 s |
+| whole .ci/run | 30 min | 12.2 min and 10.6 min | 21.8 min | 27.5 min |
 
 Scaled by the plan's count of part 2 transients against part 1's, 33,000 against 11,800, the
 characterisation of part 2 would take about 18 to 21 minutes on eight cores at these costs.
@@ -915,7 +923,7 @@ and writes build/reports/mult8_path.txt. It stops when OpenSTA's longest path is
 deck's, or when a stage of the deck sits on another node or a side input at another level than
 the script holds. A difference beyond 10 % stands in signoff/pending as block:schematic_path, and
 tests/test_mult8_path.py fails when the difference and the row disagree. Table 21 gives the result
-of `make path` in the build stage of .ci/run on a fresh clone of commit CI_COMMIT.
+of `make path` in the build stage of .ci/run on a fresh clone of commit 7ee2720.
 
 | Source | Delay, port to D |
 |---|---|
@@ -936,7 +944,7 @@ block/mult8-kit holds the reference block, `p <= a * b` behind the same reset, w
 Yosys and ABC map onto sg13g2_stdcell alone. It runs with the same settings and SDC in
 build/mult8-kit and through the same sign-off with `-D block=mult8-kit`. Table 22 gives the
 figures of the two whole sign-off runs in the check stage of .ci/run on a fresh clone of commit
-CI_COMMIT.
+7ee2720.
 
 | Figure | mult8 | Reference | mult8 against the reference |
 |---|---|---|---|
@@ -987,8 +995,8 @@ test. `signoff` does not route, so tests/test_dense_route.py applies the planted
 section 8.4 itself.
 
 .ci/run installs what it uses, runs `make` and `make check` with an empty HOME, prints the time of
-each stage and then signoff/pending, and fails when a test fails or either sign-off run ends in
-FAIL or ERROR.
+each stage and then signoff/pending, and fails when a flow or a test fails or any of the four
+sign-off runs ends in FAIL or ERROR.
 
 ## 11 Packages
 
