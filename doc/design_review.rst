@@ -178,8 +178,9 @@ pending row that stands until it is.
      - Pins stay on Metal1. The review also found that the B landing of vc_fa_mirror_ts sat
        0.055 um from a Metal2 riser, so no Via1 could reach B. The landing moved to B's first
        contact, and a test now holds every signal pin to at least one legal Via1.
-     - tests/test_lef.py, test_every_signal_pin_takes_a_via and the via limit tests; pending rows
-       vela_carry:routed and block:mult8 for the routing itself
+     - tests/test_lef.py, test_every_signal_pin_takes_a_via and the via limit tests; for the
+       routing itself, the routing check of ``signoff run signoff/mult8.toml`` and the routed check
+       of ``signoff run signoff/vela_carry.toml``, both passed in the CI run of 7ee2720
    * - K8
      - In vc_ha_x1 the CO wire takes the middle level across the cell, so ``nand_out`` and
        ``nor_out`` cannot join their NMOS and PMOS drains on Metal1 and join them through their own
