@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from vela_carry.block import dense, mult8, route
-from vela_carry.models import buffer_edge, characterise, compare, verilog
+from vela_carry.models import between, buffer_edge, characterise, compare, verilog
 from vela_carry.studies import mult8_path, yield_bench
 from vela_carry.views import area, kit_equivalent, lef, netlist, pin_access
 
@@ -24,6 +24,7 @@ COMMANDS = {
     "block.dense":           "test_dense_stops_on_a_garbled_lef",
     "block.mult8":           "test_mult8_stops_on_a_cell_of_no_library",
     "block.route":           "test_route_stops_on_garbled_rows",
+    "models.between":        "test_between_stops_on_a_garbled_case",
     "models.buffer_edge":    "test_buffer_edge_stops_on_a_netlist_without_its_end",
     "models.characterise":   "test_characterise_stops_on_a_netlist_without_its_end",
     "models.compare":        "test_compare_stops_on_a_garbled_liberty",
@@ -108,6 +109,15 @@ def test_route_stops_on_garbled_rows(tmp_path, capsys):
 # ----------------------------------------------------------------------------
 # Models
 # ----------------------------------------------------------------------------
+
+def test_between_stops_on_a_garbled_case(tmp_path, capsys):
+    cases = write(tmp_path / "cases.toml", '[[case]]\nkey = "case:nokit"\nslew_ns = "fast"\n'
+                                           'load_pf = 0.01\ncorners = ["typ_1p20V_25C"]\n')
+    report = tmp_path / "between.txt"
+    status = between.main(["--cases", str(cases), "--out", str(report)])
+    stopped(status, capsys, "between", "cases.toml", "slew_ns")
+    assert not report.exists()
+
 
 def test_buffer_edge_stops_on_a_netlist_without_its_end(tmp_path, monkeypatch, capsys):
     netlist = write(tmp_path / "sg13g2_buf_1.spice", ".subckt sg13g2_buf_1 A X VDD VSS\n")

@@ -389,7 +389,8 @@ class Worker:
                             fall_start + fall_middle, stop, length)
         return Point(slew, load, rise, fall, length + settle), attempt + 1
 
-    def run(self, job):
+    def measure(self, job):
+        """Every point of the job, with the arcs that its change moves"""
         cell, corner = self.bench(job.cell, job.corner)
         for name, value in job.side:
             set_level(self.session, name, corner.vdd * value)
@@ -400,8 +401,11 @@ class Worker:
             point, tries = self.transient_point(cell, corner, job, slew, load, moved)
             points.append(point)
             steps += tries
-        result = Result(job, moved, points, steps)
-        result.nominal = nominal_point(points, self.grid)
+        return Result(job, moved, points, steps)
+
+    def run(self, job):
+        result = self.measure(job)
+        result.nominal = nominal_point(result.points, self.grid)
         return result
 
     def leakage(self, cell_name, corner_name):
