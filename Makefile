@@ -97,14 +97,10 @@ CHARACTERISER := src/vela_carry/models/characterise.py src/vela_carry/models/edg
 $(LIB) &: $(EXTRACTED) $(LEF) $(CHARACTERISER)
 	$(VPY) -m vela_carry.models.characterise --workers $(WORKERS) --out build/lib $(CELLS)
 
-# Kit cells characterised by the same code, for signoff's reference check.
-# sg13g2_nand2_1 stays out of the slow library, listed in signoff/pending.
-REFERENCE_CELLS_typ_1p20V_25C   := sg13g2_inv_1 sg13g2_nand2_1
-REFERENCE_CELLS_slow_1p08V_125C := sg13g2_inv_1
-
+# Kit cells characterised by the same code, for signoff's reference check
 build/reference/kit_reference_%.lib: $(KIT_CELLS:%=build/kit/extracted/%.spice) $(CHARACTERISER)
 	$(VPY) -m vela_carry.models.characterise --workers $(WORKERS) --out build/reference \
-	    --library kit_reference --extracted build/kit/extracted --corner $* $(REFERENCE_CELLS_$*)
+	    --library kit_reference --extracted build/kit/extracted --corner $* $(KIT_CELLS)
 
 $(VERILOG) &: $(TYPICAL) src/vela_carry/models/verilog.py src/vela_carry/liberty.py
 	$(VPY) -m vela_carry.models.verilog $(TYPICAL) $(CELLS) --out build/verilog

@@ -36,7 +36,7 @@ VDD vdd 0 {vdd}
 * ----------------------------------------------------------------------------
 
 * 20 to 80 % in 0.0966 ns, the input slew that the STA script gives buf_4
-Vramp       ramp 0 PWL(0 {vdd} 0.2n {vdd} 0.361n 0)
+Vramp       ramp 0 PWL(0 0 0.2n 0 0.361n {vdd})
 
 *           X            A
 Xdriver     b1           ramp         vdd 0 sg13g2_buf_4
@@ -66,7 +66,7 @@ Xu_pp_1_7   pp_1_7       0            b1_buffered  vdd 0 sg13g2_and2_1
 Xu_first_6  vdd          pp_1_6       first_6_s    first_6_c    vdd 0 vc_ha_x1
 
 *           A            B            CI           S            CO
-Xu_save1_5  0            first_6_s    vdd          save1_5_s    save1_5_c    vdd 0 vc_fa_mirror_x1
+Xu_save1_5  0            first_6_s    0            save1_5_s    save1_5_c    vdd 0 vc_fa_mirror_x1
 Xu_save2_4  0            save1_5_s    vdd          save2_4_s    save2_4_c    vdd 0 vc_fa_mirror_x1
 Xu_save3_3  0            save2_4_s    vdd          save3_3_s    save3_3_c    vdd 0 vc_fa_mirror_x1
 Xu_save4_2  0            save3_3_s    vdd          save4_2_s    save4_2_c    vdd 0 vc_fa_mirror_x1
@@ -135,8 +135,8 @@ Xu_p_14     p14          0            final_6_s    vdd          vdd 0 sg13g2_dfr
 * a delay 0.04 % above that of 1 ps in a fifth of the time, and 50 ps 1.4 %.
 .tran 10p 6n
 
-.meas tran port_fall      when v(b1)={vdd/2}        fall=1
+.meas tran port_rise      when v(b1)={vdd/2}        rise=1
 .meas tran d_rise         when v(final_6_s)={vdd/2} rise=1
-.meas tran path_delay_ns  param='(d_rise - port_fall) * 1e9'
+.meas tran path_delay_ns  param='(d_rise - port_rise) * 1e9'
 
 .end

@@ -47,7 +47,7 @@ report_checks -path_delay max -path_group clk -fields {slew cap input_pins} -dig
 set held {
     u_core/u_pp_1_6/A      1
     u_core/u_first_6/A     1
-    u_core/u_save1_5/A     0    u_core/u_save1_5/CI    1
+    u_core/u_save1_5/A     0    u_core/u_save1_5/CI    0
     u_core/u_save2_4/A     0    u_core/u_save2_4/CI    1
     u_core/u_save3_3/A     0    u_core/u_save3_3/CI    1
     u_core/u_save4_2/A     0    u_core/u_save4_2/CI    1
@@ -68,10 +68,10 @@ foreach {pin level} $held {
 
 # Every pin of the deck's path with its edge, from the port to D
 set path {
-    fall  u_port_b1/A            fall  u_port_b1/X
-    fall  u_core/u_pp_1_6/B      fall  u_core/u_pp_1_6/X
-    fall  u_core/u_first_6/B     rise  u_core/u_first_6/S
-    rise  u_core/u_save1_5/B     fall  u_core/u_save1_5/S
+    rise  u_port_b1/A            rise  u_port_b1/X
+    rise  u_core/u_pp_1_6/B      rise  u_core/u_pp_1_6/X
+    rise  u_core/u_first_6/B     fall  u_core/u_first_6/S
+    fall  u_core/u_save1_5/B     fall  u_core/u_save1_5/S
     fall  u_core/u_save2_4/B     rise  u_core/u_save2_4/S
     rise  u_core/u_save3_3/B     fall  u_core/u_save3_3/S
     fall  u_core/u_save4_2/B     rise  u_core/u_save4_2/S
@@ -85,7 +85,7 @@ set path {
     fall  u_core/u_final_5/CI    fall  u_core/u_final_5/CO
     fall  u_core/u_final_6/CI    rise  u_core/u_final_6/S
 }
-set through [list -fall_from [get_ports {b[1]}]]
+set through [list -rise_from [get_ports {b[1]}]]
 foreach {edge pin} $path {
     lappend through -${edge}_through [get_pins $pin]
 }

@@ -22,7 +22,8 @@ by one fresh review of that change, which also ran the probes that they quote. K
 probe's case of the pin access issue, and K38 to K40 were found while the cells were redrawn for
 it. K41 comes from a mutation draw over the project's checks and from its repair. K42 and K43 were
 found while mult8 was built, and K44 to K47 by one fresh review of the block, its reference and its
-path bench, which also ran the probes that they quote. A row whose part is not built names the
+path bench, which also ran the probes that they quote. K48 comes from a probe of the Liberty between
+its index points. A row whose part is not built names the
 pending row that stands until it is.
 
 .. list-table::
@@ -300,7 +301,7 @@ pending row that stands until it is.
        reads that netlist in the schematic's port order and so undid the swap.
      - low
      - The case trades the two nets inside the cell, which no port order undoes.
-     - tests/test_yield_bench.py, test_wrong_circuit_fails_the_walk; README Table 16
+     - tests/test_yield_bench.py, test_wrong_circuit_fails_the_walk; README Table 17
    * - K23
      - The plan wants the yield bench written apart from the project's Python, as the second
        source of the Monte Carlo yield. The decks are generated from the walk and the cell
@@ -346,11 +347,10 @@ pending row that stands until it is.
      - The reference run on kit cells misses its median at one corner, and a miss of kind models
        cannot stand as a pending row, so every landing stops.
      - high
-     - The medians were 0.73 % at both corners with the buf_1 edge. A probe of the arcs check
-       between grid points missed instead (K33), and it took the miss path that ``signoff help
-       models`` gives, a part left out and listed.
-     - ``signoff run signoff/kit_reference.toml`` in ``make check``; pending row
-       kit_reference:liberty:sg13g2_nand2_1/slow_1p08V_125C/present
+     - The medians stay far inside the limit with the buf_1 edge. A probe of the arcs check
+       between grid points missed instead (K33) until the grid of K48, and a part left out and
+       listed is the path that ``signoff help models`` gives for such a miss.
+     - ``signoff run signoff/kit_reference.toml`` in ``make check``
    * - C2
      - A slow ramp into buf_1 cannot reach the larger index slews, so a second simulation made
        that way fails for the wrong reason or checks nothing.
@@ -421,9 +421,9 @@ pending row that stands until it is.
        gives 411.1 ps, 12.1 % off, between the kit's index slews of 1.263 and 2.5074 ns. The
        straight ramp missed at the same probe by 12.8 %.
      - low
-     - None in the method, which is not tuned to these cells. The cell stays out of the slow
-       reference library and is listed, as ``signoff help models`` gives for kind models.
-     - pending row kit_reference:liberty:sg13g2_nand2_1/slow_1p08V_125C/present
+     - The point lies in the kit's first load span, which the grid of K48 splits. The cell is in
+       the slow reference library, and every arcs item of it passes.
+     - ``signoff run signoff/kit_reference.toml`` in ``make check``
    * - K34
      - One shape serves both edges in ``signoff``, but buf_1 falls faster than the mirror of its
        rising output. Behind a real buf_1, sg13g2_inv_1 at 0.6408 ns and 0.3 pF gave cell_rise
@@ -441,9 +441,8 @@ pending row that stands until it is.
        CI to CO 5.34 % below ngspice, past the 5 % that ``signoff`` allows. Its arcs check of kind
        cells probes grid points only, so nothing in CI sees it.
      - low
-     - None in this release. The grid stays the kit's, so that the tables compare with
-       sg13g2_stdcell entry by entry, and the case is listed.
-     - pending row case:slow_grid_between_points; K33 for the kit cell
+     - The point lies in the kit's first load span, which the grid of K48 splits.
+     - tests/test_between.py, test_listed_cases_hold_their_bound_or_stand_in_pending
    * - K36
      - The input charge was taken over the whole window, so every grid point gave the same
        charge and the capacitance ranges stayed one value, sg13g2_inv_1 reading 3.09 to 3.10 fF
@@ -540,6 +539,12 @@ pending row that stands until it is.
      - low
      - ``make views`` copies it with the other views.
      - the rebuilt check of ``signoff run signoff/mult8.toml``
+   * - K48
+     - Delay bends between the kit's first two loads, 1 and 23.4 fF, so tables read there fell
+       up to 9.8 % short of ngspice.
+     - medium
+     - Loads of 0.003 and 0.008 pF join the grid.
+     - tests/test_between.py, test_listed_cases_hold_their_bound_or_stand_in_pending
 
 2 Not covered yet
 -----------------

@@ -94,9 +94,25 @@ def test_worst_inside_is_furthest_off_in_either_order(order):
     assert between.worst([near, far][::order]) is far
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_furthest_is_largest_share_either_side_in_either_order(order):
+    below, above = figure(100.0, 96.0, "S"), figure(20.0, 20.9, "CO")
+    assert between.furthest([below, above][::order]) is above
+    assert between.worst([below, above][::order]) is below
+
+
+def test_report_lists_each_miss_once():
+    text = between.render([figure(100.0, 94.0, "S"), figure(100.0, 99.0, "CO")])
+    assert "1 of 2 figures past 5% or 2 ps" in text
+    assert text.count("-6.00%") == 4
+    assert text.count("-1.00%") == 1
+
+
 def test_worst_of_nothing_fails():
     with pytest.raises(BetweenError, match="no figure"):
         between.worst([])
+    with pytest.raises(BetweenError, match="no figure"):
+        between.furthest([])
 
 
 # ----------------------------------------------------------------------------

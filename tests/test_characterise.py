@@ -77,11 +77,12 @@ def test_plan_gives_quiet_states_the_slews_alone():
     majority = cell("vc_maj3_x1")
     jobs = plan(majority, TYP, GRID)
     assert len(jobs) == 3 * 4
-    full = [job for job in jobs if len(job.points) == 49]
-    quiet = [job for job in jobs if len(job.points) == 7]
+    slews, loads = len(GRID.slews_ns), len(GRID.loads_pf)
+    full = [job for job in jobs if len(job.points) == slews * loads]
+    quiet = [job for job in jobs if len(job.points) == slews]
     assert len(full) == 6 and len(quiet) == 6
     assert quiet[0].points == tuple((slew, GRID.nominal_load_pf) for slew in GRID.slews_ns)
-    assert sum(len(job.points) for job in jobs) == 6 * 49 + 6 * 7
+    assert sum(len(job.points) for job in jobs) == 6 * slews * loads + 6 * slews
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -394,7 +395,8 @@ def test_each_cell_has_its_own_footprint(library):
 
 
 def test_template_writes_a_readable_library():
-    table = [[0.1 * (row + 1) + 0.01 * column for column in range(7)] for row in range(7)]
+    slews, loads = len(GRID.slews_ns), len(GRID.loads_pf)
+    table = [[0.1 * (row + 1) + 0.01 * column for column in range(loads)] for row in range(slews)]
     timing = {"related_pin": "A", "when": "", "sdf_cond": "", "sense": "negative_unate",
               "cell_rise": table, "rise_transition": table, "cell_fall": table, "fall_transition": table}
     entry = {"name": "nokit_inv", "area": 5.4, "footprint": "nokit_inv", "leakage": 50.0,
@@ -402,7 +404,7 @@ def test_template_writes_a_readable_library():
              "inputs": [{"name": "A", "capacitance": 0.003, "rise_capacitance": 0.003,
                          "fall_capacitance": 0.003, "rise_range": (0.002, 0.004),
                          "fall_range": (0.002, 0.004),
-                         "powers": [{"when": "!B", "rise_power": [0.001] * 7, "fall_power": [0.002] * 7}]}],
+                         "powers": [{"when": "!B", "rise_power": [0.001] * slews, "fall_power": [0.002] * slews}]}],
              "outputs": [{"name": "Y", "function": "!A", "timings": [timing],
                           "powers": [{"related_pin": "A", "when": "", "rise_power": table,
                                       "fall_power": table}]}]}
@@ -418,7 +420,7 @@ def test_template_writes_a_readable_library():
     power, = cell_group.child("pin", "A").children("internal_power")
     assert power.text("when") == "!B"
     values = power.children("fall_power")[0].attributes["values"]
-    assert [float(value) for value in values[0].split(",")] == [0.002] * 7
+    assert [float(value) for value in values[0].split(",")] == [0.002] * slews
 
     # Every closing brace sits at its group's indentation
     depth = 0

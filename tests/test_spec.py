@@ -61,8 +61,8 @@ def test_real_file_loads():
     assert loaded.base.length_um == 0.13
     assert loaded.strike.tau_rise_ps == 50
     assert loaded.strike.tau_fall_ps == 164
-    assert len(loaded.characterisation.slews_ns) == 7
-    assert len(loaded.characterisation.loads_pf) == 7
+    assert loaded.characterisation.nominal_slew_ns == 0.0966
+    assert loaded.characterisation.nominal_load_pf == 0.0234
     assert loaded.monte_carlo.charge_corner == "slow_1p08V_125C"
     assert loaded.corner("slow_1p08V_125C").vdd == 1.08
 
@@ -106,7 +106,7 @@ def test_monte_carlo_covers_every_corner():
     assert set(loaded.monte_carlo.corners) == {corner.name for corner in loaded.corners}
 
 
-def test_grids_equal_kit_template():
+def test_grids_hold_every_index_of_the_kit_template():
     liberty = kit.paths().liberty("typ_1p20V_25C")
     assert liberty.is_file(), f"{liberty} is missing"
     found = re.search(r"lu_table_template \(TIMING_DELAY_7x7ds1\)\s*\{(.*?)\}", liberty.read_text(), re.S)
@@ -114,8 +114,10 @@ def test_grids_equal_kit_template():
     indices = re.findall(r'index_\d\s*\("([^"]*)"\)', found.group(1))
     slews, loads = ([float(value) for value in index.split(",")] for index in indices)
     characterisation = spec.load().characterisation
-    assert list(characterisation.slews_ns) == slews
-    assert list(characterisation.loads_pf) == loads
+    assert set(slews) <= set(characterisation.slews_ns)
+    assert set(loads) <= set(characterisation.loads_pf)
+    assert (characterisation.slews_ns[0], characterisation.slews_ns[-1]) == (slews[0], slews[-1])
+    assert (characterisation.loads_pf[0], characterisation.loads_pf[-1]) == (loads[0], loads[-1])
 
 
 # ----------------------------------------------------------------------------

@@ -264,10 +264,16 @@ def test_module_gives_truth_table(tmp_path, cell):
 # Small Liberty for the writer
 # ----------------------------------------------------------------------------
 
+def around(values, middle):
+    """Three index values with middle between the other two"""
+    index = values.index(middle)
+    return values[max(index - 1, 0):index + 2]
+
+
 def small_liberty(sense="negative_unate", extra=""):
     grid = spec.load().characterisation
-    slews = ", ".join(f"{value:g}" for value in grid.slews_ns[:3])
-    loads = ", ".join(f"{value:g}" for value in grid.loads_pf[:3])
+    slews = ", ".join(f"{value:g}" for value in around(grid.slews_ns, grid.nominal_slew_ns))
+    loads = ", ".join(f"{value:g}" for value in around(grid.loads_pf, grid.nominal_load_pf))
     rows = ", ".join(f'"{row}"' for row in ("0.01, 0.02, 0.03", "0.04, 0.05, 0.06", "0.07, 0.08, 0.09"))
     return f"""library (small) {{
   lu_table_template (delay_3x3) {{
@@ -309,7 +315,7 @@ def write_small(tmp_path, cells=("inverter",), **edits):
 def test_small_library_writes(tmp_path):
     slew, load = nominal()
     grid = spec.load().characterisation
-    assert slew == grid.slews_ns[1] and load == grid.loads_pf[1]
+    assert around(grid.slews_ns, slew)[1] == slew and around(grid.loads_pf, load)[1] == load
 
     written = write_small(tmp_path)
     assert [path.name for path in written] == ["inverter.v"]

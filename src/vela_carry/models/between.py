@@ -130,10 +130,17 @@ def past_bound(ngspice_ns, entry_ns):
 
 
 def worst(figures):
-    """The figure furthest past the bound, or furthest off by share where none is past"""
+    """The figure nearest to the bound or furthest past it, in ps"""
     if not figures:
         raise BetweenError("no figure to judge")
     return max(figures, key=lambda figure: (figure.past_ps, abs(figure.share)))
+
+
+def furthest(figures):
+    """The figure furthest off ngspice by share, either side"""
+    if not figures:
+        raise BetweenError("no figure to judge")
+    return max(figures, key=lambda figure: abs(figure.share))
 
 
 # ----------------------------------------------------------------------------
@@ -230,9 +237,9 @@ def probe(points_by_corner, libraries, workers, root=ROOT, cell_names=CELLS, spe
 
 
 def render(figures):
-    """Worst figure of each point, corner and output, then every figure past the bound"""
-    lines = [f"{'corner':<16} {'slew ns':>8} {'load pF':>8} {'cell':<16} {'out':<3} {'from':<4} "
-             f"{'when':<10} {'table':<16} {'ngspice ps':>10} {'table ps':>9} {'off':>7} {'past ps':>7}"]
+    """Figures furthest off and nearest to the bound, then every miss"""
+    header = (f"{'corner':<16} {'slew ns':>8} {'load pF':>8} {'cell':<16} {'out':<3} {'from':<4} "
+              f"{'when':<10} {'table':<16} {'ngspice ps':>10} {'table ps':>9} {'off':>7} {'past ps':>7}")
 
     def line(figure):
         return (f"{figure.corner:<16} {figure.slew_ns:>8.4f} {figure.load_pf:>8.4f} {figure.cell:<16} "
@@ -240,15 +247,22 @@ def render(figures):
                 f"{figure.ngspice * 1e3:>10.1f} {figure.entry * 1e3:>9.1f} {figure.share:>+7.2%} "
                 f"{max(figure.past_ps, 0):>7.2f}")
 
-    groups = {}
-    for figure in figures:
-        groups.setdefault((figure.corner, figure.slew_ns, figure.load_pf, figure.cell, figure.output),
-                          []).append(figure)
-    for key in sorted(groups):
-        lines.append(line(worst(groups[key])))
+    def picked(key, pick):
+        groups = {}
+        for figure in figures:
+            groups.setdefault(key(figure), []).append(figure)
+        return [line(pick(groups[found])) for found in sorted(groups)]
+
     past = sorted((figure for figure in figures if figure.past_ps > 0), key=lambda figure: -figure.past_ps)
-    lines.append(f"\n{len(past)} of {len(figures)} figures past {BOUND_SHARE:.0%} or {BOUND_PS:g} ps")
-    lines += [line(figure) for figure in past]
+    lines = ["Figure furthest off at each point", header]
+    lines += picked(lambda figure: (figure.slew_ns, figure.load_pf), furthest)
+    lines += ["", "Figure nearest to the bound at each point", header]
+    lines += picked(lambda figure: (figure.slew_ns, figure.load_pf), worst)
+    lines += ["", "Figure nearest to the bound at each point, corner and output", header]
+    lines += picked(lambda figure: (figure.slew_ns, figure.load_pf, figure.corner, figure.cell, figure.output), worst)
+    lines += ["", f"{len(past)} of {len(figures)} figures past {BOUND_SHARE:.0%} or {BOUND_PS:g} ps"]
+    if past:
+        lines += [header] + [line(figure) for figure in past]
     return "\n".join(lines) + "\n"
 
 

@@ -304,7 +304,7 @@ libngspice, OpenSTA (`sta`), OpenROAD, Icarus Verilog, Verilator and the sign-of
 
 | Command | Does |
 |---|---|
-| `make` | makes a Python environment in build/venv, then the CDL, GDS, LEF, extracted netlist, Liberty, Verilog and yield bench of every listed cell and the reference Liberty of two kit cells, prints Tables 2, 3 and 12, runs the path bench of section 9.5, and places and routes mult8 and its reference block |
+| `make` | makes a Python environment in build/venv, then the CDL, GDS, LEF, extracted netlist, Liberty, Verilog and yield bench of every listed cell and the reference Liberty of two kit cells, prints Tables 2, 3 and 13, runs the path bench of section 9.5, and places and routes mult8 and its reference block |
 | `make check` | runs the tests, `signoff run signoff/vela_carry.toml`, `signoff run signoff/mult8.toml` for mult8 and again with `-D block=mult8-kit` for the reference block, and `signoff run signoff/kit_reference.toml`, each whole |
 
 Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything
@@ -374,8 +374,14 @@ lib/vela_carry_typ_1p20V_25C.lib, lib/vela_carry_slow_1p08V_125C.lib and
 lib/vela_carry_fast_1p32V_m40C.lib, through the jinja2 template
 src/vela_carry/templates/liberty.lib.j2. Its ngspice runs use the kit's models at the corner and
 the very netlist that `signoff extract signoff/vela_carry.toml CELL` writes, which `signoff` also
-simulates. Units, thresholds and the 7x7 index grid are those of sg13g2_stdcell, as
-spec/vela_carry.toml holds them.
+simulates. Units and thresholds are those of sg13g2_stdcell, as spec/vela_carry.toml holds them.
+
+Each table has seven slews and nine loads. The slews are the kit's own, 0.0186 to 2.5074 ns. The
+loads are the kit's seven, 0.001 to 0.3 pF, and two more, 0.003 and 0.008 pF, inside the kit's
+first load span, where delay and transition bend too far from a straight line for a table read
+between 0.001 and 0.0234 pF (section 6.4). Every kit index stays a grid entry, so the tables
+compare with sg13g2_stdcell's entry by entry at its points, and the nominal point of 0.0966 ns
+and 0.0234 pF, where the Verilog delays and the capacitances are taken, is one of them.
 
 For each input pin and each state of the other inputs, one transient for each table point drives
 the pin up and back down while the other inputs hold, with the point's capacitor on every output.
@@ -529,7 +535,7 @@ falling together.
 
 `signoff`'s arcs check simulates the Liberty again, with benches and solver settings of its own
 and the stored input edge, and stands as the second source of its delays, slews, pin
-capacitance, leakage and energy. In the check stage of .ci/run on a fresh clone of commit 22e39ee
+capacitance, leakage and energy. In the check stage of .ci/run on a fresh clone of commit CICOMMIT
 its 681 items passed over the three corners, 288 delays, 288 slews, 33 pin capacitances, 42
 leakage figures and 30 energies. The logic check drives the extracted cells
 through their input vectors against the Verilog and the Liberty function, and the liberty check
@@ -552,60 +558,84 @@ and a copy of the configuration without signoff/input_edge.toml, which the proje
 
 | Corner | Input edge | Cells | Entries | Median error | Limit |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | buf_1 | inv_1, nand2_1 | 588 | 0.73 % | 10 % |
-| slow_1p08V_125C | buf_1 | inv_1 | 196 | 0.65 % | 10 % |
-| typ_1p20V_25C | straight ramp | inv_1, nand2_1 | 588 | 4.37 % | 10 % |
-| slow_1p08V_125C | straight ramp | inv_1, nand2_1 | 588 | 3.41 % | 10 % |
+| typ_1p20V_25C | buf_1 | inv_1, nand2_1 | 756 | 1.20 % | 10 % |
+| slow_1p08V_125C | buf_1 | inv_1, nand2_1 | 756 | 1.41 % | 10 % |
+| typ_1p20V_25C | straight ramp | inv_1, nand2_1 | 756 | 5.44 % | 10 % |
+| slow_1p08V_125C | straight ramp | inv_1, nand2_1 | 756 | 4.24 % | 10 % |
 
-The buf_1 edge is the closer at both corners, by a factor of five, so the library keeps it. Both
-runs pass the check's limit, which therefore does not decide between them on its own.
+The buf_1 edge is the closer at both corners, by a factor of 3.0 to 4.5, so the library keeps it.
+Both runs pass the check's limit, which therefore does not decide between them on its own. The
+check reads the kit's tables between their points at the two loads that the library adds. In
+models/reference.CORNER.csv of the buf_1 run, the 588 entries at the kit's own loads have a median
+error of 0.73 % at both corners. At the 168 entries of the added loads the kit's tables, read
+between their points, lie below the characteriser's in 98 and 99 % of cases, by a median of
+10.2 % and 9.4 %, as the library's own tables did on the kit's grid. Every arcs item of both
+cells passes at both corners, the probes between grid points included.
 
-sg13g2_nand2_1 stays out of the slow reference library. With it, the median there was 0.73 % over
-588 entries, but the arcs check's probe between grid points, A to Y with B high at 1.885 ns and
-12.2 fF, gave 467.9 ps in ngspice against 411.1 ps from the table, 12.1 % off. The straight ramp
-missed at the same probe by 12.8 %, so the cause is the kit's slew index, which jumps from 1.263 to
-2.5074 ns there, and not the edge. A miss of kind models cannot stand as a pending row, so the
-cell is left out as `signoff help models` gives and listed in signoff/pending. The library's own
-cells share the grid and bend there too (design review K35), which the arcs check of kind cells
-does not probe.
+The arcs check of kind cells compares each table with ngspice at one grid point and at sharp
+bends, while OpenSTA reads almost every net of a block between the index points. The project
+therefore simulates every arc of the four cells between the points, with the characteriser's own
+bench, the stored edge and the same capacitor on every output, and holds the delay and transition
+of both edges to 5 % or 2 ps of the table read as OpenSTA reads it
+(src/vela_carry/models/between.py). tests/test_between.py runs the cases of
+tests/cases/between_points.toml and fails unless a case that misses stands in signoff/pending
+under its key. The five cases are the middle of the kit's first slew and load spans, the middle of
+the library's, the middles of the two load spans that split the kit's first at the last slew, and
+the slow corner's probe of design review K35. The test also holds the project's bilinear reading
+to OpenSTA's report_dcalc on vc_fa_mirror_x1 from CI to S. Table 12 gives the figure furthest off
+in each case, from the check stage of .ci/run on a fresh clone of commit CICOMMIT, which wrote
+them into build/reports/between_points.txt.
+
+| Slew, ns | Load, pF | Corners | Figure furthest off | ngspice, ps | Table, ps | Off |
+|---|---|---|---|---|---|---|
+| 0.05 | 0.010 | all three | vc_ha_x1 A to CO, cell_fall, fast | 82.8 | 80.3 | -3.00 % |
+| 0.0576 | 0.002 | all three | vc_ha_x1 A to CO, cell_fall, fast | 68.3 | 65.8 | -3.52 % |
+| 2.5074 | 0.0055 | all three | vc_ha_x1 A to CO, rise_transition, typical | 115.9 | 114.0 | -1.57 % |
+| 2.5074 | 0.0157 | all three | vc_fa_mirror_x1 CI to S, rise_transition, fast | 62.5 | 64.0 | +2.46 % |
+| 1.885 | 0.0122 | slow | vc_fa_mirror_ts CI to CO, fall_transition | 134.0 | 130.6 | -2.53 % |
+
+All 2,496 figures of the five cases hold.
+
+`python -m vela_carry.models.between --spans` takes the middle of every span instead, along each
+index and inside each square of the grid, 158 points at each corner. One such run on this
+release's Liberty, made while the release was built and not kept, took about 35 minutes on five
+workers beside other runs. It held all 91,008 figures within the bound, the nearest 0.92 ps inside
+it, vc_ha_x1 A to CO cell_fall at the fast corner at 0.0576 ns and 0.002 pF, 3.52 % below ngspice.
 
 ### 6.5 Results against the kit
 
-Table 12 gives each cell at the typical corner, at the nominal slew of 96.6 ps and a load of four
+Table 13 gives each cell at the typical corner, at the nominal slew of 96.6 ps and a load of four
 sg13g2_inv_1 inputs (11.47 fF), beside its kit equivalent of Table 2. `make` prints it through
 src/vela_carry/models/compare.py, and the figures are those that it printed in the build stage of
-.ci/run on a fresh clone of commit c20f999. OpenSTA times the worst arc to each output, on a netlist
+.ci/run on a fresh clone of commit CICOMMIT. OpenSTA times the worst arc to each output, on a netlist
 of one instance for the cell and on the Yosys mapping for the kit equivalent. The cell's energy
 is the largest rise plus fall internal energy of one input edge pair, summed over its outputs.
 The kit equivalent's energy is the sum along the stages of its slowest path, so the mapped cells
 off that path are left out and the figure is low. Leakage is the mean over input states, summed
-over the mapped cells for the kit. The columns marked 10065ad give the figures of that commit,
-before the pin redraw of section 2.8.
+over the mapped cells for the kit.
 
-| Cell | Output | Delay, ps | 10065ad, ps | Kit, ps | Energy, fJ | 10065ad, fJ | Kit, fJ | Leakage, pW | Kit, pW |
-|---|---|---|---|---|---|---|---|---|---|
-| vc_maj3_x1 | X | 171.6 | 170.8 | 216.0 | 16.62 | 16.48 | 15.35 | 187.7 | 289.1 |
-| vc_ha_x1 | S | 206.0 | 204.9 | 170.9 | 34.83 | 34.44 | 15.21 | 278.0 | 322.4 |
-| | CO | 164.2 | 162.8 | 134.3 | | | | | |
-| vc_fa_mirror_x1 | S | 273.5 | 272.2 | 326.5 | 36.85 | 36.62 | 29.37 | 416.9 | 665.5 |
-| | CO | 208.6 | 207.3 | 310.7 | | | | | |
-| vc_fa_mirror_ts | S | 224.7 | 224.4 | 326.5 | 94.27 | 94.06 | 29.37 | 1250.7 | 665.5 |
-| | CO | 166.5 | 166.4 | 310.7 | | | | | |
+| Cell | Output | Delay, ps | Kit, ps | Energy, fJ | Kit, fJ | Leakage, pW | Kit, pW |
+|---|---|---|---|---|---|---|---|
+| vc_maj3_x1 | X | 175.6 | 216.0 | 16.75 | 15.35 | 187.7 | 289.1 |
+| vc_ha_x1 | S | 206.8 | 170.9 | 35.16 | 15.21 | 278.0 | 322.4 |
+| | CO | 167.8 | 134.3 | | | | |
+| vc_fa_mirror_x1 | S | 274.3 | 326.5 | 37.05 | 29.37 | 416.9 | 665.5 |
+| | CO | 214.3 | 310.7 | | | | |
+| vc_fa_mirror_ts | S | 226.1 | 326.5 | 94.27 | 29.37 | 1250.7 | 665.5 |
+| | CO | 169.1 | 310.7 | | | | |
 
-The wider walls and landings made every delay 0.1 to 0.9 % longer and every energy 0.2 to 1.1 %
-larger, and the leakage did not move. Commit 10065ad in turn took delays 4.0 to 7.4 % longer than
-the straight ramp of commit 74c4bf9, since the buf_1 edge's rounded tail reaches the far
-threshold later than a ramp of the same slew. The mirror adder and the majority
-cell stay faster than their kit equivalents on every output and leak about two thirds as much.
-vc_ha_x1 is slower than the kit's and2 and xor2 on both outputs, since an inverter drives each of
-them and S settles three stages after its inputs (section 2.6). Its energy covers every gate that
-an input edge moves, where the kit's figure takes only the xor2 of the slowest path.
-vc_fa_mirror_ts is 18 % faster to S than vc_fa_mirror_x1 at this light load, for 2.6 times the
-energy and 3.0 times the leakage.
+The mirror adder and the majority cell are faster than their kit equivalents on every output and
+leak about two thirds as much. vc_ha_x1 is slower than the kit's and2 and xor2 on both outputs,
+since an inverter drives each of them and S settles three stages after its inputs (section 2.6).
+Its energy covers every gate that an input edge moves, where the kit's figure takes only the xor2
+of the slowest path. vc_fa_mirror_ts is 18 % faster to S than vc_fa_mirror_x1 at this light load,
+for 2.5 times the energy and 3.0 times the leakage. The load lies in the kit's first load span,
+where the kit's own tables of sg13g2_inv_1 and sg13g2_nand2_1 fall below the characteriser's at
+both added loads (section 6.4), so the kit's delays here may be short as well.
 
 ### 6.6 Run time
 
-Table 13 compares the characterisation with the plan's budget, which counted 11,800 transients at
+Table 14 compares the characterisation with the plan's budget, which counted 11,800 transients at
 0.15 s each, 5 minutes on eight cores, and gives the other stages of CI. The count here is lower,
 since one transient gives both edges and a state that moves no output gets one transient rather
 than 49, and each costs more, mostly in vc_fa_mirror_ts, whose 84 devices take about three times
@@ -651,7 +681,7 @@ of 20 mismatch samples on the bench yield_CELL. benches/yield_CELL.sp is that be
 `python -m vela_carry.studies.yield_bench CELL` from the template
 src/vela_carry/templates/yield.sp.j2. `signoff` runs it on the extracted cell at slow_1p08V_125C
 with its own seeds and the kit's mismatch sections, and the row takes the mean of the 20 values of
-`correct`. Table 14 gives what the deck holds.
+`correct`. Table 15 gives what the deck holds.
 
 | Part | Held as |
 |---|---|
@@ -690,7 +720,7 @@ against a truth table written out in the test.
 
 ### 7.2 Results
 
-All four central cells pass their rows at 20 of 20 samples. Table 15 gives the rows as the check
+All four central cells pass their rows at 20 of 20 samples. Table 16 gives the rows as the check
 stage of .ci/run on a fresh clone of commit a3cab99 wrote them in report.json.
 
 | Row | Changes | Samples correct | Mean | Limit |
@@ -717,7 +747,7 @@ in counting order. Each was run at the slow corner without mismatch by
     signoff sim tests/cases/yield_wrong_circuits.toml BENCH --corner slow_1p08V_125C --samples 0 --schematic -D fault=FAULT
 
 and the cell as drawn by the same command without --schematic, which simulates the extraction of
-the layout. Table 16 gives what the decks printed.
+the layout. Table 17 gives what the decks printed.
 
 | Circuit | Walk of 56 changes | Counting order |
 |---|---|---|
@@ -783,7 +813,7 @@ another LEF.
 
 ### 8.3 Results
 
-Table 17 gives the violations at each phase for the cells of commit 10065ad, before the redraw of
+Table 18 gives the violations at each phase for the cells of commit 10065ad, before the redraw of
 section 2.8, for the redrawn cells, and for the planted case of section 8.4. The first column
 comes from the run of commit b130920, on the block that the generator made from the cells of
 that time, with pin access run once more before global routing. The other two come from
@@ -834,7 +864,7 @@ of the cells judges this block.
 
 The placement map block/mult8/map.toml names the adder cell of each position, and
 `python -m vela_carry.block.mult8` writes block/mult8/mult8.v from it through the template
-src/vela_carry/templates/mult8.v.j2. Table 18 gives the rows of this release.
+src/vela_carry/templates/mult8.v.j2. Table 19 gives the rows of this release.
 
 | Row | Positions | Cell | Inputs of position k |
 |---|---|---|---|
@@ -860,7 +890,7 @@ map, cell by cell.
 
 ### 9.2 Ports
 
-Table 19 gives the ports of mult8.
+Table 20 gives the ports of mult8.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -891,7 +921,7 @@ block/mult8/config.mk runs the ORFS of $FLOW_HOME with its work folder in build/
 `make mult8`, which the plain `make` runs too. It adds the library's views and the hook that keeps
 the adders to block/mult8/settings.mk, which the reference block of section 9.6 shares. The flow
 reads the committed LEF and Liberty, which [[rebuilt]] holds equal to the built ones, and the
-built GDS. Table 20 gives the settings that the block needs beyond the platform's.
+built GDS. Table 21 gives the settings that the block needs beyond the platform's.
 
 | Need | Setting |
 |---|---|
@@ -913,7 +943,7 @@ puts an sg13g2_buf_1 on each.
 
 benches/mult8_path.sp, written by hand, simulates the longest array path at the slow corner on
 the extracted cells in ngspice, and benches/mult8_path.tcl times the same path in OpenSTA on the
-slow Liberty, with no wires and no derate. The path runs from b[1] through its port buffer
+slow Liberty, with no wires and no derate. The path runs from b[1] rising through its port buffer
 sg13g2_buf_1, u_pp_1_6, the first row's u_first_6 from B to S, five carry-save sums from B to S,
 u_save6_0 from B to CO, u_final_0 from B to CO, the carries of u_final_1 to u_final_5, and CI to
 S of u_final_6, to the D pin of u_p_14. Each side input is held at the level whose arc OpenSTA takes, each path net
@@ -922,27 +952,28 @@ capacitance. `python -m vela_carry.studies.mult8_path` (`make path`, part of `ma
 and writes build/reports/mult8_path.txt. It stops when OpenSTA's longest path is no longer the
 deck's, or when a stage of the deck sits on another node or a side input at another level than
 the script holds. A difference beyond 10 % stands in signoff/pending as block:schematic_path, and
-tests/test_mult8_path.py fails when the difference and the row disagree. Table 21 gives the result
-of `make path` in the build stage of .ci/run on a fresh clone of commit 7ee2720.
+tests/test_mult8_path.py fails when the difference and the row disagree. Table 22 gives the result
+of `make path` in the build stage of .ci/run on a fresh clone of commit CICOMMIT.
 
 | Source | Delay, port to D |
 |---|---|
 | ngspice on the extracted cells | 4.481 ns |
-| OpenSTA on the Liberty | 4.707 ns |
-| difference, OpenSTA against ngspice | +5.05 % |
+| OpenSTA on the Liberty | 4.741 ns |
+| difference, OpenSTA against ngspice | +5.80 % |
 
-A run with a measurement at every stage, made while this release was built and not kept, found
-OpenSTA slower than ngspice at every stage, by about 10 % in sg13g2_buf_1 and sg13g2_and2_1, 0.4 to
-5.0 % in the carry-save sums and 6.2 to 8.9 % in the final row's carries. Both sources leave the
+A run of a copy of the deck with a measurement at every stage, made while this release was built
+and not kept, found OpenSTA slower than ngspice at every stage, by 16.9 % in sg13g2_buf_1, 5.2 % in
+sg13g2_and2_1, 2.3 to 5.6 % in the first row and the carry-save sums, 6.1 to 8.9 % in the carries
+of u_save6_0 and the final row, and 4.0 % in the last sum. Both sources leave the
 path well inside the 8 ns period, and the routed block keeps 1.480 ns of setup slack at the slow
 corner with its wires, the 5 % derate, the 1.0 ns input budget and the 0.2 ns of uncertainty
-(Table 22).
+(Table 23).
 
 ### 9.6 Results
 
 block/mult8-kit holds the reference block, `p <= a * b` behind the same reset, which the flow's
 Yosys and ABC map onto sg13g2_stdcell alone. It runs with the same settings and SDC in
-build/mult8-kit and through the same sign-off with `-D block=mult8-kit`. Table 22 gives the
+build/mult8-kit and through the same sign-off with `-D block=mult8-kit`. Table 23 gives the
 figures of the two whole sign-off runs in the check stage of .ci/run on a fresh clone of commit
 7ee2720.
 
