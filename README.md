@@ -535,7 +535,7 @@ falling together.
 
 `signoff`'s arcs check simulates the Liberty again, with benches and solver settings of its own
 and the stored input edge, and stands as the second source of its delays, slews, pin
-capacitance, leakage and energy. In the check stage of .ci/run on a fresh clone of commit CICOMMIT
+capacitance, leakage and energy. In the check stage of .ci/run on a fresh clone of commit 6ac5aef
 its 681 items passed over the three corners, 288 delays, 288 slews, 33 pin capacitances, 42
 leakage figures and 30 energies. The logic check drives the extracted cells
 through their input vectors against the Verilog and the Liberty function, and the liberty check
@@ -583,7 +583,7 @@ under its key. The five cases are the middle of the kit's first slew and load sp
 the library's, the middles of the two load spans that split the kit's first at the last slew, and
 the slow corner's probe of design review K35. The test also holds the project's bilinear reading
 to OpenSTA's report_dcalc on vc_fa_mirror_x1 from CI to S. Table 12 gives the figure furthest off
-in each case, from the check stage of .ci/run on a fresh clone of commit CICOMMIT, which wrote
+in each case, from the check stage of .ci/run on a fresh clone of commit 6ac5aef, which wrote
 them into build/reports/between_points.txt.
 
 | Slew, ns | Load, pF | Corners | Figure furthest off | ngspice, ps | Table, ps | Off |
@@ -607,7 +607,7 @@ it, vc_ha_x1 A to CO cell_fall at the fast corner at 0.0576 ns and 0.002 pF, 3.5
 Table 13 gives each cell at the typical corner, at the nominal slew of 96.6 ps and a load of four
 sg13g2_inv_1 inputs (11.47 fF), beside its kit equivalent of Table 2. `make` prints it through
 src/vela_carry/models/compare.py, and the figures are those that it printed in the build stage of
-.ci/run on a fresh clone of commit CICOMMIT. OpenSTA times the worst arc to each output, on a netlist
+.ci/run on a fresh clone of commit 6ac5aef. OpenSTA times the worst arc to each output, on a netlist
 of one instance for the cell and on the Yosys mapping for the kit equivalent. The cell's energy
 is the largest rise plus fall internal energy of one input edge pair, summed over its outputs.
 The kit equivalent's energy is the sum along the stages of its slowest path, so the mapped cells
@@ -638,39 +638,40 @@ both added loads (section 6.4), so the kit's delays here may be short as well.
 Table 14 compares the characterisation with the plan's budget, which counted 11,800 transients at
 0.15 s each, 5 minutes on eight cores, and gives the other stages of CI. The count here is lower,
 since one transient gives both edges and a state that moves no output gets one transient rather
-than 49, and each costs more, mostly in vc_fa_mirror_ts, whose 84 devices take about three times
+than 63, and each costs more, mostly in vc_fa_mirror_ts, whose 84 devices take about three times
 as long as the 28 of vc_fa_mirror_x1. Each input edge has ten PWL corners where the ramp had two.
 The figures of this release are those that the build and check stages of .ci/run printed on a
-fresh clone of commit 7ee2720 on this eight-core machine, with nothing else running. Those of
-commit c20f999 come from the same stages on a fresh clone of it, as the README of the pin access
-release gives them, and those of commit 10065ad from the runs on fresh clones of commits 22e39ee
-and f8cde6a that its README gives. A run on this machine varies by about a sixth. The worker time
-is the wall time times eight workers over the transients. The plan counts the two flows in
-parallel with Monte Carlo, which is not written yet, so here they run one after the other.
+fresh clone of commit 6ac5aef on this eight-core machine, with nothing else running. Those of
+commit 7ee2720, the last on the kit's seven loads, come from the same stages on a fresh clone of
+it, as the README of that release gives them. A run on this machine varies by about a sixth. The
+worker time is the wall time times eight workers over the transients. The plan counts the two
+flows in parallel with Monte Carlo, which is not written yet, so here they run one after the
+other.
 
-| Item | Plan | Commit 10065ad | Commit c20f999 | This release |
-|---|---|---|---|---|
-| transients, four cells at three corners | 11,800 | 5,124 | 5,124 | 5,124 |
-| worker time a transient | 0.15 s | 0.72 s and 0.61 s | 0.65 s | 0.61 s |
-| whole characterisation on eight cores | 5 min | 459 s and 390 s | 413 s | 392 s |
-| reference Liberty, two kit cells at two corners | | 210 transients, 3 s and 3 s | 210 transients, 4 s | 210 transients, 3 s |
-| `make path`, the path bench of section 9.5 | | | | 22 s |
-| ORFS, mult8 | 4 min for both | | | 116 s |
-| ORFS, the reference block | | | | 246 s |
-| `signoff run signoff/vela_carry.toml` | 20 min for the cells and the block | | | 122 s |
-| `signoff run signoff/mult8.toml` | | | | 40 s |
-| the same with `-D block=mult8-kit` | | | | 39 s |
-| `signoff run signoff/kit_reference.toml` | | 5 s and 3 s | 4 s | 3 s |
-| `make edge`, run on demand | | 276 transients, 19 s on two workers | not run | not run |
-| dense routing test, seven phases on seven workers | | | 153 s, in the run of section 8.3 | 144 s |
-| its planted case, seven phases | | | 420 s, in the run of section 8.3 | 322 s |
-| tests | | 64 s and 55 s | 685 s | 583 s, 720 tests |
-| build stage of .ci/run | | 528 s and 448 s | 487 s | 862 s |
-| check stage of .ci/run, tests and the sign-off runs | | 205 s and 188 s | 822 s | 787 s |
-| whole .ci/run | 30 min | 12.2 min and 10.6 min | 21.8 min | 27.5 min |
+| Item | Plan | Commit 7ee2720 | This release |
+|---|---|---|---|
+| transients, four cells at three corners | 11,800 | 5,124 | 6,552 |
+| worker time a transient | 0.15 s | 0.61 s | 0.59 s |
+| whole characterisation on eight cores | 5 min | 392 s | 487 s |
+| reference Liberty, two kit cells at two corners | | 210 transients, 3 s | 406 transients, 3 s and 3 s |
+| `make path`, the path bench of section 9.5 | | 22 s | 19 s |
+| ORFS, mult8 | 4 min for both | 116 s | 92 s |
+| ORFS, the reference block | | 246 s | 191 s |
+| `signoff run signoff/vela_carry.toml` | 20 min for the cells and the block | 122 s | 101 s |
+| `signoff run signoff/mult8.toml` | | 40 s | 30 s |
+| the same with `-D block=mult8-kit` | | 39 s | 34 s |
+| `signoff run signoff/kit_reference.toml` | | 3 s | 3 s |
+| `make edge`, run on demand | | not run | not run |
+| dense routing test, seven phases on seven workers | | 144 s | 110 s |
+| its planted case, seven phases | | 322 s | 271 s |
+| probe between the index points, tests/test_between.py | | | 30 s |
+| tests | | 583 s, 720 tests | 510 s, 758 tests |
+| build stage of .ci/run | | 862 s | 864 s |
+| check stage of .ci/run, tests and the sign-off runs | | 787 s | 678 s |
+| whole .ci/run | 30 min | 27.5 min | 25.7 min |
 
 Scaled by the plan's count of part 2 transients against part 1's, 33,000 against 11,800, the
-characterisation of part 2 would take about 18 to 21 minutes on eight cores at these costs.
+characterisation of part 2 would take about 23 minutes on eight cores at these costs.
 
 ## 7 Yield screens
 
@@ -953,7 +954,7 @@ and writes build/reports/mult8_path.txt. It stops when OpenSTA's longest path is
 deck's, or when a stage of the deck sits on another node or a side input at another level than
 the script holds. A difference beyond 10 % stands in signoff/pending as block:schematic_path, and
 tests/test_mult8_path.py fails when the difference and the row disagree. Table 22 gives the result
-of `make path` in the build stage of .ci/run on a fresh clone of commit CICOMMIT.
+of `make path` in the build stage of .ci/run on a fresh clone of commit 6ac5aef.
 
 | Source | Delay, port to D |
 |---|---|
@@ -965,7 +966,7 @@ A run of a copy of the deck with a measurement at every stage, made while this r
 and not kept, found OpenSTA slower than ngspice at every stage, by 16.9 % in sg13g2_buf_1, 5.2 % in
 sg13g2_and2_1, 2.3 to 5.6 % in the first row and the carry-save sums, 6.1 to 8.9 % in the carries
 of u_save6_0 and the final row, and 4.0 % in the last sum. Both sources leave the
-path well inside the 8 ns period, and the routed block keeps 1.480 ns of setup slack at the slow
+path well inside the 8 ns period, and the routed block keeps 1.423 ns of setup slack at the slow
 corner with its wires, the 5 % derate, the 1.0 ns input budget and the 0.2 ns of uncertainty
 (Table 23).
 
@@ -975,7 +976,7 @@ block/mult8-kit holds the reference block, `p <= a * b` behind the same reset, w
 Yosys and ABC map onto sg13g2_stdcell alone. It runs with the same settings and SDC in
 build/mult8-kit and through the same sign-off with `-D block=mult8-kit`. Table 23 gives the
 figures of the two whole sign-off runs in the check stage of .ci/run on a fresh clone of commit
-7ee2720.
+6ac5aef.
 
 | Figure | mult8 | Reference | mult8 against the reference |
 |---|---|---|---|
@@ -984,18 +985,18 @@ figures of the two whole sign-off runs in the check stage of .ci/run on a fresh 
 | cell area | 3,846.5 um^2 | 5,706.3 um^2 | 32.6 % less |
 | core area | 7,636.8 um^2 | 12,259.9 um^2 | 37.7 % less |
 | utilisation of the core | 50.4 % | 46.5 % | |
-| signal wire length | 4,282 um | 10,044 um | 57.4 % less |
-| signal vias | 1,113 | 3,025 | |
-| worst setup slack at slow_1p08V_125C | 1.480 ns | 2.479 ns | 0.999 ns less |
-| worst setup slack at typ_1p20V_25C | 3.502 ns | 4.118 ns | 0.616 ns less |
-| worst setup slack at fast_1p32V_m40C | 4.676 ns | 5.064 ns | 0.388 ns less |
+| signal wire length | 4,252 um | 10,044 um | 57.7 % less |
+| signal vias | 1,101 | 3,025 | |
+| worst setup slack at slow_1p08V_125C | 1.423 ns | 2.479 ns | 1.056 ns less |
+| worst setup slack at typ_1p20V_25C | 3.464 ns | 4.118 ns | 0.654 ns less |
+| worst setup slack at fast_1p32V_m40C | 4.652 ns | 5.064 ns | 0.412 ns less |
 | worst hold slack, over the corners | 0.105 ns | 0.105 ns | |
-| power over the bench's workload, typical corner | 0.2625 mW | 0.2842 mW | 7.6 % less |
+| power over the bench's workload, typical corner | 0.2632 mW | 0.2842 mW | 7.4 % less |
 | of which leakage | 49 nW | 74 nW | 34 % less |
-| energy over the workload of 524.4 us | 137.6 nJ | 149.0 nJ | 7.6 % less |
+| energy over the workload of 524.4 us | 138.0 nJ | 149.0 nJ | 7.4 % less |
 
-mult8 takes a third less cell area than the kit's own mapping, 57 % less wire and 7.6 % less power
-over the bench. The reference is faster, with 1.0 ns more setup slack at the slow corner, and its
+mult8 takes a third less cell area than the kit's own mapping, 58 % less wire and 7.4 % less power
+over the bench. The reference is faster, with 1.1 ns more setup slack at the slow corner, and its
 longest path was not traced here. mult8 passes every check of the whole
 sign-off run. The reference passes all but size, since the kit's own mapping takes more cells than
 the 300 that mult8's plan allows, and that item stands in signoff/pending. The figures are recorded
