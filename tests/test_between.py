@@ -12,6 +12,8 @@ from vela_carry import liberty, opensta, spec
 from vela_carry.models import between
 from vela_carry.models.between import BetweenError, Case, Figure
 
+from test_buffer_edge import pending_keys
+
 ROOT    = between.ROOT
 SPEC    = spec.load()
 GRID    = SPEC.characterisation
@@ -153,6 +155,12 @@ def test_garbled_case_fails(tmp_path, old, new, message):
         between.read_cases(cases_file(tmp_path, CASE.replace(old, new)), CORNERS)
 
 
+def test_case_points_gather_by_corner():
+    cases = [Case("case:nokit", 0.05, 0.01, CORNERS[:2]), Case("case:nokit", 1.885, 0.0122, CORNERS[1:2])]
+    assert between.case_points(cases) == {CORNERS[0]: [(0.05, 0.01)],
+                                          CORNERS[1]: [(0.05, 0.01), (1.885, 0.0122)]}
+
+
 def test_missing_or_empty_cases_fail(tmp_path):
     with pytest.raises(BetweenError, match="is missing"):
         between.read_cases(tmp_path / "nokit.toml", CORNERS)
@@ -243,19 +251,11 @@ def test_tables_read_as_opensta_reads_them(tmp_path):
 # Cells
 # ----------------------------------------------------------------------------
 
-def pending_keys():
-    lines = (ROOT / "signoff" / "pending").read_text().splitlines()
-    return {line.split()[0] for line in lines if line.strip() and not line.startswith("#")}
-
-
 def test_listed_cases_hold_their_bound_or_stand_in_pending():
     """Every arc of the four cells at the cases' points, about half a minute on eight cores"""
     cases = between.read_cases(ROOT / between.CASES, CORNERS)
-    points = {}
-    for case in cases:
-        for name in case.corners:
-            points.setdefault(name, []).append((case.slew_ns, case.load_pf))
-    libraries = {name: ROOT / "lib" / f"vela_carry_{name}.lib" for name in points}
+    points = between.case_points(cases)
+    libraries = between.library_paths(ROOT / "lib", points)
     figures = between.probe(points, libraries, os.cpu_count())
     report = ROOT / between.REPORT
     report.parent.mkdir(parents=True, exist_ok=True)

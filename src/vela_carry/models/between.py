@@ -4,7 +4,6 @@
 
 import argparse
 import math
-import multiprocessing
 import os
 import sys
 import tomllib
@@ -79,6 +78,19 @@ def read_cases(path, corner_names):
             raise BetweenError(f"{where}: corners {corners!r} are not corners of the specification")
         cases.append(Case(entry["key"], float(entry["slew_ns"]), float(entry["load_pf"]), tuple(corners)))
     return cases
+
+
+def case_points(cases):
+    """Probe points of the cases, by corner"""
+    points = {}
+    for case in cases:
+        for name in case.corners:
+            points.setdefault(name, []).append((case.slew_ns, case.load_pf))
+    return points
+
+
+def library_paths(folder, corner_names):
+    return {name: Path(folder) / f"vela_carry_{name}.lib" for name in corner_names}
 
 
 def span_centres(grid):
@@ -222,14 +234,9 @@ def probe(points_by_corner, libraries, workers, root=ROOT, cell_names=CELLS, spe
     tasks = [job for name, points in points_by_corner.items() for job in jobs(cells, corners[name], points)]
     tasks.sort(key=lambda job: -len(job.points) * cells[job.cell].devices)
 
-    folders = [root / "build" / "between" / f"worker_{index}" for index in range(workers)]
-    context = multiprocessing.get_context("fork")
-    folder_queue = context.Queue()
-    for folder in folders:
-        folder_queue.put(str(folder))
     read = {name: liberty.read(libraries[name]) for name in corners}
     figures = []
-    with context.Pool(workers, characterise.start_pool_worker, (folder_queue, cells, corners, grid, shape)) as pool:
+    with characterise.worker_pool(root / "build" / "between", workers, cells, corners, grid, shape) as pool:
         for result in pool.imap_unordered(measure_job, tasks):
             corner = result.job.corner
             figures += figures_of(result, read[corner], str(libraries[corner]))
@@ -281,11 +288,8 @@ def main(argv=None):
         if arguments.spans:
             points = {name: span_centres(spec.characterisation) for name in names}
         else:
-            points = {}
-            for case in read_cases(arguments.cases, names):
-                for name in case.corners:
-                    points.setdefault(name, []).append((case.slew_ns, case.load_pf))
-        libraries = {name: Path(arguments.libraries) / f"vela_carry_{name}.lib" for name in points}
+            points = case_points(read_cases(arguments.cases, names))
+        libraries = library_paths(arguments.libraries, points)
         text = render(probe(points, libraries, arguments.workers))
     except (BetweenError, CharacteriseError, NgspiceError, spec_module.SpecError, kit.KitError,
             liberty.LibertyError, logic.ExpressionError, input_edge.EdgeError, *command.FILE_ERRORS) as error:

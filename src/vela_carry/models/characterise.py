@@ -619,6 +619,15 @@ def start_pool_worker(folder_queue, cells, corners, grid, shape):
     WORKER = Worker(folder_queue.get(), cells, corners, grid, shape)
 
 
+def worker_pool(base, workers, cells, corners, grid, shape):
+    """Pool of workers, each with its own run folder under base"""
+    context = multiprocessing.get_context("fork")
+    folder_queue = context.Queue()
+    for index in range(workers):
+        folder_queue.put(str(Path(base) / f"worker_{index}"))
+    return context.Pool(workers, start_pool_worker, (folder_queue, cells, corners, grid, shape))
+
+
 def input_shape(waveform, grid, root=ROOT):
     """Input edge in units of its lower to upper threshold time, as (time, share) points"""
     if waveform == "ramp":
@@ -690,19 +699,11 @@ def characterise(cell_names, corner_names, out, workers, root=ROOT, spec_path=No
     tasks += [("transient", job) for job in jobs]
     progress = Progress(jobs, stream)
 
-    # One run folder for each worker
-    base = root / "build" / "characterise" / library
-    folders = [base / f"worker_{index}" for index in range(workers)]
-    context = multiprocessing.get_context("fork")
-    folder_queue = context.Queue()
-    for folder in folders:
-        folder_queue.put(str(folder))
-
     began = time.perf_counter()
     results = {}
     leakage = {}
     steps = 0
-    with context.Pool(workers, start_pool_worker, (folder_queue, cells, corners, grid, shape)) as pool:
+    with worker_pool(root / "build" / "characterise" / library, workers, cells, corners, grid, shape) as pool:
         for kind, payload, answer in pool.imap_unordered(run_job, tasks):
             if kind == "leakage":
                 leakage[payload] = answer
