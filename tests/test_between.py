@@ -251,6 +251,15 @@ def test_tables_read_as_opensta_reads_them(tmp_path):
 # Cells
 # ----------------------------------------------------------------------------
 
+def test_probe_at_a_grid_point_gives_the_table_entry():
+    """The probe measures as the characteriser does, whose entries signoff's arcs check simulates"""
+    libraries = between.library_paths(ROOT / "lib", CORNERS[:1])
+    point = (GRID.nominal_slew_ns, GRID.nominal_load_pf)
+    figures = between.probe({CORNERS[0]: [point]}, libraries, os.cpu_count(), cell_names=("vc_maj3_x1",))
+    assert len(figures) == 6 * 4
+    assert max(abs(item.share) for item in figures) < 1e-4
+
+
 def test_listed_cases_hold_their_bound_or_stand_in_pending():
     """Every arc of the four cells at the cases' points, about half a minute on eight cores"""
     cases = between.read_cases(ROOT / between.CASES, CORNERS)

@@ -582,7 +582,9 @@ tests/cases/between_points.toml and fails unless a case that misses stands in si
 under its key. The five cases are the middle of the kit's first slew and load spans, the middle of
 the library's, the middles of the two load spans that split the kit's first at the last slew, and
 the slow corner's probe of design review K35. The test also holds the project's bilinear reading
-to OpenSTA's report_dcalc on vc_fa_mirror_x1 from CI to S. Table 12 gives the figure furthest off
+to OpenSTA's report_dcalc on vc_fa_mirror_x1 from CI to S, and the probe's own figures at the
+nominal grid point of vc_maj3_x1 to the table entries there. The arcs check simulates the tables
+at grid points apart from the project's code. Table 12 gives the figure furthest off
 in each case, from the check stage of .ci/run on a fresh clone of commit 6ac5aef, which wrote
 them into build/reports/between_points.txt.
 
